@@ -1,0 +1,21 @@
+* npn13G2 cascode cell
+.subckt cascode_cell b c bias vcb gnd
+
+* cascode pair
+* Nx = 1 at 1.25 mA sits near peak fT and far below ICMAX 3.5 mA
+XQce mid b emit gnd npn13G2 Nx=1
+* the CB takes the swing so the CE stays below BVCEO
+XQcb c vcb mid gnd npn13G2 Nx=1
+
+* emitter degeneration
+* 50 ohm sets gm near 1/RE, so gain and match move little over temperature and process
+XRemitter emit gnd gnd rppd w=4u l=0.5u
+
+* base feed
+* 300 ohm, equal to the replica's, so each cell copies its current; in parallel they de-Q the base
+XRballast bias b gnd rppd w=1u l=0.88u
+
+* wire loads
+* 3 um Metal1 strap, 0.4 um wide, CE collector to CB emitter: 0.04 fF area, 0.27 fF fringe
+XCmid mid gnd cparasitic c=0.3f
+.ends cascode_cell

@@ -1,0 +1,29 @@
+* epicascode amplifier
+.include input_match.spice
+.include interstage_match.spice
+.include output_match.spice
+.include ground_return.spice
+.include epicascode_core.spice
+
+.subckt epicascode rf_in rf_out iref vcc gnd
+
+* matches
+Xinput rf_in b1 gnd input_match
+Xinterstage c1 b2 vcc interstage_match
+Xoutput c2 rf_out vcc gnd output_match
+
+* core
+Xcore b1 c1 b2 c2 iref vcc gnd1 gnd2 gndb epicascode_core
+
+* ground returns
+* each emitter goes straight down to the TopMetal plane; 5 pH covers the via stacks in parallel and about 10 um of plane
+Xreturn1 gnd1 gnd ground_return l=5p
+Xreturn2 gnd2 gnd ground_return l=5p
+* the bias ground carries no RF, 30 um of strap
+Xreturnb gndb gnd ground_return l=17p
+
+* supply decoupling
+* 2 x 4 pF beside the feed inductors, 1.7 ohm at 24 GHz
+XCdecouple1 vcc gnd cap_cmim w=52u l=52u
+XCdecouple2 vcc gnd cap_cmim w=52u l=52u
+.ends epicascode

@@ -1,0 +1,1 @@
+# Drive search and waveform measurement

@@ -1,0 +1,59 @@
+"""Tone and spur measurement"""
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_waves(path, columns):
+    """Read an ngspice wrdata file: time, then `columns` value columns (each with its own time column)."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * columns or not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: expected {columns} waves of time and value, found shape {table.shape}")
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not rise")
+    return time, [table[:, 2 * index + 1] for index in range(columns)]
+
+
+def window(time, wave, frequency, first_cycle, last_cycle):
+    """The samples from cycle first_cycle up to cycle last_cycle."""
+    start, stop = first_cycle / frequency, last_cycle / frequency
+    keep = (time >= start - 1e-16) & (time < stop - 1e-16)
+    if time[-1] < stop * (1 - 1e-6) or keep.sum() < 8 * (last_cycle - first_cycle):
+        raise MeasurementError(f"the wave ends at {time[-1]:.4g} s, before cycle {last_cycle} at {stop:.4g} s, or is too sparse")
+    return time[keep], wave[keep]
+
+
+def tone(time, wave, frequency):
+    """Complex amplitude of one tone over a whole number of its cycles (peak volts, cosine phase)."""
+    step = np.gradient(time)
+    span = time[-1] - time[0] + step[-1]
+    phasor = np.exp(-2j * np.pi * frequency * time)
+    return 2 * np.sum(wave * phasor * step) / span
+
+
+def spur_dbc(time, wave, frequency, stop, resolution=0.25e9, guard=1e9):
+    """Largest tone from `resolution` to `stop` that is not the drive or its harmonics, in dB below the drive.
+
+    A four-term Blackman-Harris window keeps the drive's leakage 92 dB down beyond four bins,
+    which `guard` must cover."""
+    phase = 2 * np.pi * (time - time[0]) / (time[-1] - time[0])
+    taper = 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+    if 4 / (time[-1] - time[0]) > guard:
+        raise MeasurementError(f"a span of {time[-1] - time[0]:.3g} s is too short for a {guard:.3g} Hz guard")
+    carrier = abs(tone(time, wave * taper, frequency))
+    if carrier == 0:
+        raise MeasurementError("no drive tone in the wave")
+    worst = -np.inf
+    for probe in np.arange(resolution, stop + resolution / 2, resolution):
+        harmonic = round(probe / frequency)
+        if harmonic >= 1 and abs(probe - harmonic * frequency) < guard:
+            continue
+        worst = max(worst, 20 * np.log10(abs(tone(time, wave * taper, probe)) / carrier + 1e-30))
+    return worst
