@@ -32,7 +32,7 @@ Xrev in_r out_r rig
 R5 in_p 0 50
 R6 out_p 0 50
 Xprobe in_p out_p rig
-Iprobe 0 xprobe.xdut.c1 dc 0 ac 1
+Iprobe 0 xprobe.xdut.xamplifier.c1 dc 0 ac 1
 
 .control
 set num_threads=1
@@ -46,8 +46,8 @@ let s22_db = db(2*v(out_r) - 1)
 print s21_db s11_db s22_db
 
 * stage 1 load line
-let stage1_load_real = real(v(xprobe.xdut.c1))
-let stage1_load_imag = imag(v(xprobe.xdut.c1))
+let stage1_load_real = real(v(xprobe.xdut.xamplifier.c1))
+let stage1_load_imag = imag(v(xprobe.xdut.xamplifier.c1))
 print stage1_load_real stage1_load_imag
 
 * sweep 1 to 60 GHz in 100 MHz steps

@@ -6,6 +6,13 @@
 .include epicascode_core.spice
 
 .subckt epicascode rf_in rf_out iref vcc gnd
+Xamplifier rf_in rf_out iref vcc gnd follow follow epicascode_open
+.ends epicascode
+
+* amplifier with the bias loop open
+* The mirror loop crosses the net from the follower output (follow) to the replica feed (feed) once.
+* The top joins them, and the biasloop testbench opens the loop there.
+.subckt epicascode_open rf_in rf_out iref vcc gnd follow feed
 
 * matches
 Xinput rf_in b1 gnd input_match
@@ -13,7 +20,7 @@ Xinterstage c1 b2 vcc interstage_match
 Xoutput c2 rf_out vcc gnd output_match
 
 * core
-Xcore b1 c1 b2 c2 iref vcc gnd1 gnd2 gndb epicascode_core
+Xcore b1 c1 b2 c2 iref vcc gnd1 gnd2 gndb follow feed epicascode_core
 
 * ground returns
 * each emitter goes straight down to the TopMetal plane; 5 pH covers the via stacks in parallel and about 10 um of plane
@@ -26,4 +33,4 @@ Xreturnb gndb gnd ground_return l=17p
 * 2 x 4 pF beside the feed inductors, 1.7 ohm at 24 GHz
 XCdecouple1 vcc gnd cap_cmim w=52u l=52u
 XCdecouple2 vcc gnd cap_cmim w=52u l=52u
-.ends epicascode
+.ends epicascode_open

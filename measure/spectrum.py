@@ -57,3 +57,27 @@ def spur_dbc(time, wave, frequency, stop, resolution=0.25e9, guard=1e9):
             continue
         worst = max(worst, 20 * np.log10(abs(tone(time, wave * taper, probe)) / carrier + 1e-30))
     return worst
+
+
+def cycle_means(time, wave, frequency):
+    """The mean of a uniformly sampled wave over each whole cycle, with the cycles' start times."""
+    cycles = int(np.floor((time[-1] - time[0]) * frequency + 1e-6))
+    starts = time[0] + np.arange(cycles) / frequency
+    index = np.searchsorted(time, np.append(starts, starts[-1] + 1 / frequency) - 1e-16)
+    means = np.array([wave[index[k]:index[k + 1]].mean() for k in range(cycles)])
+    return starts, means
+
+
+def settle_time(time, wave, frequency, step, end, tolerance):
+    """Time from `step` until the cycle means stay within `tolerance` (relative) of their value over the
+    last 5 ns before `end`."""
+    starts, means = cycle_means(time, wave, frequency)
+    after = (starts >= step) & (starts + 1 / frequency <= end)
+    final_window = after & (starts >= end - 5e-9)
+    if final_window.sum() < 10 or after.sum() <= final_window.sum():
+        raise MeasurementError(f"too few cycles between {step:.3g} s and {end:.3g} s")
+    final = means[final_window].mean()
+    outside = np.flatnonzero(after & (abs(means - final) > tolerance * abs(final)))
+    if outside.size and starts[outside[-1]] >= end - 5e-9:
+        raise MeasurementError("the cycle means had not settled before the final window")
+    return 0.0 if not outside.size else starts[outside[-1]] + 1 / frequency - step

@@ -61,3 +61,26 @@ def test_missing_and_garbled_files_fail(tmp_path):
     wrong.write_text("0 1 0 2\n1e-12 1 1e-12 2\n")
     with pytest.raises(MeasurementError):
         read_waves(wrong, 1)
+
+
+def test_settle_time_of_an_exponential():
+    from measure.spectrum import settle_time
+
+    time = sampled(cycles=1000)
+    step = 10e-9
+    tau = 1e-9
+    level = 1 + 0.2 * (time >= step) * (1 - np.exp(-(time - step) / tau))
+    wave = level * (1 + 0.5 * np.cos(2 * np.pi * FREQUENCY * time))
+    expected = tau * np.log(0.2 / (0.01 * 1.2))
+    assert settle_time(time, wave, FREQUENCY, step, 40e-9, 0.01) == pytest.approx(expected, abs=2 / FREQUENCY)
+    falling = tau * np.log(0.2 / (0.01 * 0.8))
+    assert settle_time(time, 2 - wave, FREQUENCY, step, 40e-9, 0.01) == pytest.approx(falling, abs=2 / FREQUENCY)
+
+
+def test_settle_time_fails_on_a_wave_still_moving():
+    from measure.spectrum import settle_time
+
+    time = sampled(cycles=1000)
+    wave = 1 + 0.5 * time / time[-1]
+    with pytest.raises(MeasurementError):
+        settle_time(time, wave, FREQUENCY, 10e-9, 40e-9, 0.01)

@@ -1,0 +1,42 @@
+* epicascode bias recovery
+
+.include ../circuits/epicascode.spice
+
+.param vdd=2.5
+.param freq=24.125e9
+
+* drive
+* -30 dBm for 10 ns, a 10 dB step up over two cycles to -20 dBm (near 5 dBm out at tt),
+* held 25 ns, then the same step down, held 25 ns
+.param vlow={sqrt(8*50*1e-3*pow(10, -30/10))}
+.param vhigh={sqrt(8*50*1e-3*pow(10, -20/10))}
+.param edge={2/freq}
+
+* supply
+* 0.1 ohm and 0.5 nH of package and bond wire
+Vsupply vsup 0 {vdd}
+Rsupply vsup vsup1 0.1
+Lsupply vsup1 vcc 0.5n
+
+* reference current
+* bench source: 1.25 mA with 100 kohm and 0.1 pF
+Iref vcc iref 1.25m
+Rref vcc iref 100k
+Cref vcc iref 0.1p
+
+* 50 ohm source and load
+* the envelope is a PWL control that an ideal multiplier applies to the carrier, outside the amplifier
+Venvelope envelope 0 pwl(0 {vlow} 10n {vlow} {10n+edge} {vhigh} 35n {vhigh} {35n+edge} {vlow} 60n {vlow})
+Bsource src 0 v={v(envelope)*sin(2*3.14159265358979*freq*time)}
+Rsource src in 50
+Rload out 0 50
+
+Xdut in out iref vcc 0 epicascode
+
+.control
+set num_threads=1
+tran 1p 60n 0 1p
+linearize v(src) i(vsupply)
+wrdata recovery_wave.txt v(src) i(vsupply)
+.endc
+.end

@@ -1,0 +1,34 @@
+"""Bias recovery from the recovery bench's waves"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.spectrum import MeasurementError, read_waves, settle_time
+
+FREQUENCY = 24.125e9
+TOLERANCE = 0.01
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        time, (_, supply) = read_waves(folder / "recovery_wave.txt", 2)
+
+        # supply current after each step
+        edge = 2 / FREQUENCY
+        rise = settle_time(time, -supply, FREQUENCY, 10e-9 + edge, 35e-9, TOLERANCE)
+        fall = settle_time(time, -supply, FREQUENCY, 35e-9 + edge, 60e-9, TOLERANCE)
+    except MeasurementError as error:
+        print(f"recovery_post: {error}", file=sys.stderr)
+        return 1
+
+    print(f"settle_up_ns = {rise * 1e9:.3f}")
+    print(f"settle_down_ns = {fall * 1e9:.3f}")
+    print(f"settle_ns = {max(rise, fall) * 1e9:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
