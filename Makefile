@@ -4,9 +4,13 @@ CONFIG := signoff/epicascode.toml
 BENCHES := sparam gain dcpower biasloop compression
 PYTHON ?= python3
 
-.PHONY: all typical test check signoff clean
+.PHONY: all deps typical test check signoff clean
 
-all: typical
+all: deps typical
+
+# Python packages
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # Typical-corner benches and the results table
 typical:
@@ -22,7 +26,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs
-check: test signoff
+check: deps test signoff
 
 signoff:
 	@for config in signoff/*.toml; do \

@@ -29,7 +29,7 @@ Iload xmain.xdut.xamplifier.xcore.vcb2 0 dc 0
 * a copy of the follower's collector rppd (XRcoll of the bias block, same w and l) with a known
 * current gives its resistance at this corner and temperature
 Icalibrate 0 calibrate 100u
-XRcalibrate calibrate 0 0 rppd w=1u l=3.58u
+XRcalibrate calibrate 0 0 rppd w=1u l=4.73u
 
 .control
 set num_threads=1

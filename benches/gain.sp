@@ -32,9 +32,12 @@ Xdut in out iref vcc 0 epicascode
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * run 240 cycles from the operating point
-tran 1p 10n 0 1p
+* gear at 40 steps a cycle damps the tuned networks and reads 0.3 dB low, so take 80
+tran 0.5p 10n 0 0.5p
 linearize v(src) v(out)
 wrdata gain_wave.txt v(src) v(out)
 .endc

@@ -1,39 +1,35 @@
-"""Transient gain from the gain bench's waves"""
+#!/usr/bin/env python3
+# Transient gain from the gain bench's waves
 
-import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.spectrum import MeasurementError, read_waves, spur_dbc, tone, window
+from measure.spectrum import span, spur_dbc  # noqa: E402
+from measure.waveform import MeasurementError, dbm, fundamental, read_table  # noqa: E402
 
 FREQUENCY = 24.125e9
-SOURCE_OHM = 50
-LOAD_OHM = 50
-
-
-def dbm(volts_peak, ohm):
-    return 10 * math.log10(volts_peak**2 / (2 * ohm) / 1e-3)
+SOURCE_OHMS = 50
+LOAD_OHMS = 50
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        time, (source, output) = read_waves(folder / "gain_wave.txt", 2)
+        table = read_table(folder / "gain_wave.txt", ["v(src)", "v(out)"])
+        time, source, output = table["time"], table["v(src)"], table["v(out)"]
 
-        # gain in two settled windows
+        # gain in two settled windows of 80 cycles
         gains = []
-        for first, last in ((80, 160), (160, 240)):
-            span_time, span_source = window(time, source, FREQUENCY, first, last)
-            _, span_output = window(time, output, FREQUENCY, first, last)
-            available = dbm(abs(tone(span_time, span_source, FREQUENCY)), 4 * SOURCE_OHM)
-            delivered = dbm(abs(tone(span_time, span_output, FREQUENCY)), LOAD_OHM)
+        for first in (80, 160):
+            start = first / FREQUENCY
+            available = dbm(abs(fundamental(time, source, FREQUENCY, start, 80)) ** 2 / (8 * SOURCE_OHMS))
+            delivered = dbm(abs(fundamental(time, output, FREQUENCY, start, 80)) ** 2 / (2 * LOAD_OHMS))
             gains.append(delivered - available)
 
-        # spurs over the whole settled span
-        span_time, span_output = window(time, output, FREQUENCY, 80, 240)
-        spur = spur_dbc(span_time, span_output, FREQUENCY, 60e9)
+        # spurs over both windows
+        spur = spur_dbc(*span(time, output, FREQUENCY, 80, 240), FREQUENCY, 60e9)
     except MeasurementError as error:
         print(f"gain_post: {error}", file=sys.stderr)
         return 1

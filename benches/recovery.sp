@@ -35,6 +35,8 @@ Xdut in out iref vcc 0 epicascode
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 tran 1p 60n 0 1p
 linearize v(src) i(vsupply)
 wrdata recovery_wave.txt v(src) i(vsupply)

@@ -1,11 +1,13 @@
-"""Bias recovery from the recovery bench's waves"""
+#!/usr/bin/env python3
+# Bias recovery from the recovery bench's waves
 
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from measure.spectrum import MeasurementError, read_waves, settle_time
+from measure.spectrum import settle_time  # noqa: E402
+from measure.waveform import MeasurementError, read_table  # noqa: E402
 
 FREQUENCY = 24.125e9
 TOLERANCE = 0.01
@@ -14,7 +16,8 @@ TOLERANCE = 0.01
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        time, (_, supply) = read_waves(folder / "recovery_wave.txt", 2)
+        table = read_table(folder / "recovery_wave.txt", ["v(src)", "i(vsupply)"])
+        time, supply = table["time"], table["i(vsupply)"]
 
         # supply current after each step
         edge = 2 / FREQUENCY

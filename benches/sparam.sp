@@ -64,5 +64,6 @@ let delta = s11*s22 - s12*s21
 let s11conj = real(s11) - j(imag(s11))
 let mu = (1 - mag(s11)^2)/(mag(s22 - delta*s11conj) + mag(s12*s21))
 meas ac mu_min min mu from=1e9 to=60e9
+wrdata sparam_sweep.txt s11 s21 s12 s22 mu
 .endc
 .end

@@ -11,8 +11,8 @@ Xreplica rbase iref rfeed vcb gndb cascode_cell
 * emitter follower
 * one follower feeds the replica and both stages, so its own mismatch moves them together
 XQfollow fcoll iref follow gndb npn13G2 Nx=1
-* 1 kohm drops 0.5 V at 0.5 mA, so VCE stays near 1.15 V at fast_cold, below BVCEO
-XRcoll vcc fcoll gndb rppd w=1u l=3.58u
+* 1.3 kohm drops 0.65 V at 0.5 mA, so VCE stays below 1.25 V at ff, 125 C and 2.625 V, under BVCEO
+XRcoll vcc fcoll gndb rppd w=1u l=4.73u
 * 2.1 kohm sets 0.5 mA, so 1/gm of 50 ohm keeps the bias bus time constants near 0.1 ns
 XRpull follow gndb gndb rppd w=1u l=7.8u
 

@@ -4,12 +4,12 @@
 .subckt interstage_match c1 b2 vcc
 
 * collector feed
-* 0.61 nH to the bypassed supply resonates the stage 1 output and sets its 250 ohm load line
-Xfeed vcc c1 inductor l=0.61n
+* 0.60 nH to the bypassed supply resonates the stage 1 output and sets its 200 to 300 ohm load line
+Xfeed vcc c1 inductor l=0.60n
 
 * coupling
-* 7 x 7 um, 69 fF: the series arm that steps stage 2's 60 ohm base up to the load line
-XCcouple c1 mid cap_cmim w=6.8u l=6.8u
-* 67 pH trims the base reactance, so stage 2 sees its conjugate
-Xseries mid b2 inductor l=67p
+* 6.4 x 6.4 um, 61 fF: the series arm that steps stage 2's 60 ohm base up to the load line
+XCcouple c1 mid cap_cmim w=6.4u l=6.4u
+* 76 pH trims the base reactance, so stage 2 sees its conjugate
+Xseries mid b2 inductor l=76p
 .ends interstage_match

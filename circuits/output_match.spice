@@ -4,14 +4,14 @@
 .subckt output_match c2 rf_out vcc gnd
 
 * collector feed
-* 0.45 nH to the bypassed supply tunes the stage 2 output and is the shunt arm to 85 ohm
-Xfeed vcc c2 inductor l=0.451n
+* 0.40 nH to the bypassed supply tunes the stage 2 output and is the shunt arm to 85 ohm
+Xfeed vcc c2 inductor l=0.40n
 * 1 kohm across the feed de-Qs it above the band, where the ground return makes the output resistance negative
 XRdamp vcc c2 gnd rppd w=1u l=3.58u
 
 * series arm and DC block
-* 10 x 10 um, 144 fF: 50 ohm up to the 85 ohm load line of 5 dBm at 0.77 V peak
-XCout c2 rf_out cap_cmim w=9.8u l=9.8u
+* 9.65 x 9.65 um, 140 fF: 50 ohm up to the 85 ohm load line of 5 dBm at 0.77 V peak
+XCout c2 rf_out cap_cmim w=9.65u l=9.65u
 
 * pad shunt
 * 1.5 kohm keeps |S22| clear of 1 below the band, where the series MIM leaves the pad open

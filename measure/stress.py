@@ -1,0 +1,38 @@
+# Peak junction stress of the HBTs
+
+import numpy as np
+
+from .waveform import MeasurementError
+
+
+def worst(values, highest=True):
+    """Return the (name, value) pair with the highest or lowest value."""
+    if not values:
+        raise MeasurementError("no values to pick the worst from")
+    pick = max if highest else min
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+def node_voltage(table, node):
+    if node == "0":
+        return np.zeros_like(table["time"])
+    key = f"v({node})"
+    if key not in table:
+        raise MeasurementError(f"no waveform for node {node}")
+    return table[key]
+
+
+def peak_stress(table, devices):
+    """Highest VCE, highest VCB and lowest VCB of each device over the table."""
+    stress = {}
+    for device in devices:
+        collector = node_voltage(table, device.collector)
+        vce = collector - node_voltage(table, device.emitter)
+        vcb = collector - node_voltage(table, device.base)
+        stress[device.name] = {
+            "vce_max": float(np.max(vce)),
+            "vcb_max": float(np.max(vcb)),
+            "vcb_min": float(np.min(vcb)),
+        }
+    return stress
