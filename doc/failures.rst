@@ -48,3 +48,41 @@ Three bench copies on one reference
 The S-parameter bench runs three copies of the amplifier (forward, reverse and load probe). They
 first shared one reference source, so each copy got a third of the current, and S22 read +14 dB.
 Each copy now has its own supply and reference inside a bench subcircuit.
+
+Matches tuned 20% low
+---------------------
+
+The matches were first sized on a linear model of each stage with an ideal bias. In the whole
+amplifier the bias-bus bypasses, the per-cell CB plates and the real follower moved every tuned
+node, and S11 reached its minimum at 16.5 GHz with only -14 dB at 24.125 GHz (sparam, tt). The fix
+was to retune all nine match values on the whole circuit at tt. S11 is now -26.3 dB at tt and
+-21.4 dB or better at every corner.
+
+Cascode-base divider too soft
+-----------------------------
+
+The first divider shifted vcb2 by 55 mV for 100 uA at tt, against 50 mV. Its 456 ohm source and the
+100 ohm isolation added up to 556 ohm. A 1.3 mA divider with a 350 ohm source and 50 ohm isolation
+moves 39.7 mV at tt and at most 43.9 mV at the corners (dcpower).
+
+Follower above BVCEO at a crossing
+----------------------------------
+
+At ff, 125 C and 2.625 V, outside the four sign-off corners but inside the ranges, the follower
+sat at 1.34 V DC and 1.41 V peak at 5 dBm out. A 1 kohm collector rppd dropped too little at
+0.5 mA. With 1.3 kohm the follower sits at 1.21 V DC and 1.30 V peak (hand runs of dcpower and
+compression at that corner).
+
+Transient gain read low
+-----------------------
+
+At 40 steps a cycle, gear integration damped the tuned networks and the transient gain read 0.33 dB
+below the ac S21 at tt. The gain and compression benches now take 80 steps a cycle, and read within
+0.07 dB of it.
+
+PAE search did not converge
+---------------------------
+
+The 1 dB compression point was first searched on the compression in dB, which is convex in the
+drive, and the secant steps crept up to 1.076 dB in six points. The search now runs on the
+logarithm of the compression and converges in three.
