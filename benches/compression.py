@@ -11,7 +11,7 @@ from string import Template
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import netlist, spice, stress  # noqa: E402
+from measure import netlist, report, spice, stress  # noqa: E402
 from measure.drive_search import SearchError, secant_search  # noqa: E402
 from measure.waveform import (  # noqa: E402
     MeasurementError, cycle_mean, dbm, fundamental, read_table, watts)
@@ -219,15 +219,5 @@ def measure_compression(fixture):
     return figures
 
 
-def main():
-    figures = measure_compression(Fixture("compression"))
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.4f}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, SearchError) as error:
-        progress(f"compression: {error}")
-        sys.exit(1)
+    sys.exit(report.emit("compression", lambda: measure_compression(Fixture("compression"))))

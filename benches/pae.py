@@ -4,8 +4,9 @@
 import sys
 
 from compression import TARGET_DBM, Fixture, progress
+from measure import report
 from measure.drive_search import SearchError, compression_level, secant_search
-from measure.waveform import MeasurementError, watts
+from measure.waveform import watts
 
 COMPRESSION_DB = 1.0
 TOLERANCE_DB = 0.05
@@ -48,15 +49,5 @@ def measure_pae(fixture):
     }
 
 
-def main():
-    figures = measure_pae(Fixture("pae"))
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.4f}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, SearchError) as error:
-        progress(f"pae: {error}")
-        sys.exit(1)
+    sys.exit(report.emit("pae", lambda: measure_pae(Fixture("pae"))))

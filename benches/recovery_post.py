@@ -6,32 +6,25 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import report  # noqa: E402
 from measure.spectrum import settle_time  # noqa: E402
-from measure.waveform import MeasurementError, read_table  # noqa: E402
+from measure.waveform import read_table  # noqa: E402
 
 FREQUENCY = 24.125e9
 TOLERANCE = 0.01
 
 
-def main():
+def measure():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        table = read_table(folder / "recovery_wave.txt", ["v(src)", "i(vsupply)"])
-        time, supply = table["time"], table["i(vsupply)"]
+    table = read_table(folder / "recovery_wave.txt", ["v(src)", "i(vsupply)"])
+    time, supply = table["time"], table["i(vsupply)"]
 
-        # supply current after each step
-        edge = 2 / FREQUENCY
-        rise = settle_time(time, -supply, FREQUENCY, 10e-9 + edge, 35e-9, TOLERANCE)
-        fall = settle_time(time, -supply, FREQUENCY, 35e-9 + edge, 60e-9, TOLERANCE)
-    except MeasurementError as error:
-        print(f"recovery_post: {error}", file=sys.stderr)
-        return 1
-
-    print(f"settle_up_ns = {rise * 1e9:.3f}")
-    print(f"settle_down_ns = {fall * 1e9:.3f}")
-    print(f"settle_ns = {max(rise, fall) * 1e9:.3f}")
-    return 0
+    # supply current after each step
+    edge = 2 / FREQUENCY
+    rise = settle_time(time, -supply, FREQUENCY, 10e-9 + edge, 35e-9, TOLERANCE)
+    fall = settle_time(time, -supply, FREQUENCY, 35e-9 + edge, 60e-9, TOLERANCE)
+    return {"settle_up_ns": rise * 1e9, "settle_down_ns": fall * 1e9, "settle_ns": max(rise, fall) * 1e9}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report.emit("recovery_post", measure))
