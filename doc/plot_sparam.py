@@ -1,4 +1,4 @@
-"""S-parameter plot from the sparam bench"""
+# S-parameter plot from the sparam bench
 
 import sys
 from pathlib import Path

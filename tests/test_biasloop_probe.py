@@ -1,4 +1,4 @@
-"""Bias loop probe tests."""
+# Bias loop probe tests
 
 import cmath
 import math
