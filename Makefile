@@ -1,7 +1,7 @@
 # epicascode
 
 CONFIG := signoff/epicascode.toml
-BENCHES := sparam gain dcpower biasloop compression
+BENCHES := sparam gain dcpower biasloop compression kick
 PYTHON ?= python3
 
 .PHONY: all deps typical test check signoff clean

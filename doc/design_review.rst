@@ -142,9 +142,13 @@ Second review of the plan
      - medium
      - Two cascodes make S12 almost zero, so mu is near 1/abs(S22) and cannot show an oscillation
        between the stages.
-     - The gain transient prints the largest tone unrelated to the drive.
-     - gain_spur, a project row of at most -40 dBc at every corner: -93 dBc at every corner. The two-sided
-       reflection check at the interstage node is not built and stands in the pending list.
+     - The gain transient prints the largest tone unrelated to the drive, and a kicked transient
+       shows that a 2 ps pulse at the stage 2 base, and one at its collector, ring down. A pole of
+       the interstage loop in the right half-plane would make either grow.
+     - gain_spur, a project row of at most -40 dBc at every corner: -93 dBc at every corner.
+       interstage_ring and output_ring, project rows of at most -40 dB at every corner: -58.6 dB
+       worst (slow_hot). A scratch tank with negative resistance reads +1971 dB on the same measures,
+       and with positive resistance -1973 dB.
    * - S3
      - medium
      - Rows judged at the centre trim code miss the bias that the controller uses at the temperature

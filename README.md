@@ -57,6 +57,8 @@ The project adds rows of its own, from the same runs:
 |---|---|---|---|---|
 | compression_mismatch | at most 1 dB, 20 seeds at tt | 0.37 dB | compression | met |
 | gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.0 dBc | gain | met at every corner |
+| interstage_ring | at most -40 dB, 4 ns after a kick at the stage 2 base | -58.6 dB, slow_hot | kick | met at every corner |
+| output_ring | at most -40 dB, 4 ns after a kick at the stage 2 collector | -58.1 dB, slow_hot | kick | met at every corner |
 | ce_vce_stress | at most 1.4 V (BVCEO) | 1.14 V, fast_cold | compression | met at every corner |
 | cb_vcb_stress | at most 3.8 V (BVCBO) | 1.40 V, fast_cold | compression | met at every corner |
 | stage2_cb_headroom | at least -0.3 V | -0.23 V, fast_cold | compression | met at every corner |
