@@ -17,7 +17,7 @@ XRcoll vcc fcoll gndb rppd w=1u l=4.73u
 XRpull follow gndb gndb rppd w=1u l=7.8u
 
 * feed resistors
-* The follower output leaves at port follow and the replica feed enters at port feed. The core joins
+* The follower output leaves at port follow and the replica feed enters at port feed. The top joins
 * them, and the biasloop testbench opens the mirror loop there.
 * 500, 125 and 50 ohm scale 1 : 1/4 : 1/10 with the cell count, so each base sees the replica's drop
 XRfeedref feed rfeed gndb rppd w=0.5u l=0.692u
