@@ -50,7 +50,8 @@ let power_mw = power[last]
 print power_mw
 
 * stage currents
-* each stage's collectors draw through one feed inductor, so its branch current is the stage total
+* each stage's collectors draw through one feed inductor, so its branch current is the stage total;
+* stage 2 reads about 0.45% low, the share that the 1 kohm output damping resistor carries
 let feed1 = i(l.xmain.xdut.xamplifier.xinterstage.xfeed.lcoil)
 let feed2 = i(l.xmain.xdut.xamplifier.xoutput.xfeed.lcoil)
 let stage1_ma = 1000*feed1[last]
