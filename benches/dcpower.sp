@@ -1,28 +1,17 @@
 * epicascode DC power and bias
 
 .include ../circuits/epicascode.spice
+.include fixture.spice
 
 .param vdd=2.5
-
-* supply, reference and amplifier
-* 0.1 ohm and 0.5 nH of package and bond wire, a 1.25 mA bench reference with 100 kohm and 0.1 pF,
-* and both RF ports through 50 ohm to ground
-.subckt rig vsup
-Rsupply vsup vsup1 0.1
-Lsupply vsup1 vcc 0.5n
-Iref vcc iref 1.25m
-Rref vcc iref 100k
-Cref vcc iref 0.1p
-Rsource in 0 50
-Rload out 0 50
-Xdut in out iref vcc 0 epicascode
-.ends rig
 
 * amplifier
 * The load at vcb2 is stepped by alter rather than given to other copies, because every copy draws
 * its own mismatch and the shift would then include the spread between copies.
 Vmain vmain 0 {vdd}
-Xmain vmain rig
+Rsource in 0 50
+Rload out 0 50
+Xmain in out vmain fixture
 Iload xmain.xdut.xamplifier.xcore.vcb2 0 dc 0
 
 * resistor calibration

@@ -1,6 +1,7 @@
 * epicascode bias recovery
 
 .include ../circuits/epicascode.spice
+.include fixture.spice
 
 .param vdd=2.5
 .param freq=24.125e9
@@ -13,16 +14,7 @@
 .param edge={2/freq}
 
 * supply
-* 0.1 ohm and 0.5 nH of package and bond wire
 Vsupply vsup 0 {vdd}
-Rsupply vsup vsup1 0.1
-Lsupply vsup1 vcc 0.5n
-
-* reference current
-* bench source: 1.25 mA with 100 kohm and 0.1 pF
-Iref vcc iref 1.25m
-Rref vcc iref 100k
-Cref vcc iref 0.1p
 
 * 50 ohm source and load
 * the envelope is a PWL control that an ideal multiplier applies to the carrier, outside the amplifier
@@ -31,7 +23,7 @@ Bsource src 0 v={v(envelope)*sin(2*3.14159265358979*freq*time)}
 Rsource src in 50
 Rload out 0 50
 
-Xdut in out iref vcc 0 epicascode
+Xamplifier in out vsup fixture
 
 .control
 set num_threads=1

@@ -1,20 +1,12 @@
 * epicascode S-parameters
 
 .include ../circuits/epicascode.spice
+.include fixture.spice
 
 .param vdd=2.5
 
-* supply, reference and amplifier
-* 0.1 ohm and 0.5 nH of package and bond wire; a 1.25 mA bench reference with 100 kohm and 0.1 pF
-.subckt rig in out
+* supply
 Vsupply vsup 0 {vdd}
-Rsupply vsup vsup1 0.1
-Lsupply vsup1 vcc 0.5n
-Iref vcc iref 1.25m
-Rref vcc iref 100k
-Cref vcc iref 0.1p
-Xdut in out iref vcc 0 epicascode
-.ends rig
 
 * ports
 * ngspice's sp analysis crashes on this circuit, so the waves come from ac runs of three copies:
@@ -22,16 +14,16 @@ Xdut in out iref vcc 0 epicascode
 V1 src1 0 dc 0 ac 1
 R1 src1 in 50
 R2 out 0 50
-Xfwd in out rig
+Xfwd in out vsup fixture
 
 R3 in_r 0 50
 V4 src4 0 dc 0 ac 1
 R4 src4 out_r 50
-Xrev in_r out_r rig
+Xrev in_r out_r vsup fixture
 
 R5 in_p 0 50
 R6 out_p 0 50
-Xprobe in_p out_p rig
+Xprobe in_p out_p vsup fixture
 Iprobe 0 xprobe.xdut.xamplifier.c1 dc 0 ac 1
 
 .control
