@@ -1,5 +1,6 @@
 * epicascode bias loop stability
 
+.include ../circuits/epicascode_core.spice
 .include ../circuits/epicascode.spice
 
 .param vdd=2.5

@@ -2,24 +2,24 @@
 # Gain compression at 5 dBm output
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
-from string import Template
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import netlist, report, spice, stress  # noqa: E402
-from measure.drive_search import SearchError, secant_search  # noqa: E402
-from measure.waveform import (  # noqa: E402
-    MeasurementError, cycle_mean, dbm, fundamental, read_table, watts)
+from measure import report, stress  # noqa: E402
+from measure.drive_search import secant_search  # noqa: E402
+from measure.testbench import TOP, AmplifierBench, progress  # noqa: E402
+from measure.waveform import MeasurementError, cycle_mean, dbm, fundamental, watts  # noqa: E402
 
 FREQUENCY = 24.125e9
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
-SETTLE_TIME = 15e-9
+# Measure 3 ns after the drive starts. The bias settles within 1% in 1.3 ns (recovery bench), and
+# 15 ns read within 0.0015 dB of 3 ns at all four corners.
+SETTLE_TIME = 3e-9
 CYCLES = 10
 
 # Take 80 steps a cycle. Gear integration damps the tuned networks and reads
@@ -33,13 +33,7 @@ TOLERANCE_DB = 0.05
 MAX_POINTS = 4
 
 TEMPLATE = ROOT / "benches" / "compression_point.sp.in"
-TOP = ROOT / "circuits" / "epicascode.spice"
-CORE = "epicascode_core"
 STAGE_PORTS = {"stage1": "c1", "stage2": "c2"}
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
 
 
 @dataclass
@@ -52,74 +46,25 @@ class Point:
     stress: dict
 
 
-class Fixture:
+class Fixture(AmplifierBench):
     """The 50 ohm testbench around epicascode, one transient per drive level."""
 
     def __init__(self, prefix, top=TOP):
-        self.prefix = prefix
-        self.top = Path(top).resolve()
-        self.header = Path(self._environment("SIGNOFF_HEADER"))
-        self.netlist = Path(self._environment("SIGNOFF_NETLIST"))
-        self.folder = Path(self._environment("SIGNOFF_DIR"))
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.environment = spice.prepare(self.folder)
-        self.count = 0
-
-        # list the HBTs, the netlist's cells first as ngspice keeps them
-        subcircuits = netlist.read_subcircuits([self.netlist, self.top])
-        instances = {}
-        self.devices = netlist.flatten_hbts(
-            subcircuits, "epicascode", "xdut", ["rf_in", "rf_out", "iref", "vcc", "0"], instances)
-
-        # find each stage's collector net at the core's ports
-        cores = [mapping for name, mapping in instances.values() if name == CORE]
-        if len(cores) != 1:
-            raise MeasurementError(f"{len(cores)} instances of {CORE}, expected one")
-        self.stage_collectors = {stage: cores[0][port] for stage, port in STAGE_PORTS.items()}
-        progress(f"{len(self.devices)} HBTs: "
-                 f"{sum(d.role == 'ce' for d in self.devices)} CE, "
-                 f"{sum(d.role == 'cb' for d in self.devices)} CB")
-
-        nodes = {"rf_in", "rf_out", "src", "vsup"}
-        for device in self.devices:
-            nodes.update((device.collector, device.base, device.emitter))
-        nodes.discard("0")
-        self.vectors = [f"v({node})" for node in sorted(nodes)] + ["i(vsupply)"]
-
-    @staticmethod
-    def _environment(name):
-        value = os.environ.get(name)
-        if not value:
-            raise MeasurementError(f"{name} is not set")
-        return value
+        super().__init__(prefix, top, extra_nodes=("rf_in", "rf_out", "src", "vsup"))
+        self.stage_collectors = {stage: self.core_ports[port] for stage, port in STAGE_PORTS.items()}
 
     def point(self, drive_dbm):
-        self.count += 1
-        name = f"{self.prefix}{self.count}"
         period = 1.0 / FREQUENCY
         amplitude = math.sqrt(8 * SOURCE_OHMS * watts(drive_dbm))
-
-        # write and run the deck
-        deck = self.folder / f"{name}.sp"
-        data = self.folder / f"{name}.txt"
-        deck.write_text(Template(TEMPLATE.read_text()).substitute(
+        name, table = self.simulate(
+            TEMPLATE,
             drive=f"{drive_dbm:.3f}",
-            header=self.header.resolve(),
-            netlist=self.netlist.resolve(),
-            top=self.top,
             amplitude=f"{amplitude:.6e}",
             frequency=f"{FREQUENCY:.6e}",
             source_ohms=f"{SOURCE_OHMS:g}",
             load_ohms=f"{LOAD_OHMS:g}",
-            vectors=" ".join(self.vectors),
             step=f"{period / STEPS_PER_CYCLE:.6e}",
-            stop=f"{SETTLE_TIME + (CYCLES + 0.5) * period:.6e}",
-            data=data.name))
-        if data.exists():
-            data.unlink()
-        spice.run(deck, self.environment)
-        table = read_table(data, self.vectors)
-        data.unlink()
+            stop=f"{SETTLE_TIME + (CYCLES + 0.5) * period:.6e}")
 
         # measure output, input and supply over whole cycles
         time = table["time"]
@@ -168,14 +113,10 @@ def stress_figures(point, devices, stage_collectors):
             {device.name: point.stress[device.name][key] for device in chosen}, highest)
         return value, name
 
-    unheld = [d for d in devices if d.role != "cb"]
     common_base = [d for d in devices if d.role == "cb"]
-    figures = {
-        "ce_vce_max_v": pick("vce_max", unheld),
-        "cb_vcb_max_v": pick("vcb_max", common_base),
-        "vce_max_v": pick("vce_max", devices),
-        "vcb_max_v": pick("vcb_max", devices),
-    }
+    figures = stress.rated_stress(point.stress, devices)
+    figures["vce_max_v"] = pick("vce_max", devices)
+    figures["vcb_max_v"] = pick("vcb_max", devices)
     for stage, collector in stage_collectors.items():
         chosen = [d for d in common_base if d.collector == collector]
         if not chosen:

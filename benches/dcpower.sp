@@ -1,5 +1,6 @@
 * epicascode DC power and bias
 
+.include ../circuits/epicascode_core.spice
 .include ../circuits/epicascode.spice
 .include fixture.spice
 

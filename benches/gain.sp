@@ -1,5 +1,6 @@
 * epicascode transient gain
 
+.include ../circuits/epicascode_core.spice
 .include ../circuits/epicascode.spice
 .include fixture.spice
 

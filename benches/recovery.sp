@@ -1,5 +1,6 @@
 * epicascode bias recovery
 
+.include ../circuits/epicascode_core.spice
 .include ../circuits/epicascode.spice
 .include fixture.spice
 

@@ -1,5 +1,6 @@
 * epicascode S-parameters
 
+.include ../circuits/epicascode_core.spice
 .include ../circuits/epicascode.spice
 .include fixture.spice
 

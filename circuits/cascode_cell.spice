@@ -1,21 +1,26 @@
 * npn13G2 cascode cell
-.subckt cascode_cell b c bias vcb gnd
+.subckt cascode_cell b c bias vcb gnd sub
 
 * cascode pair
 * Nx = 1 at 1.25 mA sits near peak fT and far below ICMAX 3.5 mA
-XQce mid b emit gnd npn13G2 Nx=1
+XQce mid b emit sub npn13G2 Nx=1
 * the CB takes the swing so the CE stays below BVCEO
-XQcb c vcb mid gnd npn13G2 Nx=1
+XQcb c cbase mid sub npn13G2 Nx=1
+
+* CB base damping
+* 150 ohm in series with each CB base damps the bypass plate's own inductance and the shared return,
+* which made the output resistance negative near 180 GHz; at 24 GHz the base current is small
+XRcbbase vcb cbase sub rppd w=4u l=2u
 
 * emitter degeneration
 * 50 ohm sets gm near 1/RE, so gain and match move little over temperature and process
-XRemitter emit gnd gnd rppd w=4u l=0.5u
+XRemitter emit gnd sub rppd w=4u l=0.5u
 
 * base feed
 * 300 ohm, equal to the replica's, so each cell copies its current; in parallel they de-Q the base
-XRballast bias b gnd rppd w=1u l=0.88u
+XRballast bias b sub rppd w=1u l=0.88u
 
 * wire loads
 * 3 um Metal1 strap, 0.4 um wide, CE collector to CB emitter: 0.04 fF area, 0.27 fF fringe
-XCmid mid gnd cparasitic c=0.3f
+XCmid mid sub cparasitic c=0.3f
 .ends cascode_cell

@@ -3,7 +3,9 @@
 .include interstage_match.spice
 .include output_match.spice
 .include ground_return.spice
-.include epicascode_core.spice
+
+* The core is not included here. A deck includes its schematic, and a bench script the sign-off
+* netlist, ahead of this file, because ngspice keeps the first of two definitions.
 
 .subckt epicascode rf_in rf_out iref vcc gnd
 Xamplifier rf_in rf_out iref vcc gnd follow follow epicascode_open
@@ -20,7 +22,7 @@ Xinterstage c1 b2 vcc interstage_match
 Xoutput c2 rf_out vcc gnd output_match
 
 * core
-Xcore b1 c1 b2 c2 iref vcc gnd1 gnd2 gndb follow feed epicascode_core
+Xcore b1 c1 b2 c2 iref vcc gnd1 gnd2 gndb sub follow feed epicascode_core
 
 * ground returns
 * each emitter goes straight down to the TopMetal plane; 5 pH covers the via stacks in parallel and about 10 um of plane
@@ -28,6 +30,9 @@ Xreturn1 gnd1 gnd ground_return l=5p
 Xreturn2 gnd2 gnd ground_return l=5p
 * the bias ground carries no RF, 30 um of strap
 Xreturnb gndb gnd ground_return l=17p
+* every substrate tie of the core leaves on sub; 3 pH is the ptap ring on via stacks to the plane,
+* and at 10 pH the substrate coupling alone takes mu below 1 near 115 GHz at fast_cold
+Xreturns sub gnd ground_return l=3p
 
 * supply decoupling
 * 2 x 4 pF beside the feed inductors, 1.7 ohm at 24 GHz

@@ -17,4 +17,10 @@ XCblock rf_in mid cap_cmim w=35u l=35u
 Xseries mid b1 inductor l=0.253n
 * 4.1 x 4.1 um, 25 fF
 XCshunt b1 gnd cap_cmim w=4.1u l=4.1u
+
+* absorber
+* 50 ohm on an 18 fF MIM loads the pad above 100 GHz, where the input is otherwise a pure reactance and
+* any reverse transmission pulls the stability factor below 1; at 24 GHz it draws 0.05 dB
+XRabsorb rf_in absorb gnd rppd w=4u l=0.5u
+XCabsorb absorb gnd cap_cmim w=3.5u l=3.5u
 .ends input_match

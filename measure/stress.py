@@ -36,3 +36,15 @@ def peak_stress(table, devices):
             "vcb_min": float(np.min(vcb)),
         }
     return stress
+
+
+def rated_stress(peaks, devices):
+    """Worst peak VCE of the HBTs whose base is not held and worst peak VCB of the CB devices."""
+    def pick(key, chosen):
+        name, value = worst({device.name: peaks[device.name][key] for device in chosen})
+        return value, name
+
+    return {
+        "ce_vce_max_v": pick("vce_max", [d for d in devices if d.role != "cb"]),
+        "cb_vcb_max_v": pick("vcb_max", [d for d in devices if d.role == "cb"]),
+    }

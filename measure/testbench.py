@@ -1,0 +1,90 @@
+# Transient testbench around the whole amplifier
+
+import os
+import sys
+from pathlib import Path
+from string import Template
+
+from . import netlist, spice
+from .waveform import MeasurementError, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "epicascode.spice"
+CORE = "epicascode_core"
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+class AmplifierBench:
+    """epicascode as instance xdut of a deck template, with every HBT listed by role."""
+
+    def __init__(self, prefix, top=TOP, extra_nodes=()):
+        self.prefix = prefix
+        self.top = Path(top).resolve()
+        self.header = Path(environment("SIGNOFF_HEADER"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.environment = spice.prepare(self.folder)
+        self.count = 0
+
+        # The core must come from the netlist alone, because ngspice keeps the first of two
+        # definitions and only warns.
+        if CORE in netlist.read_subcircuits([self.top]):
+            raise MeasurementError(f"{self.top} defines {CORE} again")
+        subcircuits = netlist.read_subcircuits([self.netlist, self.top])
+        if CORE not in subcircuits:
+            raise MeasurementError(f"{self.netlist} has no {CORE}")
+        titles = []
+        for line in self.netlist.read_text().splitlines():
+            if not line.startswith("*"):
+                break
+            titles.append(line.lstrip("* ").strip())
+        progress(f"netlist: {self.netlist.resolve()} ({'; '.join(titles)})")
+
+        # list the HBTs
+        instances = {}
+        self.devices = netlist.flatten_hbts(
+            subcircuits, "epicascode", "xdut", ["rf_in", "rf_out", "iref", "vcc", "0"], instances)
+        cores = [mapping for name, mapping in instances.values() if name == CORE]
+        if len(cores) != 1:
+            raise MeasurementError(f"{len(cores)} instances of {CORE}, expected one")
+        self.core_ports = cores[0]
+        progress(f"{len(self.devices)} HBTs: "
+                 f"{sum(d.role == 'ce' for d in self.devices)} CE, "
+                 f"{sum(d.role == 'cb' for d in self.devices)} CB")
+
+        nodes = set(extra_nodes)
+        for device in self.devices:
+            nodes.update((device.collector, device.base, device.emitter))
+        nodes.discard("0")
+        self.vectors = [f"v({node})" for node in sorted(nodes)] + ["i(vsupply)"]
+
+    def simulate(self, template, **values):
+        """Write one deck from the template, run it and return its table."""
+        self.count += 1
+        name = f"{self.prefix}{self.count}"
+        deck = self.folder / f"{name}.sp"
+        data = self.folder / f"{name}.txt"
+        deck.write_text(Template(Path(template).read_text()).substitute(
+            header=self.header.resolve(),
+            netlist=self.netlist.resolve(),
+            top=self.top,
+            vectors=" ".join(self.vectors),
+            data=data.name,
+            **values))
+        if data.exists():
+            data.unlink()
+        spice.run(deck, self.environment)
+        table = read_table(data, self.vectors)
+        data.unlink()
+        return name, table
