@@ -4,7 +4,11 @@ CONFIG := signoff/epicascode.toml
 BENCHES := sparam gain dcpower biasloop compression kick
 PYTHON ?= python3
 
-.PHONY: all deps typical test check signoff clean
+CROSSINGS := fast_hot_low hbt_slow_passive_fast_hot hbt_fast_passive_slow_cold
+CROSSING_BENCHES := sparam wideband dcpower compression biasloop powerup
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).txt))
+
+.PHONY: all deps typical test check signoff crossings match-loss clean
 
 all: deps typical
 
@@ -34,6 +38,19 @@ signoff:
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Crossings of the ranges, outside CI; a row missed there is printed, not fatal
+crossings: $(CROSSING_RUNS)
+	@for run in $(CROSSING_RUNS); do echo "== $$run"; grep -v "^Not a sign-off" $$run; done
+
+build/crossings/%.txt:
+	@mkdir -p $(dir $@)
+	-signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--samples 0 --out build/crossings/$* > $@ 2>&1
+
+# Loss of each matching network at tt
+match-loss:
+	signoff sim $(CONFIG) matchloss --corner tt --samples 0
 
 clean:
 	rm -rf build
