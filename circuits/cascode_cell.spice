@@ -19,8 +19,4 @@ XRemitter emit gnd sub rppd w=4u l=0.5u
 * base feed
 * 300 ohm, equal to the replica's, so each cell copies its current; in parallel they de-Q the base
 XRballast bias b sub rppd w=1u l=0.88u
-
-* wire loads
-* 3 um Metal1 strap, 0.4 um wide, CE collector to CB emitter: 0.04 fF area, 0.27 fF fringe
-XCmid mid sub cparasitic c=0.3f
 .ends cascode_cell

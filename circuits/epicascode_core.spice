@@ -13,11 +13,4 @@ Xstage2 b2 c2 bias2 vcb2 gnd2 sub stage2
 * vbias feeds the bias block alone, so a power-down switch can cut it with the reference and leave no
 * follower with its full supply across it
 Xbias iref bias1 bias2 vcb1 vcb2 vbias gndb sub follow feed bias
-
-* wire loads
-* bias and cascode base lines, 40 um of 1 um Metal2 each
-XCwire1 bias1 gndb cparasitic c=3f
-XCwire2 bias2 gndb cparasitic c=3f
-XCwire3 vcb1 gndb cparasitic c=3f
-XCwire4 vcb2 gndb cparasitic c=3f
 .ends epicascode_core

@@ -16,4 +16,10 @@ XCout c2 rf_out cap_cmim w=9.65u l=9.65u
 * pad shunt
 * 1.5 kohm keeps |S22| clear of 1 below the band, where the series MIM leaves the pad open
 XRpad rf_out gnd gnd rppd w=1u l=5.5u
+
+* absorber
+* 50 ohm on an 18 fF MIM loads the pad above 100 GHz; with it the output stays stable up to 10 pH on
+* the substrate return, where 6 pH alone gave mu 0.986 at 136 GHz at a fast-HBT, slow-passive crossing
+XRabsorb rf_out absorb gnd rppd w=4u l=0.5u
+XCabsorb absorb gnd cap_cmim w=3.5u l=3.5u
 .ends output_match

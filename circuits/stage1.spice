@@ -20,9 +20,4 @@ XCbypass4 vcb1 gnd1 sub cap_rfcmim w=10u l=10u wfeed=5u
 * bias bus bypass
 * 18 x 18 um, 0.5 pF: holds the bias bus at RF ground, so the ballasts load the base and no RF reaches the follower
 XCbias bias1 gnd1 cap_cmim w=18u l=18u
-
-* wire loads
-* base and collector buses, 30 um of 2 um Metal2 each
-XCbase b1 sub cparasitic c=4f
-XCcoll c1 sub cparasitic c=4f
 .ends stage1

@@ -32,9 +32,4 @@ XCbypass10 vcb2 gnd2 sub cap_rfcmim w=10u l=10u wfeed=5u
 * bias bus bypass
 * 26 x 26 um, 1 pF against the 30 ohm of ten ballasts in parallel
 XCbias bias2 gnd2 cap_cmim w=26u l=26u
-
-* wire loads
-* base and collector buses, 70 um of 3 um Metal2 each
-XCbase b2 sub cparasitic c=9f
-XCcoll c2 sub cparasitic c=9f
 .ends stage2
