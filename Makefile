@@ -3,18 +3,23 @@
 CONFIG := signoff/epicascode.toml
 BENCHES := sparam gain dcpower biasloop compression kick
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 
 CROSSINGS := fast_hot_low hbt_slow_passive_fast_hot hbt_fast_passive_slow_cold
 CROSSING_BENCHES := sparam wideband dcpower compression biasloop powerup
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all deps typical test check signoff crossings match-loss clean
+.PHONY: all deps layout typical test check signoff crossings match-loss clean
 
-all: deps typical
+all: deps layout typical
 
 # Python packages
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
+
+# Drawn core
+layout:
+	$(PYTHON_EXE) layout/core.py
 
 # Typical-corner benches and the results table
 typical:
@@ -30,7 +35,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # What CI runs
-check: deps test signoff
+check: deps layout test signoff
 
 signoff:
 	@for config in signoff/*.toml; do \
