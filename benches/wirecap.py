@@ -10,15 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import report, wirecap  # noqa: E402
+from measure.testbench import progress  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 
 CELL = "epicascode_core"
 LAYOUT = ROOT / "build" / "gds" / f"{CELL}.gds"
 NODE_LIST = ROOT / "build" / "gds" / f"{CELL}.nodes.json"
-
-
-def progress(message):
-    print(message, file=sys.stderr, flush=True)
 
 
 def read_node_list(path):
