@@ -9,7 +9,7 @@ CROSSINGS := fast_hot_low hbt_slow_passive_fast_hot hbt_fast_passive_slow_cold
 CROSSING_BENCHES := sparam wideband dcpower compression biasloop powerup
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all deps layout typical test check signoff crossings match-loss clean
+.PHONY: all deps layout picture typical test check signoff crossings match-loss clean
 
 all: deps layout typical
 
@@ -20,6 +20,10 @@ deps:
 # Drawn core
 layout:
 	$(PYTHON_EXE) layout/core.py
+
+# Picture of the drawn core for the documents
+picture: layout
+	$(PYTHON_EXE) layout/picture.py
 
 # Typical-corner benches and the results table
 typical:
