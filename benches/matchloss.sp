@@ -17,8 +17,8 @@ Vb2 b2 b2core 0
 Xoutput c2 rf_out vcc gnd output_match
 Vc2 c2core c2 0
 Xcore b1core c1core b2core c2core iref vcc gnd1 gnd2 gndb sub follow follow epicascode_core
-Xreturn1 gnd1 gnd ground_return l=5p
-Xreturn2 gnd2 gnd ground_return l=5p
+Xreturn1 gnd1 gnd ground_return l=12.5p
+Xreturn2 gnd2 gnd ground_return l=10.3p
 Xreturnb gndb gnd ground_return l=17p
 Xreturns sub gnd ground_return l=3p
 XCdecouple1 vcc gnd cap_cmim w=52u l=52u

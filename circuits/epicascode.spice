@@ -25,13 +25,14 @@ Xoutput c2 rf_out vcc gnd output_match
 Xcore b1 c1 b2 c2 iref vcc gnd1 gnd2 gndb sub follow feed epicascode_core
 
 * ground returns
-* each emitter goes straight down to the TopMetal plane; 5 pH covers the via stacks in parallel and about 10 um of plane
-Xreturn1 gnd1 gnd ground_return l=5p
-Xreturn2 gnd2 gnd ground_return l=5p
+* the drawn core's estimates (layout/returns.py): each emitter drops through three via stacks to a
+* TopMetal1 strap that runs along its row to the core's edge
+Xreturn1 gnd1 gnd ground_return l=12.5p
+Xreturn2 gnd2 gnd ground_return l=10.3p
 * the bias ground carries no RF, 30 um of strap
 Xreturnb gndb gnd ground_return l=17p
-* every substrate tie of the core leaves on sub; 3 pH is the ptap ring on via stacks to the plane,
-* and at 10 pH the substrate coupling alone takes mu below 1 near 115 GHz at fast_cold
+* Every substrate tie of the core leaves on sub. At 10 pH on its own the substrate coupling took mu
+* below 1 near 115 GHz at fast_cold, before the output absorber, so the ties are meshed densely.
 Xreturns sub gnd ground_return l=3p
 
 * supply decoupling

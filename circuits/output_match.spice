@@ -4,8 +4,9 @@
 .subckt output_match c2 rf_out vcc gnd
 
 * collector feed
-* 0.40 nH to the bypassed supply tunes the stage 2 output and is the shunt arm to 85 ohm
-Xfeed vcc c2 inductor l=0.40n
+* 0.36 nH to the bypassed supply tunes the stage 2 output and its 33 fF of drawn bus, and is the shunt
+* arm to 85 ohm
+Xfeed vcc c2 inductor l=0.36n
 * 1 kohm across the feed de-Qs it above the band, where the ground return makes the output resistance negative
 XRdamp vcc c2 gnd rppd w=1u l=3.58u
 

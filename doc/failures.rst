@@ -86,3 +86,40 @@ PAE search did not converge
 The 1 dB compression point was first searched on the compression in dB, which is convex in the
 drive, and the secant steps crept up to 1.076 dB in six points. The search now runs on the
 logarithm of the compression and converges in three.
+
+Stability factor below 1 near 180 GHz
+-------------------------------------
+
+A sweep to 300 GHz gave mu 0.070 at 181.7 GHz at fast_cold, with abs(S22) up to 1.124 and abs(S11)
+0.9998 there (wideband bench, schematic). Into 1 ohm and 20 pH at rf_out the amplifier oscillated
+and the kicked collector still rang at full swing 4 ns later (ring -0.28 dB, kick bench). There were
+two causes. The CB bases sat on their bypass plates, whose model holds about 8 pH, with the
+substrate terminals on the stage returns, so the output resistance went negative near 180 GHz. The
+input network above 100 GHz is a pure reactance, so even the small reverse transmission there pulled
+mu below 1. The fix is a 150 ohm rppd in series with every CB base, the substrate on a port of its
+own, and a 50 ohm rppd on an 18 fF MIM at the input pad. At fast_cold mu is now 1.078 from 1 to
+300 GHz and the near-short ring is -77.7 dB.
+
+Substrate return on a long strap
+--------------------------------
+
+The first cut of the substrate port returned through 17 pH, as the bias ground does. Its
+collector-substrate coupling then made the output negative near 93 GHz, with mu 0.84 at fast_cold.
+The substrate return was swept at fast_cold: mu is 1.08 at 1 pH, 1.07 at 3 pH, 1.03 at 5 pH and
+0.94 at 10 pH. The top now models 3 pH, which the drawn ptap1 ring and its via stacks must meet.
+
+Substrate return at twice its value
+-----------------------------------
+
+At the crossing of fast HBTs with slow passives (-40 C, 2.625 V), a substrate return of 6 pH, twice
+the modelled 3 pH, gave mu 0.986 at 136 GHz. A second absorber at the output pad, 50 ohm on
+18 fF like the input's, damps that mode. mu then stays at 1.064 or above at that crossing up to
+10 pH of substrate return (wideband bench with the return edited, schematic).
+
+Follower above BVCEO at power-up
+--------------------------------
+
+A 1 ns ramp of the supply and the reference took the emitter follower to VCE 1.80 V at fast_cold
+(powerup bench, schematic). The 0.5 pF on iref holds the follower off while its collector rises with
+the supply through 1.3 kohm. A 2 pF MIM from the follower collector to the bias ground holds the
+collector for about 2.6 ns, and the peak is now 1.01 V.
