@@ -12,6 +12,9 @@ from measure.waveform import read_table  # noqa: E402
 
 FREQUENCY = 24.125e9
 TOLERANCE = 0.01
+STEP_UP = 3e-9
+STEP_DOWN = 15e-9
+STOP = 27e-9
 
 
 def measure():
@@ -21,8 +24,8 @@ def measure():
 
     # supply current after each step
     edge = 2 / FREQUENCY
-    rise = settle_time(time, -supply, FREQUENCY, 10e-9 + edge, 35e-9, TOLERANCE)
-    fall = settle_time(time, -supply, FREQUENCY, 35e-9 + edge, 60e-9, TOLERANCE)
+    rise = settle_time(time, -supply, FREQUENCY, STEP_UP + edge, STEP_DOWN, TOLERANCE)
+    fall = settle_time(time, -supply, FREQUENCY, STEP_DOWN + edge, STOP, TOLERANCE)
     return {"settle_up_ns": rise * 1e9, "settle_down_ns": fall * 1e9, "settle_ns": max(rise, fall) * 1e9}
 
 
