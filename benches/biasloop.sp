@@ -36,17 +36,16 @@ Iinject 0 feed_i dc 0 ac 1
 set num_threads=1
 
 * check the operating point
-* the replica's 50 ohm emitter resistor carries about 63 mV at 1.25 mA
+* stage 2 draws about 12.5 mA through its feed inductor when the mirror is working
 op
-let replica_emitter = v(xvoltage.xamplifier.xcore.xbias.xreplica.emit) - v(xvoltage.xamplifier.gndb)
-let replica_emitter_mv = 1000*replica_emitter
-print replica_emitter_mv
-if replica_emitter_mv < 30
-  echo error: replica emitter at $&replica_emitter_mv mV, the operating point is wrong
+let stage2_ma = 1000*i(l.xvoltage.xamplifier.xoutput.xfeed.lcoil)
+print stage2_ma
+if stage2_ma < 10
+  echo error: stage 2 draws $&stage2_ma mA, the operating point is wrong
   quit 1
 end
-if replica_emitter_mv > 125
-  echo error: replica emitter at $&replica_emitter_mv mV, the operating point is wrong
+if stage2_ma > 15
+  echo error: stage 2 draws $&stage2_ma mA, the operating point is wrong
   quit 1
 end
 

@@ -19,8 +19,8 @@ Xseries mid b1 inductor l=0.253n
 XCshunt b1 gnd cap_cmim w=4.1u l=4.1u
 
 * absorber
-* 50 ohm on an 18 fF MIM loads the pad above 100 GHz, where the input is otherwise a pure reactance and
-* any reverse transmission pulls the stability factor below 1; at 24 GHz it draws 0.05 dB
+* 50 ohm on an 18 fF MIM loads the pad above 100 GHz, where the input is otherwise nearly a pure
+* reactance that leaves no margin in mu for reverse transmission; at 24 GHz it draws 0.08 dB
 XRabsorb rf_in absorb gnd rppd w=4u l=0.5u
 XCabsorb absorb gnd cap_cmim w=3.5u l=3.5u
 .ends input_match

@@ -7,7 +7,7 @@
 * 0.36 nH to the bypassed supply tunes the stage 2 output and its 33 fF of drawn bus, and is the shunt
 * arm to 85 ohm
 Xfeed vcc c2 inductor l=0.36n
-* 1 kohm across the feed de-Qs it above the band, where the ground return makes the output resistance negative
+* 1 kohm across the feed de-Qs it, for margin in mu should the substrate return be longer than drawn
 XRdamp vcc c2 gnd rppd w=1u l=3.58u
 
 * series arm and DC block

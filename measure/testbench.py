@@ -55,10 +55,10 @@ class AmplifierBench:
         instances = {}
         self.devices = netlist.flatten_hbts(
             subcircuits, "epicascode", "xdut", ["rf_in", "rf_out", "iref", "vcc", "0"], instances)
-        cores = [mapping for name, mapping in instances.values() if name == CORE]
+        cores = [(path, mapping) for path, (name, mapping) in instances.items() if name == CORE]
         if len(cores) != 1:
             raise MeasurementError(f"{len(cores)} instances of {CORE}, expected one")
-        self.core_ports = cores[0]
+        self.core_path, self.core_ports = cores[0]
         progress(f"{len(self.devices)} HBTs: "
                  f"{sum(d.role == 'ce' for d in self.devices)} CE, "
                  f"{sum(d.role == 'cb' for d in self.devices)} CB")
@@ -68,6 +68,10 @@ class AmplifierBench:
             nodes.update((device.collector, device.base, device.emitter))
         nodes.discard("0")
         self.vectors = [f"v({node})" for node in sorted(nodes)] + ["i(vsupply)"]
+
+    def core_net(self, name):
+        """A net of the core by its schematic name: a port's outside net, or an inner net of the core's own level."""
+        return self.core_ports.get(name, f"{self.core_path}.{name}")
 
     def simulate(self, template, **values):
         """Write one deck from the template, run it and return its table."""
