@@ -5,11 +5,11 @@ BENCHES := sparam gain dcpower biasloop compression kick
 PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
-CROSSINGS := fast_hot_low hbt_slow_passive_fast_hot hbt_fast_passive_slow_cold
+CROSSINGS := fast_hot_low fast_hot_high hbt_slow_passive_fast_hot hbt_fast_passive_slow_cold
 CROSSING_BENCHES := sparam wideband dcpower compression biasloop powerup
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all deps layout picture typical test check signoff crossings match-loss clean
+.PHONY: all deps layout picture typical test check signoff crossings match-loss returns clean
 
 all: deps layout typical
 
@@ -56,6 +56,22 @@ build/crossings/%.txt:
 	@mkdir -p $(dir $@)
 	-signoff sim benches/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--samples 0 --out build/crossings/$* > $@ 2>&1
+
+# Stage and substrate returns at twice their drawn estimates, outside CI, on a copy of the project
+RETURNS := build/returns
+returns: layout
+	$(PYTHON_EXE) layout/returns.py
+	rm -rf $(RETURNS) && mkdir -p $(RETURNS)/build
+	git ls-files | tar -cf - -T - | tar -xf - -C $(RETURNS)
+	cp -r build/gds $(RETURNS)/build/
+	awk '/^Xreturn[12s] / { match($$0, /l=[0-9.]+p/); value = substr($$0, RSTART + 2, RLENGTH - 3); \
+		$$0 = substr($$0, 1, RSTART - 1) "l=" 2 * value "p" } { print }' circuits/epicascode.spice > $(RETURNS)/circuits/epicascode.spice
+	grep "^Xreturn" $(RETURNS)/circuits/epicascode.spice
+	cd $(RETURNS) && for corner in fast_cold hbt_fast_passive_slow_cold; do \
+		for bench in sparam wideband; do \
+			signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/$$bench.$$corner | head -1; \
+		done; \
+	done
 
 # Loss of each matching network at tt
 match-loss:

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and its fix. Figures name the run that made them.
+Each entry gives what failed, its cause and its fix. Figures name the run that made them, and are
+the figures of that time. The circuit has changed since the earlier entries, and the README gives
+the present figures.
 
 Input match could not reach 50 ohm
 ----------------------------------
@@ -10,7 +12,7 @@ The first input network put the shunt inductor at the pad and the series inducto
 stage 1 base looks like 140 ohm in parallel with 27 fF, and an L-section with its shunt arm on the
 50 ohm side can only step a resistance up, so S11 stayed near -8 dB in the linear design sweep.
 The fix is a lowpass section: a series inductor with a 52 fF shunt MIM at the base, with the pad
-inductor kept for the DC path. S11 is now -13.7 dB at tt (``signoff sim signoff/epicascode.toml
+inductor kept for the DC path. S11 then read -13.7 dB at tt (``signoff sim signoff/epicascode.toml
 sparam --corner tt``, schematic).
 
 Gain far above the budget
@@ -21,7 +23,7 @@ matched gain at 24.125 GHz, against a budget of 22 dB. The npn13G2 model at 1.25
 device is much faster than the plan assumed. So much gain left little room for stability at
 fast_cold and put the -30 dBm gain drive into compression. The fix is a 50 ohm rppd emitter
 resistor in every cascode cell, including the replica, and a 300 ohm base ballast that de-Qs each
-base. S21 is now 25.0 dB at tt and 29.0 dB at fast_cold (sparam bench, schematic).
+base. S21 then read 25.0 dB at tt and 29.0 dB at fast_cold (sparam bench, schematic).
 
 Negative output resistance near 55 GHz
 --------------------------------------
@@ -33,7 +35,7 @@ CB base circuit, which gives a common-base device a negative output resistance. 
 set to zero the output was stable, which confirmed the cause. The fix has three parts: one
 10 x 10 um bypass plate against each CB base, a 5 pH return that requires each emitter to go
 straight down to the TopMetal ground plane, and a 1 kohm rppd across the output feed inductor.
-mu_min is now 1.070 at tt and 1.078 at fast_cold.
+mu_min then read 1.070 at tt and 1.078 at fast_cold.
 
 Output open below the band
 --------------------------
@@ -55,7 +57,7 @@ Matches tuned 20% low
 The matches were first sized on a linear model of each stage with an ideal bias. In the whole
 amplifier the bias-bus bypasses, the per-cell CB plates and the real follower moved every tuned
 node, and S11 reached its minimum at 16.5 GHz with only -14 dB at 24.125 GHz (sparam, tt). The fix
-was to retune all nine match values on the whole circuit at tt. S11 is now -26.3 dB at tt and
+was to retune all nine match values on the whole circuit at tt. S11 then read -26.3 dB at tt and
 -21.4 dB or better at every corner.
 
 Cascode-base divider too soft
@@ -63,14 +65,14 @@ Cascode-base divider too soft
 
 The first divider shifted vcb2 by 55 mV for 100 uA at tt, against 50 mV. Its 456 ohm source and the
 100 ohm isolation added up to 556 ohm. A 1.3 mA divider with a 350 ohm source and 50 ohm isolation
-moves 39.7 mV at tt and at most 43.9 mV at the corners (dcpower).
+moved 39.7 mV at tt and at most 43.9 mV at the corners (dcpower).
 
 Follower above BVCEO at a crossing
 ----------------------------------
 
 At ff, 125 C and 2.625 V, outside the four sign-off corners but inside the ranges, the follower
 sat at 1.34 V DC and 1.41 V peak at 5 dBm out. A 1 kohm collector rppd dropped too little at
-0.5 mA. With 1.3 kohm the follower sits at 1.21 V DC and 1.30 V peak (hand runs of dcpower and
+0.5 mA. With 1.3 kohm the follower sat at 1.21 V DC and 1.30 V peak (hand runs of dcpower and
 compression at that corner).
 
 Transient gain read low
@@ -97,8 +99,8 @@ two causes. The CB bases sat on their bypass plates, whose model holds about 8 p
 substrate terminals on the stage returns, so the output resistance went negative near 180 GHz. The
 input network above 100 GHz is a pure reactance, so even the small reverse transmission there pulled
 mu below 1. The fix is a 150 ohm rppd in series with every CB base, the substrate on a port of its
-own, and a 50 ohm rppd on an 18 fF MIM at the input pad. At fast_cold mu is now 1.078 from 1 to
-300 GHz and the near-short ring is -77.7 dB.
+own, and a 50 ohm rppd on an 18 fF MIM at the input pad. At fast_cold mu then read 1.078 from 1 to
+300 GHz and the near-short ring -77.7 dB (schematic).
 
 Substrate return on a long strap
 --------------------------------
@@ -122,4 +124,61 @@ Follower above BVCEO at power-up
 A 1 ns ramp of the supply and the reference took the emitter follower to VCE 1.80 V at fast_cold
 (powerup bench, schematic). The 0.5 pF on iref holds the follower off while its collector rises with
 the supply through 1.3 kohm. A 2 pF MIM from the follower collector to the bias ground holds the
-collector for about 2.6 ns, and the peak is now 1.01 V.
+collector for about 2.6 ns, and the peak then read 1.01 V (schematic).
+
+Tuned nodes moved down after extraction
+---------------------------------------
+
+The drawn buses load the RF nodes far more than the schematic's estimates: 10.5 fF on b1, 10.8 fF on
+c1, 31.1 fF on b2 and 32.7 fF on c2 against 4 to 9 fF (extracted netlist). The first run on the
+extracted core peaked at 22.8 GHz, with S21 25.5 dB at 24.125 GHz and 22.2 dB at 26 GHz at tt
+(sparam). The stage 1 and stage 2 feed inductors went from 0.60 to 0.55 nH and from 0.40 to
+0.36 nH, which brought the peak back to the band.
+
+Returns longer than assumed
+---------------------------
+
+The top assumed 5 pH of return for each stage, for emitters that drop straight to a plane. The drawn
+core takes each emitter through three via stacks to a TopMetal1 strap that runs along its row to the
+core's edge, and layout/returns.py estimates 12.5 pH for stage 1 and 10.3 pH for stage 2 with the
+top's own rules. The top now uses these estimates, which cost about 1 dB of S21 at fast_cold
+(sparam, extracted). At twice the estimates mu still holds (``make returns``).
+
+Inner probes on the extracted core
+----------------------------------
+
+The first whole run on the extracted core voided dc_power, dc_power_mismatch and
+bias_loop_stability. Their decks probed cell-internal nets by schematic path, such as the stage 1
+emitters. The extracted core is flat, and signoff renames such paths only below an instance of the
+cell in the deck itself, which the decks do not have. Nets inside identical cells also come out of
+LVS with made-up names. The DC power bench now finds every HBT and its nodes in the simulated
+netlist, as the compression bench does, and the bias loop checks its operating point by the stage 2
+feed current.
+
+Power-up ramp stopped the simulator
+-----------------------------------
+
+On the extracted core at fast_cold, the corner of the straight 1 ns supply ramp stopped the
+self-heating HBT model with a time step too small (powerup). The supply and the reference now rise
+as a raised cosine over 1 ns, whose steepest slope is 1.6 times the straight ramp's.
+
+Output damping no longer needed for stability
+---------------------------------------------
+
+The planted fault that draws the 1 kohm output damping resistor at 10 kohm was caught by the
+stability row at the first landing. With the CB base resistors, the substrate port and the two
+absorbers, mu_min stays 1.063 to 1.078 at the four corners with the fault (sparam and wideband,
+extracted), so the fault no longer fails a row and is listed as a miss. The resistor stays, because
+at a 17 pH substrate return it lifts mu_min at 43 GHz from 0.87 to 0.90 at the fast-HBT,
+slow-passive crossing. A second circuit fault, the supply decoupling drawn at a tenth of its side,
+takes mu_min to 0.16 at slow_hot and is caught.
+
+Layout rules and names
+----------------------
+
+The first drawn core failed DRC on the minimum metal area of one- and two-cut via stacks (M2.d to
+M4.d), on TopMetal1 jogs where MIM plate tabs were narrower than the stack landing (TM1.a, TM1.b,
+MIM.e), and on TopMetal1 spacing between the stage rows. The stack landings were padded to
+0.4 x 0.4 um, the tabs made 2 um tall, and the rows spaced by 1.64 um. The cascode nodes first came
+out of LVS with made-up names, because LVS cannot tell identical cells apart, so each strap now
+carries a label with its schematic name.
