@@ -4,15 +4,16 @@
 .subckt output_match c2 rf_out vcc gnd
 
 * collector feed
-* 0.36 nH to the bypassed supply tunes the stage 2 output and its 33 fF of drawn bus, and is the shunt
-* arm to 85 ohm
-Xfeed vcc c2 inductor l=0.36n
+* 0.34 nH to the bypassed supply tunes the stage 2 output and its 33 fF of drawn bus, and is the shunt
+* arm of the match
+Xfeed vcc c2 inductor l=0.34n
 * 1 kohm across the feed de-Qs it, for margin in mu should the substrate return be longer than drawn
 XRdamp vcc c2 gnd rppd w=1u l=3.58u
 
 * series arm and DC block
-* 9.65 x 9.65 um, 140 fF: 50 ohm up to the 85 ohm load line of 5 dBm at 0.77 V peak
-XCout c2 rf_out cap_cmim w=9.65u l=9.65u
+* 10.5 x 10.5 um, 165 fF: 50 ohm up to 76 ohm at the collector, below the 87 ohm of a power match, so it
+* swings less at 5 dBm out and the stage 2 CB stays above -0.3 V at ff, 125 C and 2.375 V
+XCout c2 rf_out cap_cmim w=10.5u l=10.5u
 
 * pad shunt
 * 1.5 kohm keeps |S22| clear of 1 below the band, where the series MIM leaves the pad open

@@ -182,3 +182,13 @@ MIM.e), and on TopMetal1 spacing between the stage rows. The stack landings were
 0.4 x 0.4 um, the tabs made 2 um tall, and the rows spaced by 1.64 um. The cascode nodes first came
 out of LVS with made-up names, because LVS cannot tell identical cells apart, so each strap now
 carries a label with its schematic name.
+
+Stage 2 CB below its headroom at a crossing
+-------------------------------------------
+
+At ff, 125 C and 2.375 V (make crossings, extracted), the stage 2 CB reached VCB -0.32 V at 5 dBm out,
+beyond the -0.3 V of the stage2_cb_headroom row. The output match presented 87 ohm, the power match,
+so the collector swung furthest while the cascode base sat at three quarters of the low supply. The
+series output MIM went from 9.65 to 10.5 um and the output feed from 0.36 to 0.34 nH, which presents
+76 ohm. The CB then reaches -0.25 V at that crossing, at a cost of 0.4 dB of S21 at tt, and a project
+row holds the crossing at the fast_cold corner.

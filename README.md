@@ -4,80 +4,101 @@ epicascode is a 24 GHz two-stage, class-A cascode driver amplifier for the trans
 short-range automotive radar on IHP SG13G2. Each stage is a row of npn13G2 cascode cells, and lumped
 L-sections match the input and the output to 50 ohm. The interstage network gives stage 1 a load line
 and stage 2 a conjugate match. A current mirror with a replica cell and one emitter follower sets both
-stages from a 1.25 mA reference at `iref`. It gives 26.7 dB at 24.125 GHz at typical, and at least
-20 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, in 52 mW.
+stages from a 1.25 mA reference at `iref`. On the extracted core it gives 25.7 dB at 24.125 GHz at
+typical, and at least 19.2 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, in
+51.6 mW.
 
 ```
 rf_in -> input_match -> [ stage1 ] -> interstage_match -> [ stage2 ] -> output_match -> rf_out
                           ^    ^                            ^    ^
-                       bias1  vcb1        bias           bias2  vcb2        (iref, vcc, grounds)
-                          \______________ epicascode_core ________________/
+                       bias1  vcb1        bias           bias2  vcb2        (iref, vcc)
+                          \______________ epicascode_core (drawn) ________/
+                                gnd1, gnd2, gndb: metal returns    sub: every substrate tie
 ```
 
 ## Getting started
 
 ```
-make          # runs the typical-corner testbenches and prints the results table
-make check    # runs the project tests and signoff run on every configuration (what CI runs)
+make          # draws the core, runs the typical-corner testbenches and prints the results table
+make check    # draws the core, runs the project tests and signoff run on every configuration (what CI runs)
 ```
 
 Both install the Python packages of `requirements.txt` first. The testbenches need ngspice, the
-IHP SG13G2 PDK under `$PDK_ROOT` and `signoff`, the project's sign-off tool. Only a last line of
-`SIGNOFF PASS` from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is in
+IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, or `klayout` from
+`requirements.txt`) and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS`
+from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is in
 `signoff/pending`, which CI prints.
+
+| configuration | kind | what it judges | verdict now |
+|---|---|---|---|
+| `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its stage 2 current at four corners, the layout fault | SIGNOFF PASS |
+| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core, and the circuit faults | SIGNOFF OPEN |
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (the core is not drawn yet), from
-`signoff sim signoff/epicascode.toml BENCH --corner tt --samples 0`, or `--samples 20` for the
-mismatch rows.
+Every figure below is from the extracted core, from `make check` (`signoff run
+signoff/epicascode.toml`), whose logs are in `build/signoff/epicascode/spec/BENCH/CORNER`. The same
+figures come from `signoff sim signoff/epicascode.toml BENCH --corner CORNER`. The matches, the
+inductors and the supply decoupling outside the core are schematic, with the drawn estimates of the
+core's ground returns.
 
-| row | limit | tt | bench | status |
-|---|---|---|---|---|
-| function_typical, function | gain at least 12 dB | 26.7 dB | gain | met at every corner (worst 22.7 dB, slow_hot) |
-| s21_center | at least 12 dB | 26.7 dB | sparam | met at every corner (worst 22.7 dB, slow_hot) |
-| s21_band | at least 9 dB, 22 to 26 GHz | 24.6 dB | sparam | met at every corner (worst 20.3 dB, slow_hot) |
-| s11_center | at most -10 dB | -26.3 dB | sparam | met at every corner (worst -21.4 dB, fast_cold) |
-| stability | mu above 1, 1 to 60 GHz | 1.070 | sparam | met at every corner (worst 1.063, slow_hot) |
-| s21_mismatch | at least 12 dB, 20 seeds | 26.4 dB worst | sparam | met |
-| compression | at most 1 dB at 5 dBm out | 0.30 dB | compression | met at every corner (worst 0.41 dB, slow_hot) |
-| dc_power | at most 60 mW | 51.8 mW | dcpower | met |
-| dc_power_mismatch | at most 60 mW, 20 seeds | 57.3 mW worst | dcpower | met |
-| bias_loop_stability | at least 45 degrees | 60.1 degrees | biasloop | met at every corner (worst 60.1 degrees) |
-| oip3 | at least 12 dBm (model) | | model | not built |
-| model_agreement | at most 0.5 dB (model) | | model | not built |
-| wiring_estimate | at most 25% | | wirecap | not built (no layout) |
-| logic_bench, logic_reset, flow rows | 0 failures, no negative slack | | logic, flow | not built |
-| pae (stretch) | at least 12% | 13.5% | pae | met |
-| bias_recovery (stretch) | at most 4 ns | 1.06 ns | recovery | met at every corner (worst 1.23 ns, fast_cold) |
+| row | limit | tt | worst | bench | status |
+|---|---|---|---|---|---|
+| function_typical, function | gain at least 12 dB | 25.6 dB | 22.0 dB, slow_hot | gain | met |
+| s21_center | at least 12 dB | 25.7 dB | 22.1 dB, slow_hot | sparam | met |
+| s21_band | at least 9 dB, 22 to 26 GHz | 23.2 dB | 19.2 dB, slow_hot | sparam | met |
+| s11_center | at most -10 dB | -26.8 dB | -20.5 dB, slow_hot | sparam | met |
+| stability | mu above 1, 1 to 60 GHz | 1.070 | 1.063, slow_hot | sparam | met |
+| s21_mismatch | at least 12 dB, 20 seeds at tt | | 24.9 dB | sparam | met |
+| compression | at most 1 dB at 5 dBm out | 0.27 dB | 0.40 dB, slow_hot | compression | met |
+| dc_power | at most 60 mW at tt | 51.6 mW | | dcpower | met |
+| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 54.1 mW | dcpower | met |
+| bias_loop_stability | at least 45 degrees | 60.3 degrees | 60.3 degrees, tt | biasloop | met |
+| wiring_estimate | at most 25% | 22.1% | | wirecap | met |
+| oip3, model_agreement | at least 12 dBm, at most 0.5 dB (model) | | | model | not built |
+| logic_bench, logic_reset, flow rows | 0 failures, no negative slack | | | logic, flow | not built |
+| pae (stretch) | at least 12% at tt | 13.3% | | pae | met |
+| bias_recovery (stretch) | at most 4 ns | 0.67 ns | 1.00 ns, fast_cold | recovery | met |
 
 The project adds rows of its own, from the same runs:
 
 | row | limit | worst | bench | status |
 |---|---|---|---|---|
-| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.37 dB | compression | met |
-| gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.0 dBc | gain | met at every corner |
-| interstage_ring | at most -40 dB, 4 ns after a kick at the stage 2 base | -58.6 dB, slow_hot | kick | met at every corner |
-| output_ring | at most -40 dB, 4 ns after a kick at the stage 2 collector | -58.1 dB, slow_hot | kick | met at every corner |
-| ce_vce_stress | at most 1.4 V (BVCEO) | 1.14 V, fast_cold | compression | met at every corner |
-| cb_vcb_stress | at most 3.8 V (BVCBO) | 1.40 V, fast_cold | compression | met at every corner |
-| stage2_cb_headroom | at least -0.3 V | -0.23 V, fast_cold | compression | met at every corner |
-| stage2_ce_headroom | at least -0.45 V | -0.40 V, slow_cold | compression | met at every corner |
+| wide_stability | mu above 1, 1 to 300 GHz | 1.063, slow_hot (at 1 GHz) | wideband | met |
+| short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | -45.4 dB, slow_hot | kick | met |
+| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -51.8 dB, slow_hot | kick | met |
+| output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -48.1 dB, slow_hot | kick | met |
+| gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.0 dBc | gain | met |
+| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.35 dB | compression | met |
+| ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.11 V, fast_cold | compression | met |
+| cb_vcb_stress | at most 3.8 V (BVCBO) at 5 dBm out | 1.47 V, fast_cold | compression | met |
+| stage2_cb_headroom | at least -0.3 V at 5 dBm out | -0.27 V, fast_cold | compression | met |
+| stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.43 V, slow_cold | compression | met |
+| powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp | 1.01 V, fast_cold | powerup | met |
+| powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp | 2.02 V, tt | powerup | met |
+| stage2_current (core.toml) | 11.25 to 13.75 mA, the drawn core alone | 12.55 mA, slow_hot | corebias | met |
 
-The figures at the other corners, from the same command with `--corner`:
+The figures at every corner, from the same runs:
 
-| figure | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|
-| S21 at 24.125 GHz (sparam) | 22.7 dB | 24.5 dB | 29.4 dB |
-| lowest S21, 22 to 26 GHz (sparam) | 20.3 dB | 22.3 dB | 24.9 dB |
-| S11 at 24.125 GHz (sparam) | -24.7 dB | -32.1 dB | -21.4 dB |
-| mu_min (sparam) | 1.063 | 1.064 | 1.078 |
-| compression at 5 dBm out (compression) | 0.41 dB | 0.27 dB | 0.27 dB |
-| bias loop phase margin (biasloop) | 60.5 degrees | 61.5 degrees | 60.2 degrees |
+| figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| S21 at 24.125 GHz (sparam) | 25.7 dB | 22.1 dB | 23.8 dB | 28.4 dB |
+| lowest S21, 22 to 26 GHz (sparam) | 23.2 dB | 19.2 dB | 21.2 dB | 24.4 dB |
+| S11 at 24.125 GHz (sparam) | -26.8 dB | -20.5 dB | -22.5 dB | -45.6 dB |
+| S22 at 24.125 GHz (sparam) | -3.3 dB | -3.5 dB | -3.3 dB | -3.0 dB |
+| mu_min, 1 to 60 GHz (sparam) | 1.070 | 1.063 | 1.064 | 1.078 |
+| mu_min, 1 to 300 GHz (wideband) | 1.070 | 1.063 | 1.064 | 1.078 |
+| compression at 5 dBm out (compression) | 0.27 dB | 0.40 dB | 0.25 dB | 0.24 dB |
+| bias loop phase margin (biasloop) | 60.3 degrees | 60.5 degrees | 61.7 degrees | 60.8 degrees |
+
+S22 is that of a power match, so the gain moves with the load. A 2:1 load at the output moves it by
+about plus or minus 2.5 dB (a reviewer's hand run on the schematic of the first landing; not rerun on
+the drawn core).
 
 ![S21 and S11 at the four corners](doc/sparam.png)
 
-`doc/sparam.png` is made by `python3 doc/plot_sparam.py` after `signoff sim signoff/epicascode.toml sparam --samples 0`.
+`doc/sparam.png` is made by `python3 doc/plot_sparam.py` after `signoff sim signoff/epicascode.toml
+sparam --samples 0`.
 
 ## Ports
 
@@ -89,6 +110,60 @@ The figures at the other corners, from the same command with `--corner`:
 | vcc | supply | 2.5 V plus or minus 5% |
 | gnd | ground | common ground |
 
+The drawn core, `epicascode_core`, has the ports below. The top joins each ground to `gnd` through
+its own return.
+
+| port | function |
+|---|---|
+| b1, c1, b2, c2 | stage bases and collectors |
+| iref | reference input and follower base |
+| vbias | supply of the bias block (the follower collector and the cascode-base divider) |
+| gnd1, gnd2 | stage returns, metal only, with no substrate tie (12.5 and 10.3 pH drawn) |
+| gndb | bias return, metal only (17 pH) |
+| sub | every npn13G2 substrate, rppd bulk, cap_rfcmim ring and ptap1 tie (3 pH) |
+| follow, feed | follower output and replica feed, joined by the top; the biasloop bench opens the loop there |
+
+## Layout
+
+![The drawn core](doc/core_layout.png)
+
+`layout/core.py` draws the core with klayout.db from the PDK's npn13G2 cell and PCells, and `make
+layout` writes `build/gds/epicascode_core.gds`. The core is 164.2 x 130.2 um (21,384 um2), against a
+plan of 150 x 150 um (22,500 um2). Stage 1 and the replica fill the bottom row, and stage 2 fills the
+two rows above. In each cell the CB sits directly above its CE, turned 90 degrees, so the cascode node
+is one Metal1 strap 0.26 um wide and about 4.6 um long. Its extracted capacitance is 1.32 to 1.38 fF,
+and the area and perimeter estimate reads 18.7 to 22.1% below that (`wirecap`). The estimate counts
+only capacitance to substrate, and the coupling inside the npn13G2 cell accounts for most of the rest.
+Each CB base reaches its 10 x 10 um bypass plate through its 150 ohm rppd, each emitter drops through
+its 50 ohm rppd and three via stacks to the stage's TopMetal1 return strap, and a TopMetal2 mesh over
+the straps carries `sub`.
+
+The top models the drawn returns with the estimates of `layout/returns.py` (5 pH a via stack, 0.4 pH/um
+of strap). At twice those estimates mu stays above 1 at fast_cold and at the fast-HBT, slow-passive
+crossing (`make returns`, see the design review). `make picture` redraws `doc/core_layout.png` from the
+built GDS.
+
+## CI time
+
+`.ci/run` on a fresh clone takes WALL minutes of wall time and CPU minutes of CPU time on 8 cores
+(measured as described in the design review, case P2). On 2 cores it should take about CPU2 minutes,
+within CI's 120. Each bench's CPU time was measured once on the extracted core, from its own `signoff
+sim` run with `/usr/bin/time`:
+
+| bench | transient steps or points, one run | CPU per run | runs in CI |
+|---|---|---|---|
+| sparam | 1 + 591 AC points, three copies | 17 s | 4 corners and 20 seeds, and 4 for the decoupling fault |
+| wideband | 2991 AC points, two copies | 25 s | 4 corners |
+| gain | 20,000 steps (10 ns at 0.5 ps) | 106 s | 4 corners |
+| compression | 4 to 5 points of 6,600 steps (3.4 ns at 0.52 ps) | 123 to 139 s | 4 corners and 20 seeds |
+| pae | 5 to 7 points of 6,600 steps | about 180 s | tt |
+| kick | 20,000 steps (4 ns at 0.2 ps), three copies | 310 to 326 s | 4 corners |
+| recovery | 27,000 steps (27 ns at 1 ps) | 157 s | 4 corners |
+| powerup | 4,000 steps or more (20 ns, 5 ps at most) | 31 s | 4 corners |
+| dcpower | 1,000 steps and 2 x 250 | 15 s | tt and 20 seeds |
+| biasloop | 1,000 AC points, two copies | 10 s | 4 corners |
+| wirecap | no simulation | 2 s | tt |
+
 ## Changes from the source design
 
 The design ports the two-stage cascode amplifier of the source paper (a high-gain, low-power 24 GHz
@@ -98,21 +173,18 @@ process to SG13G2.
 | change | reason |
 |---|---|
 | MOS cascodes become npn13G2 cascodes, four cells of Nx = 1 in stage 1 and ten in stage 2, 1.25 mA each | The HBT's speed suits 24 GHz, and the common-base device keeps the common-emitter device below its 1.4 V BVCEO. Repeated Nx = 1 cells average the device mismatch. |
-| Each cell has a 50 ohm emitter resistor and a 300 ohm base ballast | With the plan's cells the matched gain was about 46 dB. Degeneration brings it to 27 dB, steadies gain and match over the corners, and the ballasts de-Q each base. |
+| Each cell has a 50 ohm emitter resistor and a 300 ohm base ballast | With the plan's cells the matched gain was about 46 dB. Degeneration steadies gain and match over the corners, and the ballasts de-Q each base. |
+| Each CB base has a 150 ohm rppd in series | The bypass plates' own inductance made the output resistance negative near 180 GHz. |
 | Transmission lines become lumped inductors with Q = 15 at 24.125 GHz, outside the drawn core | The PDK has no inductor model. The loss of a Q = 15 spiral is in every simulation. |
 | The supply is 2.5 V instead of 1.5 V | Two stacked HBTs need about 1.8 V before the 0.77 V peak swing at 5 dBm out. |
 | A current mirror with a replica cascode cell and one emitter follower sets both stages | The replica runs at the stages' current density, so the ratio is the cell count over temperature and beta, and one follower keeps its own mismatch common to both stages. |
+| A 2 pF MIM holds the follower collector | A 1 ns supply ramp otherwise took the follower to VCE 1.80 V at fast_cold. |
 | The interstage gives stage 1 a 150 to 300 ohm load line and stage 2 a conjugate match | A conjugate match of stage 1's high output resistance would clip it near -10 dBm. |
-| Each CB base has its own bypass plate, each emitter goes straight down to the ground plane, and the output feed is damped by 1 kohm | A shared bypass and a 10 pH return made the output resistance negative from 30 to 60 GHz. |
-| The output pad has a 1.5 kohm shunt to ground | It keeps mu above 1 below the band, where the series MIM leaves the pad open. |
-
-## Layout requirements
-
-The schematic assumes what the drawn core must deliver: 5 pH or less of return from each stage ground
-(each emitter straight down to the TopMetal plane), one 10 x 10 um bypass plate against each CB base,
-and a cascode node of one short Metal1 strap with at most 0.3 fF.
+| Each CB base has its own bypass plate, the substrate has its own port, and the output feed is damped by 1 kohm | A shared bypass, and substrate terminals on the stage returns, made the output resistance negative from 30 to 60 GHz and near 180 GHz. |
+| Each pad has a 50 ohm absorber on an 18 fF MIM, and the output pad a 1.5 kohm shunt | The absorbers keep mu above 1 up to 300 GHz with margin for the substrate return, and the shunt keeps it above 1 below the band, where the series MIM leaves the pad open. |
 
 ## Documents
 
-- `doc/design_review.rst` keeps the review of the plan and the tests or runs that cover each finding.
+- `doc/design_review.rst` keeps the reviews of the plan and the tests or runs that cover each finding,
+  with the crossing runs.
 - `doc/failures.rst` keeps each design failure with its cause and fix.
