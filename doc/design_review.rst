@@ -4,8 +4,14 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had only the requirements and
 the plan. They worked cases by hand from the npn13G2 model card and the PDK's corner files, and ran no
 simulation. Each finding below was fixed in the plan before design started, and each has a test or
-run that covers it. A figure names the run that made it. Every run here is on the schematic with
-estimated wire loads, by ``signoff sim signoff/epicascode.toml BENCH --corner CORNER``.
+run that covers it. The landed design and the changed plans were reviewed again, as the later
+sections record.
+
+A figure names the run that made it. Unless a row says otherwise, figures are from the extracted
+core, from the whole sign-off run of ``make check`` (``signoff run signoff/epicascode.toml``, logs in
+``build/signoff/epicascode/spec/BENCH/CORNER``), which ``signoff sim signoff/epicascode.toml BENCH
+--corner CORNER`` repeats for one bench. The crossings come from ``make crossings``. Hand runs say
+so, and were made on the schematic of their time.
 
 First review of the plan
 ------------------------
@@ -26,23 +32,27 @@ First review of the plan
        by x0.82 and x1.32 at the passive-against-transistor crossings.
      - 1.25 mA into a replica cell at the stages' current density, so the mirror ratio is the cell
        count.
-     - dcpower prints every collector current. Stage 1 5.03 mA and stage 2 12.51 mA at tt, and
-       within 0.5% of 5 and 12.5 mA at every corner and at the crossings (hand runs).
+     - dcpower prints every cell current: stage 1 5.02 mA and stage 2 12.45 mA at tt. The drawn core
+       alone draws 12.54 to 12.58 mA in stage 2 at the four corners (stage2_current in
+       ``signoff/core.toml``), and dcpower reads 12.43 to 12.48 mA at the four crossings.
    * - R2
      - high
      - A Q = 15 inductor tuning a device input of Q 7 to 16 loses 10 log(1 + Q_in/15), so the plan's
        1 dB for three matches left S21 at 10 to 13 dB.
      - Each match's loss in the budget, 22 dB of S21 at tt.
-     - sparam with the Q = 15 inductor model: 26.7 dB at tt. A run that prints each network's loss
-       was not made and stands in the pending list.
+     - sparam with the Q = 15 inductor model: 25.3 dB at tt. ``make match-loss`` prints each
+       network's loss at tt: input 0.38 dB, interstage 1.23 dB, output 1.11 dB, with
+       stage gains of 15.6 and 12.4 dB. The ballasts de-Q the bases, so the input and interstage
+       lose less than budgeted, and the output loses more, through its damping, absorber and pad
+       shunt.
    * - R3
      - high
      - At slow_hot fT drops from about 340 to 250 GHz and the tuned nodes move 4% down, so S21 falls 8
        to 9 dB and the 26 GHz edge loses 6 to 7 dB. fast_cold gains about 7 dB.
      - 22 dB at tt, band droop at most 1.5 dB, mu shown at fast_cold.
-     - sparam and gain at slow_hot and fast_cold. S21 22.7 and 29.4 dB, lowest in band 20.3 and
-       24.9 dB, transient gain 22.7 and 29.4 dB. The emitter degeneration added later holds the
-       swing to 6.7 dB.
+     - sparam and gain at slow_hot and fast_cold. S21 21.8 and 27.9 dB, lowest in band 19.1 and
+       23.7 dB, transient gain 21.7 and 27.9 dB. The emitter degeneration added later holds the
+       swing to 6.1 dB.
    * - R4
      - high
      - A compression bench that corrects the drive once lands at 4.75 dBm and prints 1.00 dB where the
@@ -56,55 +66,56 @@ First review of the plan
      - A conjugate match of stage 1's output puts about 4 kohm on its collector, and stage 1 clips
        near -10 dBm, where slow_hot needs +1.5 dBm.
      - Stage 1 gets a 150 to 300 ohm load line and stage 2 a conjugate match.
-     - sparam prints the load that stage 1 sees: 388 - j36 ohm at tt, 287 - j122 ohm at slow_hot,
-       414 + j153 ohm at fast_cold. It lies above the planned range at tt and fast_cold, where stage 1
-       must deliver least. At 5 dBm out, stage 1's lowest CB VCB is +0.08 V at slow_hot and +0.13 V
+     - sparam prints the load that stage 1 sees: 361 - j40 ohm at tt, 281 - j115 ohm at slow_hot,
+       399 + j104 ohm at fast_cold. It lies above the planned range at tt and fast_cold, where stage 1
+       must deliver least. At 5 dBm out, stage 1's lowest CB VCB is +0.06 V at slow_hot and +0.11 V
        at slow_cold (compression), so stage 1 does not clip.
    * - R6
      - high
      - Followers with their bases on the iref node sat at VCE 1.55 to 1.68 V, above BVCEO.
      - Follower collectors through rppd, and the reference under its own CB.
      - dcpower prints the follower VCE: 0.91 V at tt. compression prints the peak VCE and VCB of
-       every HBT at 5 dBm out, held by the rows ce_vce_stress (1.14 V worst, fast_cold) and
-       cb_vcb_stress (1.40 V worst).
+       every HBT at 5 dBm out, held by the rows ce_vce_stress (1.11 V worst, fast_cold) and
+       cb_vcb_stress (1.40 V worst, fast_cold).
    * - R7
      - high
      - A 1 ns bias-line time constant left 22 to 24 degrees of phase margin in the mirror loop.
      - Follower output time constant below 0.15 ns, a compensation MIM inside the bias block, a bench
        source of 0.1 pF.
-     - biasloop by double injection: 60.1 degrees at tt, 60.5 at slow_hot, 61.5 at slow_cold, 60.2 at
-       fast_cold, and 55.9 to 61.6 at the crossings (hand runs before the follower collector
-       resistor went from 1 to 1.3 kohm). The follower output time constant, measured by hand as the
-       -3 dB point of v(follow)/v(iref), is 0.21 to 0.40 ns, above the 0.15 ns budget. The margin
-       row is met with 15 degrees to spare, so the budget is not pursued.
+     - biasloop by double injection: 60.3 degrees at tt, 60.5 at slow_hot, 61.7 at slow_cold, 60.8 at
+       fast_cold, and 57.8 to 62.6 at the crossings. The follower output time constant, measured by
+       hand on the first landing's schematic as the -3 dB point of v(follow)/v(iref), was 0.21 to
+       0.40 ns, above the 0.15 ns budget. The margin row is met with 15 degrees to spare, so the
+       budget is not pursued.
    * - R8
      - medium
      - With 10% area sigma per HBT and one reference, the worst of 20 seeds reached 57 to 60 mW.
      - Stages of repeated Nx = 1 cells, 50.4 mW nominal.
-     - dc_power_mismatch over 20 seeds at tt: 57.3 mW worst, 51.8 mW nominal.
+     - dc_power_mismatch over 20 seeds at tt: 54.1 mW worst, 51.6 mW nominal.
    * - R9
      - medium
      - A 0.5 mA divider has 1 kohm source resistance, so the CB base currents sag vcb by 36 to 59 mV
        and leave 20 mV of CE VCB margin at slow_cold.
      - A divider of at least 1 mA, below 500 ohm, that sinks and sources 100 uA with under 50 mV of
        shift.
-     - dcpower: the divider runs 1.3 mA at 350 ohm, vcb2 moves 39.7 mV for 100 uA at tt and at most
-       43.9 mV at the corners, and the lowest CE VCB is -0.205 V at slow_cold.
+     - dcpower: the divider runs 1.3 mA at 350 ohm, and vcb2 moves 39.7 mV for 100 uA at tt, 40.1 mV
+       at most over 20 seeds and 43.0 mV at most at the crossings. The lowest DC CE VCB is +0.03 V at
+       tt, and at 5 dBm out the stage 2 CE reaches -0.435 V at slow_cold (compression).
    * - R10
      - medium
      - 5 to 15 pH of emitter return costs stage 2 2.5 to 5 dB, and return inductance in the CB bypass
        can make the CB emitter negative near 60 GHz.
      - Each core ground leaves as its own port, and the top adds its return inductance.
-     - sparam with and without the returns (hand run on a copy with the returns set to zero): S21
-       24.96 and 24.86 dB at tt, 29.02 and 28.93 dB at fast_cold, before the matches were retuned.
-       The negative resistance did
-       appear with 10 pH and a shared bypass (see the failure log), and is now covered by the
-       stability row at every corner.
+     - The top models the drawn returns that ``layout/returns.py`` estimates (12.5 pH for stage 1,
+       10.3 pH for stage 2, 3 pH for the substrate), and ``make returns`` runs sparam and wideband
+       with twice those (see the drawn returns below). The negative resistance did appear with 10 pH
+       and a shared bypass (see the failure log), and is covered by the stability rows at every
+       corner.
    * - R11
      - medium
      - A lossless input match gave S11 of -6.2 dB at fast_cold and -7.9 dB at slow_hot.
      - De-Q the base.
-     - sparam S11: -26.3 dB at tt, -24.7 dB at slow_hot, -32.1 dB at slow_cold, -21.4 dB at
+     - sparam S11: -26.9 dB at tt, -20.5 dB at slow_hot, -22.5 dB at slow_cold, -45.4 dB at
        fast_cold.
    * - R12
      - medium
@@ -116,7 +127,8 @@ First review of the plan
      - Self-heating has a 5 ns time constant, so the bias still drifts 1% after 4 ns.
      - Bias recovery stays a stretch row.
      - recovery: the supply current averaged over each cycle is within 1% of its final value
-       1.06 ns after a 10 dB step at tt, the worse of up and down, and 1.23 ns at fast_cold.
+       0.67 ns after a 10 dB step at tt, the worse of up and down, and 1.00 ns at fast_cold. At the
+       slow corners the step moves it by less than 1%.
 
 Second review of the plan
 -------------------------
@@ -136,8 +148,8 @@ Second review of the plan
        and the worst of 20 seeds reaches about 62 mW.
      - One follower feeds the replica and both stages, through feed resistors scaled with the cell
        count.
-     - dc_power_mismatch, 57.3 mW worst of 20 seeds. Stage 2 spreads from 11.3 to 14.1 mA over the
-       seeds. compression_mismatch, a project row over the same 20 seeds: 0.37 dB worst.
+     - dc_power_mismatch, 54.1 mW worst of 20 seeds. Stage 2 spreads from 11.1 to 13.3 mA over the
+       seeds. compression_mismatch, a project row over the same 20 seeds: 0.38 dB worst.
    * - S2
      - medium
      - Two cascodes make S12 almost zero, so mu is near 1/abs(S22) and cannot show an oscillation
@@ -146,9 +158,9 @@ Second review of the plan
        shows that a 2 ps pulse at the stage 2 base, and one at its collector, ring down. A pole of
        the interstage loop in the right half-plane would make either grow.
      - gain_spur, a project row of at most -40 dBc at every corner: -93 dBc at every corner.
-       interstage_ring and output_ring, project rows of at most -40 dB at every corner: -58.6 dB
-       worst (slow_hot). A scratch tank with negative resistance reads +1971 dB on the same measures,
-       and with positive resistance -1973 dB.
+       interstage_ring and output_ring, project rows of at most -40 dB at every corner: -47.9 dB
+       worst (slow_hot), 2.5 ns after the kick. A scratch tank with negative resistance read +1971 dB
+       on the same measures, and with positive resistance -1973 dB (hand runs).
    * - S3
      - medium
      - Rows judged at the centre trim code miss the bias that the controller uses at the temperature
@@ -171,7 +183,7 @@ Second review of the plan
      - A -30 dBm reference is already compressed at fast_cold, so a true 1.25 dB reads 0.94 dB.
      - Take the reference below -15 dBm of output at every corner.
      - The compression bench takes its reference at -50 dBm input and the gain bench drives -45 dBm,
-       so the reference output is -20.6 dBm and the gain bench output -15.6 dBm at fast_cold.
+       so the reference output is -22.1 dBm and the gain bench output -17.1 dBm at fast_cold.
 
 Review of the changed plan
 --------------------------
@@ -198,26 +210,310 @@ decks on the schematic.
        oscillates at 192 GHz. With the stage 2 return at 0 pH mu is 1.05. Series resistors in the
        CB and CE bases and an RC at c2 did not clear it. The lumped inductors and returns are crude
        at 190 GHz, and no pad capacitance is modelled.
-     - None yet. The stability row covers 1 to 60 GHz and is met. The wide sweep waits for the drawn
-       returns and the pad model.
-     - Not built. A sweep to 300 GHz and a kicked transient into a reactive load stand in the
-       pending list.
+     - The landed circuit was reviewed again, as L1 below, and fixed there.
+     - wide_stability and short_load_ring, project rows at every corner (see L1).
    * - F2
      - low
      - At ff, 125 C and 2.625 V, a crossing that the ranges allow, the follower sat at 1.34 V DC and
        1.41 V peak at 5 dBm out, above the 1.4 V BVCEO minimum.
      - The follower collector rppd went from 1 to 1.3 kohm.
-     - Hand run at ff, 125 C, 2.625 V: 1.21 V DC (dcpower) and 1.30 V peak (compression).
+     - The crossing fast_hot_high (ff, 125 C, 2.625 V) of ``make crossings``: follower VCE
+       1.21 V DC (dcpower), and 1.26 V peak over every HBT whose base is not held at 5 dBm
+       out (compression).
    * - F3
      - low
      - At slow_cold and 5 dBm out, the stage 2 CE VCB reaches -0.40 V, beyond the plan's -0.3 V,
        because the 50 ohm emitter resistor lifts each CE base by 63 mV.
      - The budget is restated as -0.45 V. At -0.40 V the forward bias of the base-collector
-       junction is 0.6 V short of conduction at -40 C, and compression there is 0.27 dB.
-     - stage2_ce_headroom, a project row of at least -0.45 V at every corner: -0.40 V at slow_cold.
+       junction is 0.6 V short of conduction at -40 C.
+     - stage2_ce_headroom, a project row of at least -0.45 V at every corner: -0.435 V at slow_cold,
+       with 0.27 dB of compression there.
 
 The reader found the rest sound: S21, S11, mu and compression at the four corners and six crossings,
 the stage currents within 0.5%, the divider shift, the loop margin, the spurs, S21 and mu over 20
 seeds, low-frequency stability, power-up with a 20 ns supply ramp, and the device sizes against the
-PDK's ranges. A 1 ns supply ramp takes the follower VCE to 1.68 V for about 0.3 ns, which the
-power-up sequencing of the later bias control must avoid.
+PDK's ranges. A 1 ns supply ramp took the follower VCE to 1.68 V for about 0.3 ns, which L2 below
+covers.
+
+Review of the first landing
+---------------------------
+
+The landed amplifier was read as netlists and run outside CI on its schematic: S-parameters to
+300 GHz, kicked transients into 50 ohm, pad and reactive loads, a 2:1 load at eight phases, supply
+ramps of 1, 10 and 100 ns, and the benches at three crossings. Each case below was reproduced on the
+project's own benches before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - L1
+     - high
+     - mu fell to 0.070 at 181.7 GHz at fast_cold, with abs(S22) 1.124 and abs(S11) 0.9998 there
+       (wideband, schematic). Into 1 ohm and 20 pH at rf_out the kicked collector still rang at full
+       swing 4 ns later (short_ring_db -0.28 dB, kick, schematic).
+     - A 150 ohm rppd in series with every CB base, every substrate terminal on a port of its own,
+       and a 50 ohm absorber on 18 fF at each pad (the output one after V1). The 1 to 60 GHz row is
+       unchanged.
+     - wide_stability, mu above 1 from 1 to 300 GHz in 100 MHz steps at every corner (wideband):
+       1.063 at slow_hot, at 1 GHz, and 1.078 at fast_cold. short_load_ring, at most -40 dB at every
+       corner (kick): -44.7 dB at slow_hot, -57.3 dB at fast_cold.
+   * - L2
+     - high
+     - A 1 ns ramp of the supply and the reference took the follower to VCE 1.80 V at fast_cold
+       (powerup, schematic), above BVCEO.
+     - A 2 pF MIM from the follower collector to the bias ground.
+     - powerup_ce_vce_stress and powerup_cb_vcb_stress, at most 1.4 and 3.8 V at every corner
+       (powerup): 1.01 V at fast_cold and 2.02 V at tt. The ramp is a raised cosine, whose steepest
+       slope is 1.6 times that of a straight 1 ns ramp.
+   * - L3
+     - high
+     - gnd1, gnd2 and gndb each carried substrate terminals, and two layout ports that touch the
+       substrate are one net to LVS.
+     - One port, sub, carries every npn13G2 substrate, rppd bulk, cap_rfcmim ring and ptap1 tie. The
+       top joins it to ground through 3 pH, the drawn estimate.
+     - LVS of ``signoff/core.toml``: match.
+   * - L4
+     - medium
+     - The planted fault of the output damping resistor applied only with a fuzz of 2.
+     - Regenerated against the present output match.
+     - The faults check of ``signoff run signoff/epicascode.toml`` applies it. The fault no longer
+       moves the stability row and stands as a listed miss (see the failure log). The decoupling
+       fault, added with this work, takes mu_min to 0.16 at slow_hot and is caught.
+   * - L5
+     - medium
+     - The whole CI took 80 CPU minutes, two thirds of it in 15 ns compression settles.
+     - The compression points settle for 3 ns (15 ns read within 0.0015 dB of it at all four corners,
+       hand runs on the schematic), the 300 GHz sweep is a bench of its own at the four corners
+       only, the kicked transient runs 4 ns and the recovery windows 3, 12 and 12 ns.
+     - See P2.
+   * - L6
+     - medium
+     - The command benches included the top, which included the core's schematic after the
+       extracted netlist.
+     - The top no longer includes the core. Each command bench fails if the top defines the core,
+       and logs the netlist that it simulated with that netlist's title lines.
+     - tests/test_powerup.py (a top that defines the core fails). Every command log opens with
+       ``netlist: .../cells.spice (The cells of bench NAME; epicascode_core, extracted by Magic)``.
+   * - L7
+     - low
+     - S22 was printed nowhere.
+     - sparam prints s22_db, and the README gives it at every corner.
+     - sparam: -3.0 dB at tt, -2.6 dB at fast_cold, -3.3 dB at slow_hot.
+   * - L8
+     - low
+     - At the crossing of slow HBTs with fast passives at 125 C, the CE devices sat at a DC VCB of
+       +0.03 V, and compression was not run there.
+     - ``make crossings`` runs sparam, wideband, dcpower, compression, biasloop and powerup at four
+       crossings.
+     - See the crossings below. At that crossing the DC CE VCB is +0.03 V, and at 5 dBm out the
+       stage 2 CE reaches -0.21 V with 0.41 dB of compression.
+
+Review of the plan for the drawn core and the controller
+--------------------------------------------------------
+
+Of this review's cases, P2 belongs to the drawn core. P1 and P3 to P5 concern the controller,
+bias_ctrl and the model, which are not built yet and stand in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - P2
+     - high
+     - Counted in steps, the drawn core and the controller would take CI past 30 minutes on 8 cores.
+     - Shorter compression settles, kicks and recovery windows (L5). Each bench is budgeted in steps,
+       and its CPU time on the extracted core is in the README.
+     - ``.ci/run`` on a fresh clone with an empty HOME: 19.2 minutes of wall time and 125 CPU
+       minutes on 8 cores.
+
+Review of the changed plan for the drawn core
+---------------------------------------------
+
+The fixes of L1 to L3 changed the architecture: the substrate port, the CB base resistors, the input
+absorber and the follower collector MIM. A reader with no part in them got the specification, the
+plan and the changes, worked cases by hand, and ran the benches on copies of the schematic at the
+four corners and four crossings: X1 (ff, 125 C, 2.375 V), X2 (HBT wcs with passives bcs, 125 C,
+2.375 V), X3 (HBT bcs with passives wcs, -40 C, 2.625 V) and X4 (ff, 125 C, 2.625 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - covering test or run
+   * - V1
+     - high
+     - With the substrate return at 6 pH, twice the 3 pH assumed, wideband at X3 gave mu 0.986 at
+       136 GHz (abs(S22) 1.013). No sign-off check sees the drawn value, because extraction gives
+       no inductance.
+     - A second 50 ohm absorber on 18 fF at the output pad. The drawn substrate return is
+       estimated from the ptap1 ties, their via stacks and the TopMetal2 mesh (3.0 pH).
+     - ``make returns``: with the stage and substrate returns at twice their drawn estimates, mu_min
+       is 1.078 at fast_cold and 1.064 at X3 (wideband, extracted).
+   * - V2
+     - medium
+     - The new figures of wideband, powerup and the near-short kick had no rows.
+     - Project rows wide_stability, powerup_ce_vce_stress, powerup_cb_vcb_stress and short_load_ring.
+     - ``signoff run signoff/epicascode.toml`` gates them at every corner.
+   * - V3
+     - medium
+     - With vbias up and no reference, the follower sat at VCE 1.64 V at X4 and 1.33 to 1.38 V at the
+       sign-off corners (hand DC runs).
+     - bias_ctrl must apply the reference no later than vbias. It is not built yet, and stands in the
+       pending list with this rule.
+     - Not built.
+   * - V4
+     - low
+     - The MIMs take 4,781 um2 before the cap_rfcmim rings, against the plan's 4,000 um2.
+     - The drawn core is 164.2 x 130.2 um, 95% of the plan's 150 x 150 um.
+     - ``make layout`` prints the area.
+
+The reader found the rest sound: mu at the crossings, the stage returns at twice their value, the
+compression and headroom at slow_cold and fast_cold, the CB base swing (89 mV peak to peak at
+slow_cold), breakdown with a 150 ohm base, the absorber's loss (0.08 dB), power-up with ramps of 1, 10
+and 100 ns and with a ramp down, the bias loop margin at eight corners, and bias recovery.
+
+Drawn returns
+-------------
+
+Magic extracts no inductance, so the top adds each core ground's return. ``layout/returns.py``
+estimates the drawn ones with the top's rules of 5 pH a via stack and 0.4 pH/um of strap, and the top
+uses the estimates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - return
+     - drawn
+     - estimate
+     - assumed before drawing
+   * - gnd1
+     - three via stacks an emitter to a TopMetal1 strap along the row, four cells
+     - 12.5 pH
+     - 5 pH
+   * - gnd2
+     - the same on two rows of five cells, the upper row through a 41 um joiner
+     - 10.3 pH
+     - 5 pH
+   * - sub
+     - nine via stacks a cell to a TopMetal2 mesh over the returns
+     - 3.0 pH
+     - 3 pH
+
+The longer stage returns cost about 1 dB of S21 at fast_cold (sparam, extracted, before the last retune
+of the output match). ``make returns``
+doubles every estimate on a copy of the project and runs sparam and wideband at fast_cold and at X3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21
+     - lowest S21, 22 to 26 GHz
+     - mu_min, 1 to 60 GHz
+     - mu_min, 1 to 300 GHz
+   * - fast_cold
+     - 25.7 dB
+     - 22.9 dB
+     - 1.078
+     - 1.078
+   * - X3 (hbt_fast_passive_slow_cold)
+     - 24.5 dB
+     - 22.9 dB
+     - 1.064
+     - 1.064
+
+Crossings
+---------
+
+``make crossings`` runs each block's benches once at the crossings that the ranges allow, on the
+extracted core. Every row is met at every crossing. The stage 2 CB first reached -0.32 V at X1 (see
+the failure log), and the project row stage2_cb_headroom_hot_low now holds that case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - X1: ff, 125 C, 2.375 V
+     - X4: ff, 125 C, 2.625 V
+     - X2: HBT wcs, passives bcs, 125 C, 2.375 V
+     - X3: HBT bcs, passives wcs, -40 C, 2.625 V
+   * - S21 at 24.125 GHz (sparam)
+     - 25.9 dB
+     - 25.8 dB
+     - 23.4 dB
+     - 26.5 dB
+   * - lowest S21, 22 to 26 GHz (sparam)
+     - 21.6 dB
+     - 21.6 dB
+     - 19.6 dB
+     - 24.5 dB
+   * - S11 at 24.125 GHz (sparam)
+     - -31.4 dB
+     - -32.1 dB
+     - -22.1 dB
+     - -25.2 dB
+   * - mu_min, 1 to 60 GHz (sparam) and to 300 GHz (wideband)
+     - 1.077
+     - 1.077
+     - 1.077
+     - 1.064
+   * - DC power (dcpower)
+     - 49.1 mW
+     - 54.8 mW
+     - 49.3 mW
+     - 53.9 mW
+   * - stage 1 and stage 2 current (dcpower)
+     - 5.03, 12.45 mA
+     - 5.04, 12.48 mA
+     - 5.01, 12.43 mA
+     - 5.03, 12.46 mA
+   * - follower VCE, DC (dcpower)
+     - 0.95 V
+     - 1.21 V
+     - 0.81 V
+     - 1.00 V
+   * - lowest DC CE VCB of stage 2 (dcpower)
+     - +0.13 V
+     - +0.32 V
+     - +0.03 V
+     - +0.06 V
+   * - compression at 5 dBm out (compression)
+     - 0.32 dB
+     - 0.33 dB
+     - 0.41 dB
+     - 0.26 dB
+   * - lowest stage 2 CB and CE VCB at 5 dBm out (compression)
+     - -0.25, -0.07 V
+     - -0.20, +0.12 V
+     - -0.20, -0.21 V
+     - -0.16, -0.12 V
+   * - peak VCE of unheld HBTs and VCB of CBs at 5 dBm out (compression)
+     - 1.07, 1.33 V
+     - 1.26, 1.39 V
+     - 1.03, 1.35 V
+     - 1.12, 1.34 V
+   * - bias loop phase margin (biasloop)
+     - 57.8 degrees
+     - 57.9 degrees
+     - 59.3 degrees
+     - 62.6 degrees
+   * - peak VCE and VCB through a 1 ns supply ramp (powerup)
+     - 0.95, 1.81 V
+     - 1.20, 2.00 V
+     - 0.88, 1.81 V
+     - 0.99, 2.22 V

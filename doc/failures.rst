@@ -28,7 +28,7 @@ base. S21 then read 25.0 dB at tt and 29.0 dB at fast_cold (sparam bench, schema
 Negative output resistance near 55 GHz
 --------------------------------------
 
-The first full S-parameter run gave mu_min = 0.92 at 54 GHz, with |S22| up to 1.08 from 30 to
+The first full S-parameter run gave mu_min = 0.92 at 54 GHz, with abs(S22) up to 1.08 from 30 to
 60 GHz (sparam bench, tt, schematic). The stage 2 cascode bases sat on one shared 2 pF bypass
 with about 7 pH of its own, and the stage ground had 10 pH of return. Both inductances sit in the
 CB base circuit, which gives a common-base device a negative output resistance. With the return
@@ -41,8 +41,8 @@ Output open below the band
 --------------------------
 
 After the damping fix, mu_min was exactly 1.000 at 1 GHz. The series output MIM leaves the pad
-open at low frequency, so |S22| was 1 and mu equal to 1/|S22| had no margin. A 1.5 kohm rppd from
-the pad to ground sets |S22| to 0.935 at 1 GHz and mu_min to 1.069 at tt, at a cost of 0.15 dB.
+open at low frequency, so abs(S22) was 1 and mu equal to 1/abs(S22) had no margin. A 1.5 kohm rppd from
+the pad to ground sets abs(S22) to 0.935 at 1 GHz and mu_min to 1.069 at tt, at a cost of 0.15 dB.
 
 Three bench copies on one reference
 -----------------------------------

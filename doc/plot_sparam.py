@@ -43,7 +43,7 @@ def main():
     match.set_ylabel("S11 (dB)")
     match.set_xlabel("frequency (GHz)")
     gain.legend(fontsize=8)
-    gain.set_title("epicascode schematic, sparam bench", fontsize=10)
+    gain.set_title("epicascode, extracted core, sparam bench", fontsize=10)
 
     figure.tight_layout()
     figure.savefig("doc/sparam.png", dpi=90)

@@ -1,8 +1,6 @@
 # Compression and PAE benches on a stand-in simulator
 
 import math
-import os
-import stat
 import sys
 from pathlib import Path
 
@@ -11,9 +9,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import compression  # noqa: E402
 import pae  # noqa: E402
+import standin  # noqa: E402
 from measure.drive_search import SearchError  # noqa: E402
 from measure.waveform import MeasurementError, watts  # noqa: E402
 
@@ -100,28 +100,12 @@ def saturation_for(compression_db, output_dbm):
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    binary = tmp_path / "bin"
-    binary.mkdir()
-    simulator = binary / "ngspice"
-    simulator.write_text(SIMULATOR.format(python=sys.executable, gain=GAIN_DB))
-    simulator.chmod(simulator.stat().st_mode | stat.S_IEXEC)
-    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("* stand-in\n")
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(NETLIST)
-    (tmp_path / "top.spice").write_text(TOP)
-
-    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    top = standin.install(tmp_path, monkeypatch, SIMULATOR.replace("{gain}", str(GAIN_DB)), NETLIST, TOP)
     monkeypatch.setenv("STAND_IN_SATURATION_DBM", f"{saturation_for(1.16, 5.0):.6f}")
 
     # shorten the settling, which the stand-in does not need
     monkeypatch.setattr(compression, "SETTLE_TIME", 1e-9)
-    return lambda prefix: compression.Fixture(prefix, top=tmp_path / "top.spice")
+    return lambda prefix: compression.Fixture(prefix, top=top)
 
 
 def test_point_reads_power_and_supply(bench, monkeypatch):

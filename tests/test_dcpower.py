@@ -1,7 +1,5 @@
 # DC power bench on a stand-in simulator
 
-import os
-import stat
 import sys
 from pathlib import Path
 
@@ -10,8 +8,10 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import dcpower  # noqa: E402
+import standin  # noqa: E402
 from measure.testbench import AmplifierBench  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 
@@ -95,24 +95,8 @@ print("Circuit: stand-in")
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    binary = tmp_path / "bin"
-    binary.mkdir()
-    simulator = binary / "ngspice"
-    simulator.write_text(SIMULATOR.format(python=sys.executable))
-    simulator.chmod(simulator.stat().st_mode | stat.S_IEXEC)
-    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    kit.mkdir(parents=True)
-    (kit / ".spiceinit").write_text("* stand-in\n")
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text(NETLIST)
-    (tmp_path / "top.spice").write_text(TOP)
-
-    monkeypatch.setenv("PATH", f"{binary}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    return lambda: AmplifierBench("dcpower", top=tmp_path / "top.spice", extra_nodes=("vsup", "vcc"))
+    top = standin.install(tmp_path, monkeypatch, SIMULATOR, NETLIST, TOP)
+    return lambda: AmplifierBench("dcpower", top=top, extra_nodes=("vsup", "vcc"))
 
 
 def test_power_and_bias(bench):

@@ -4,8 +4,8 @@ epicascode is a 24 GHz two-stage, class-A cascode driver amplifier for the trans
 short-range automotive radar on IHP SG13G2. Each stage is a row of npn13G2 cascode cells, and lumped
 L-sections match the input and the output to 50 ohm. The interstage network gives stage 1 a load line
 and stage 2 a conjugate match. A current mirror with a replica cell and one emitter follower sets both
-stages from a 1.25 mA reference at `iref`. On the extracted core it gives 25.7 dB at 24.125 GHz at
-typical, and at least 19.2 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, in
+stages from a 1.25 mA reference at `iref`. On the extracted core it gives 25.3 dB at 24.125 GHz at
+typical, and at least 19.1 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, in
 51.6 mW.
 
 ```
@@ -44,20 +44,20 @@ core's ground returns.
 
 | row | limit | tt | worst | bench | status |
 |---|---|---|---|---|---|
-| function_typical, function | gain at least 12 dB | 25.6 dB | 22.0 dB, slow_hot | gain | met |
-| s21_center | at least 12 dB | 25.7 dB | 22.1 dB, slow_hot | sparam | met |
-| s21_band | at least 9 dB, 22 to 26 GHz | 23.2 dB | 19.2 dB, slow_hot | sparam | met |
-| s11_center | at most -10 dB | -26.8 dB | -20.5 dB, slow_hot | sparam | met |
+| function_typical, function | gain at least 12 dB | 25.2 dB | 21.7 dB, slow_hot | gain | met |
+| s21_center | at least 12 dB | 25.3 dB | 21.8 dB, slow_hot | sparam | met |
+| s21_band | at least 9 dB, 22 to 26 GHz | 23.0 dB | 19.1 dB, slow_hot | sparam | met |
+| s11_center | at most -10 dB | -26.9 dB | -20.5 dB, slow_hot | sparam | met |
 | stability | mu above 1, 1 to 60 GHz | 1.070 | 1.063, slow_hot | sparam | met |
-| s21_mismatch | at least 12 dB, 20 seeds at tt | | 24.9 dB | sparam | met |
-| compression | at most 1 dB at 5 dBm out | 0.27 dB | 0.40 dB, slow_hot | compression | met |
+| s21_mismatch | at least 12 dB, 20 seeds at tt | | 24.5 dB | sparam | met |
+| compression | at most 1 dB at 5 dBm out | 0.29 dB | 0.41 dB, slow_hot | compression | met |
 | dc_power | at most 60 mW at tt | 51.6 mW | | dcpower | met |
 | dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 54.1 mW | dcpower | met |
 | bias_loop_stability | at least 45 degrees | 60.3 degrees | 60.3 degrees, tt | biasloop | met |
 | wiring_estimate | at most 25% | 22.1% | | wirecap | met |
 | oip3, model_agreement | at least 12 dBm, at most 0.5 dB (model) | | | model | not built |
 | logic_bench, logic_reset, flow rows | 0 failures, no negative slack | | | logic, flow | not built |
-| pae (stretch) | at least 12% at tt | 13.3% | | pae | met |
+| pae (stretch) | at least 12% at tt | 13.4% | | pae | met |
 | bias_recovery (stretch) | at most 4 ns | 0.67 ns | 1.00 ns, fast_cold | recovery | met |
 
 The project adds rows of its own, from the same runs:
@@ -65,35 +65,36 @@ The project adds rows of its own, from the same runs:
 | row | limit | worst | bench | status |
 |---|---|---|---|---|
 | wide_stability | mu above 1, 1 to 300 GHz | 1.063, slow_hot (at 1 GHz) | wideband | met |
-| short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | -45.4 dB, slow_hot | kick | met |
-| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -51.8 dB, slow_hot | kick | met |
-| output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -48.1 dB, slow_hot | kick | met |
+| short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | -44.7 dB, slow_hot | kick | met |
+| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -51.9 dB, slow_hot | kick | met |
+| output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -47.9 dB, slow_hot | kick | met |
 | gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.0 dBc | gain | met |
-| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.35 dB | compression | met |
+| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.38 dB | compression | met |
 | ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.11 V, fast_cold | compression | met |
-| cb_vcb_stress | at most 3.8 V (BVCBO) at 5 dBm out | 1.47 V, fast_cold | compression | met |
-| stage2_cb_headroom | at least -0.3 V at 5 dBm out | -0.27 V, fast_cold | compression | met |
-| stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.43 V, slow_cold | compression | met |
+| cb_vcb_stress | at most 3.8 V (BVCBO) at 5 dBm out | 1.40 V, fast_cold | compression | met |
+| stage2_cb_headroom | at least -0.3 V at 5 dBm out | -0.20 V, slow_cold | compression | met |
+| stage2_cb_headroom_hot_low | at least -0.3 V at 5 dBm out, fast devices at 125 C and 2.375 V | -0.25 V | compression | met |
+| stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.435 V, slow_cold | compression | met |
 | powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp | 1.01 V, fast_cold | powerup | met |
 | powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp | 2.02 V, tt | powerup | met |
-| stage2_current (core.toml) | 11.25 to 13.75 mA, the drawn core alone | 12.55 mA, slow_hot | corebias | met |
+| stage2_current (core.toml) | 11.25 to 13.75 mA, the drawn core alone | 12.54 to 12.58 mA | corebias | met |
 
 The figures at every corner, from the same runs:
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| S21 at 24.125 GHz (sparam) | 25.7 dB | 22.1 dB | 23.8 dB | 28.4 dB |
-| lowest S21, 22 to 26 GHz (sparam) | 23.2 dB | 19.2 dB | 21.2 dB | 24.4 dB |
-| S11 at 24.125 GHz (sparam) | -26.8 dB | -20.5 dB | -22.5 dB | -45.6 dB |
-| S22 at 24.125 GHz (sparam) | -3.3 dB | -3.5 dB | -3.3 dB | -3.0 dB |
+| S21 at 24.125 GHz (sparam) | 25.3 dB | 21.8 dB | 23.5 dB | 27.9 dB |
+| lowest S21, 22 to 26 GHz (sparam) | 23.0 dB | 19.1 dB | 21.0 dB | 23.7 dB |
+| S11 at 24.125 GHz (sparam) | -26.9 dB | -20.5 dB | -22.5 dB | -45.4 dB |
+| S22 at 24.125 GHz (sparam) | -3.0 dB | -3.3 dB | -3.1 dB | -2.6 dB |
 | mu_min, 1 to 60 GHz (sparam) | 1.070 | 1.063 | 1.064 | 1.078 |
 | mu_min, 1 to 300 GHz (wideband) | 1.070 | 1.063 | 1.064 | 1.078 |
-| compression at 5 dBm out (compression) | 0.27 dB | 0.40 dB | 0.25 dB | 0.24 dB |
+| compression at 5 dBm out (compression) | 0.29 dB | 0.41 dB | 0.27 dB | 0.26 dB |
 | bias loop phase margin (biasloop) | 60.3 degrees | 60.5 degrees | 61.7 degrees | 60.8 degrees |
 
-S22 is that of a power match, so the gain moves with the load. A 2:1 load at the output moves it by
-about plus or minus 2.5 dB (a reviewer's hand run on the schematic of the first landing; not rerun on
-the drawn core).
+S22 is close to that of a power match, so the gain moves with the load. From S22 alone, with S12
+neglected, a 2:1 load at the output moves the gain by -2.4 to +2.0 dB at fast_cold and by -2.3 to
++1.7 dB at slow_hot. No bench runs the amplifier into a 2:1 load yet.
 
 ![S21 and S11 at the four corners](doc/sparam.png)
 
@@ -145,23 +146,22 @@ built GDS.
 
 ## CI time
 
-`.ci/run` on a fresh clone takes WALL minutes of wall time and CPU minutes of CPU time on 8 cores
-(measured as described in the design review, case P2). On 2 cores it should take about CPU2 minutes,
-within CI's 120. Each bench's CPU time was measured once on the extracted core, from its own `signoff
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 19.2 minutes of wall time and 125 minutes of
+CPU time on 8 cores. On 2 cores it should take a little over an hour, within CI's 120 minutes. Each bench's CPU time was measured once on the extracted core, from its own `signoff
 sim` run with `/usr/bin/time`:
 
 | bench | transient steps or points, one run | CPU per run | runs in CI |
 |---|---|---|---|
-| sparam | 1 + 591 AC points, three copies | 17 s | 4 corners and 20 seeds, and 4 for the decoupling fault |
+| sparam | 592 AC points, three copies | 17 s | 4 corners and 20 seeds, and 4 for the decoupling fault |
 | wideband | 2991 AC points, two copies | 25 s | 4 corners |
 | gain | 20,000 steps (10 ns at 0.5 ps) | 106 s | 4 corners |
 | compression | 4 to 5 points of 6,600 steps (3.4 ns at 0.52 ps) | 123 to 139 s | 4 corners and 20 seeds |
-| pae | 5 to 7 points of 6,600 steps | about 180 s | tt |
+| pae | 5 to 7 points of 6,600 steps | PAE_CPU | tt |
 | kick | 20,000 steps (4 ns at 0.2 ps), three copies | 310 to 326 s | 4 corners |
 | recovery | 27,000 steps (27 ns at 1 ps) | 157 s | 4 corners |
 | powerup | 4,000 steps or more (20 ns, 5 ps at most) | 31 s | 4 corners |
 | dcpower | 1,000 steps and 2 x 250 | 15 s | tt and 20 seeds |
-| biasloop | 1,000 AC points, two copies | 10 s | 4 corners |
+| biasloop | 548 AC points, two copies | 10 s | 4 corners |
 | wirecap | no simulation | 2 s | tt |
 
 ## Changes from the source design
@@ -176,7 +176,7 @@ process to SG13G2.
 | Each cell has a 50 ohm emitter resistor and a 300 ohm base ballast | With the plan's cells the matched gain was about 46 dB. Degeneration steadies gain and match over the corners, and the ballasts de-Q each base. |
 | Each CB base has a 150 ohm rppd in series | The bypass plates' own inductance made the output resistance negative near 180 GHz. |
 | Transmission lines become lumped inductors with Q = 15 at 24.125 GHz, outside the drawn core | The PDK has no inductor model. The loss of a Q = 15 spiral is in every simulation. |
-| The supply is 2.5 V instead of 1.5 V | Two stacked HBTs need about 1.8 V before the 0.77 V peak swing at 5 dBm out. |
+| The supply is 2.5 V instead of 1.5 V | Two stacked HBTs need about 1.8 V before the collector swings at 5 dBm out. |
 | A current mirror with a replica cascode cell and one emitter follower sets both stages | The replica runs at the stages' current density, so the ratio is the cell count over temperature and beta, and one follower keeps its own mismatch common to both stages. |
 | A 2 pF MIM holds the follower collector | A 1 ns supply ramp otherwise took the follower to VCE 1.80 V at fast_cold. |
 | The interstage gives stage 1 a 150 to 300 ohm load line and stage 2 a conjugate match | A conjugate match of stage 1's high output resistance would clip it near -10 dBm. |
