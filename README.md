@@ -34,6 +34,14 @@ from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item i
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its stage 2 current at four corners, the layout fault | SIGNOFF PASS |
 | `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core, and the circuit faults | SIGNOFF OPEN |
 
+The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project:
+
+| fault | slip | caught by |
+|---|---|---|
+| decoupling_tenth | the supply decoupling MIMs drawn at a tenth of their side | stability: mu_min 0.16 at slow_hot |
+| plate_return_left_out | the via stacks from the bypass plates' bottom plates to the ground strap left out of the layout | LVS of `signoff/core.toml` |
+| output_damping_decade | the output damping resistor drawn at 10 kohm | nothing: a listed miss in `signoff/pending`, because mu no longer depends on it |
+
 ## Results
 
 Every figure below is from the extracted core, from `make check` (`signoff run
@@ -155,8 +163,8 @@ sim` run with `/usr/bin/time`:
 | sparam | 592 AC points, three copies | 17 s | 4 corners and 20 seeds, and 4 for the decoupling fault |
 | wideband | 2991 AC points, two copies | 25 s | 4 corners |
 | gain | 20,000 steps (10 ns at 0.5 ps) | 106 s | 4 corners |
-| compression | 4 to 5 points of 6,600 steps (3.4 ns at 0.52 ps) | 123 to 139 s | 4 corners and 20 seeds |
-| pae | 5 to 7 points of 6,600 steps | PAE_CPU | tt |
+| compression | 3 points of 6,600 steps (3.4 ns at 0.52 ps) | 123 to 139 s | 5 corners (one at 125 C and 2.375 V) and 20 seeds |
+| pae | 5 points of 6,600 steps | 214 s | tt |
 | kick | 20,000 steps (4 ns at 0.2 ps), three copies | 310 to 326 s | 4 corners |
 | recovery | 27,000 steps (27 ns at 1 ps) | 157 s | 4 corners |
 | powerup | 4,000 steps or more (20 ns, 5 ps at most) | 31 s | 4 corners |
