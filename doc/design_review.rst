@@ -334,8 +334,8 @@ bias_ctrl and the model, which are not built yet and stand in the pending list.
      - Counted in steps, the drawn core and the controller would take CI past 30 minutes on 8 cores.
      - Shorter compression settles, kicks and recovery windows (L5). Each bench is budgeted in steps,
        and its CPU time on the extracted core is in the README.
-     - ``.ci/run`` on a fresh clone with an empty HOME: 19.2 minutes of wall time and 125 CPU
-       minutes on 8 cores.
+     - ``.ci/run`` on a fresh clone with an empty HOME: 16.9 minutes of wall time and 109 CPU
+       minutes on 8 cores (19.2 and 125 minutes in an earlier clean-clone run of the same benches).
 
 Review of the changed plan for the drawn core
 ---------------------------------------------

@@ -154,13 +154,14 @@ built GDS.
 
 ## CI time
 
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 19.2 minutes of wall time and 125 minutes of
-CPU time on 8 cores. On 2 cores it should take a little over an hour, within CI's 120 minutes. Each bench's CPU time was measured once on the extracted core, from its own `signoff
-sim` run with `/usr/bin/time`:
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 16.9 minutes of wall time and 109 minutes of
+CPU time on 8 cores (19.2 and 125 minutes in an earlier clean-clone run of the same benches). On 2
+cores it should take about an hour, within CI's 120 minutes. Each bench's CPU time was measured once
+on the extracted core, from its own `signoff sim` run with `/usr/bin/time`:
 
 | bench | transient steps or points, one run | CPU per run | runs in CI |
 |---|---|---|---|
-| sparam | 592 AC points, three copies | 17 s | 4 corners and 20 seeds, and 4 for the decoupling fault |
+| sparam | 592 AC points, three copies | 17 s | 4 corners and 20 seeds, and 8 for the two circuit faults |
 | wideband | 2991 AC points, two copies | 25 s | 4 corners |
 | gain | 20,000 steps (10 ns at 0.5 ps) | 106 s | 4 corners |
 | compression | 3 points of 6,600 steps (3.4 ns at 0.52 ps) | 123 to 139 s | 5 corners (one at 125 C and 2.375 V) and 20 seeds |
@@ -170,7 +171,7 @@ sim` run with `/usr/bin/time`:
 | powerup | 4,000 steps or more (20 ns, 5 ps at most) | 31 s | 4 corners |
 | dcpower | 1,000 steps and 2 x 250 | 15 s | tt and 20 seeds |
 | biasloop | 548 AC points, two copies | 10 s | 4 corners |
-| wirecap | no simulation | 2 s | tt |
+| wirecap | no simulation | 4 s | tt |
 
 ## Changes from the source design
 
