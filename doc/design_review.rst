@@ -240,8 +240,8 @@ Review of the first landing
 
 The landed amplifier was read as netlists and run outside CI on its schematic: S-parameters to
 300 GHz, kicked transients into 50 ohm, pad and reactive loads, a 2:1 load at eight phases, supply
-ramps of 1, 10 and 100 ns, and the benches at three crossings. Each case below was reproduced on the
-project's own benches before its fix.
+ramps of 1, 10 and 100 ns, and the benches at three crossings. L1 and L2 were reproduced on the
+project's own benches before their fixes.
 
 .. list-table::
    :header-rows: 1
