@@ -142,7 +142,7 @@ The top assumed 5 pH of return for each stage, for emitters that drop straight t
 core takes each emitter through three via stacks to a TopMetal1 strap that runs along its row to the
 core's edge, and layout/returns.py estimates 12.5 pH for stage 1 and 10.3 pH for stage 2 with the
 top's own rules. The top now uses these estimates, which cost about 1 dB of S21 at fast_cold
-(sparam, extracted). At twice the estimates mu still holds (``make returns``).
+(sparam, extracted, before the last retune of the output match). At twice the estimates mu still holds (``make returns``).
 
 Inner probes on the extracted core
 ----------------------------------
@@ -170,7 +170,8 @@ stability row at the first landing. With the CB base resistors, the substrate po
 absorbers, mu_min stays 1.063 to 1.078 at the four corners with the fault (sparam and wideband,
 extracted), so the fault no longer fails a row and is listed as a miss. The resistor stays, because
 at a 17 pH substrate return it lifts mu_min at 43 GHz from 0.87 to 0.90 at the fast-HBT,
-slow-passive crossing. A second circuit fault, the supply decoupling drawn at a tenth of its side,
+slow-passive crossing (hand runs of wideband with the return edited, before the last retune of the
+output match). A second circuit fault, the supply decoupling drawn at a tenth of its side,
 takes mu_min to 0.16 at slow_hot and is caught.
 
 Layout rules and names
