@@ -16,7 +16,6 @@ from measure.waveform import MeasurementError, read_table  # noqa: E402
 TEMPLATE = ROOT / "benches" / "dcpower.sp.in"
 CORE_NETS = ("c1", "c2", "b1", "b2", "vcb1", "vcb2", "gnd1", "gnd2", "gndb", "iref")
 SETTLE_MW = 0.01
-LOAD_A = 100e-6
 
 
 def last(table, node):
@@ -28,7 +27,7 @@ def measure_dcpower(bench):
     bench.vectors += ["v(collector)", "v(emitter)"]
     bench.vectors += [f"i(l.xdut.xamplifier.{network}.xfeed.lcoil)" for network in ("xinterstage", "xoutput")]
     bench.vectors += [f"v({node})" for node in core.values() if f"v({node})" not in bench.vectors]
-    _, table = bench.simulate(TEMPLATE, sink="sink.txt", source="source.txt")
+    _, table = bench.simulate(TEMPLATE, load=core["vcb2"], sink="sink.txt", source="source.txt")
 
     # settle from the operating point
     time = table["time"]
