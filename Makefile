@@ -9,7 +9,7 @@ CROSSINGS := fast_hot_low fast_hot_high hbt_slow_passive_fast_hot hbt_fast_passi
 CROSSING_BENCHES := sparam wideband dcpower compression biasloop powerup
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all deps layout picture typical test check signoff crossings match-loss returns clean
+.PHONY: all deps layout picture typical test check signoff crossings match-loss returns controls logic flow two-tone plots clean
 
 all: deps layout typical
 
@@ -76,6 +76,21 @@ returns: layout
 # Loss of each matching network at tt
 match-loss:
 	signoff sim $(CONFIG) matchloss --corner tt --samples 0
+
+# Bench controls from the controller's trim table
+controls:
+	$(PYTHON) benches/controls.py
+
+# Controller logic bench and flow on their own
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) benches/logic.py
+
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
+
+# Two-tone OIP3 of the extracted amplifier at tt beside the model's, outside CI
+two-tone:
+	signoff sim $(CONFIG) two_tone --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 
 .include ../circuits/epicascode_core.spice
 .include ../circuits/epicascode.spice
+.include controls.spice
 
 .param vdd=2.5
 
@@ -11,12 +12,10 @@
 .subckt open_amplifier follow feed vsup
 Rsupply vsup vsup1 0.1
 Lsupply vsup1 vcc 0.5n
-Iref vcc iref 1.25m
-Rref vcc iref 100k
-Cref vcc iref 0.1p
+Xcontrols vcc iref_in vdig enable trim3 trim2 trim1 trim0 bench_controls
 Rsource rf_in 0 50
 Rload rf_out 0 50
-Xamplifier rf_in rf_out iref vcc 0 follow feed epicascode_open
+Xamplifier rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 0 follow feed epicascode_open
 .ends open_amplifier
 
 * voltage injection
@@ -36,15 +35,15 @@ Iinject 0 feed_i dc 0 ac 1
 set num_threads=1
 
 * check the operating point
-* stage 2 draws about 12.5 mA through its feed inductor when the mirror is working
+* stage 2 draws 9.4 to 15.6 mA through its feed inductor over the trim range when the mirror works
 op
 let stage2_ma = 1000*i(l.xvoltage.xamplifier.xoutput.xfeed.lcoil)
 print stage2_ma
-if stage2_ma < 10
+if stage2_ma < 8
   echo error: stage 2 draws $&stage2_ma mA, the operating point is wrong
   quit 1
 end
-if stage2_ma > 15
+if stage2_ma > 18
   echo error: stage 2 draws $&stage2_ma mA, the operating point is wrong
   quit 1
 end

@@ -3,36 +3,9 @@
 .include ../circuits/epicascode_core.spice
 .include ../circuits/epicascode.spice
 .include fixture.spice
+.include metered.spice
 
 .param vdd=2.5
-
-* amplifier with ammeters
-* the blocks of epicascode_open, joined through 0 V sources at the core's RF ports
-.subckt metered rf_in rf_out iref vcc gnd
-Xinput rf_in b1 gnd input_match
-Vb1 b1 b1core 0
-Xinterstage c1 b2 vcc interstage_match
-Vc1 c1core c1 0
-Vb2 b2 b2core 0
-Xoutput c2 rf_out vcc gnd output_match
-Vc2 c2core c2 0
-Xcore b1core c1core b2core c2core iref vcc gnd1 gnd2 gndb sub follow follow epicascode_core
-Xreturn1 gnd1 gnd ground_return l=12.5p
-Xreturn2 gnd2 gnd ground_return l=10.3p
-Xreturnb gndb gnd ground_return l=17p
-Xreturns sub gnd ground_return l=3p
-XCdecouple1 vcc gnd cap_cmim w=52u l=52u
-XCdecouple2 vcc gnd cap_cmim w=52u l=52u
-.ends metered
-
-.subckt metered_fixture rf_in rf_out vsup
-Rsupply vsup vsup1 0.1
-Lsupply vsup1 vcc 0.5n
-Iref vcc iref 1.25m
-Rref vcc iref 100k
-Cref vcc iref 0.1p
-Xdut rf_in rf_out iref vcc 0 metered
-.ends metered_fixture
 
 * supply
 Vsupply vsup 0 {vdd}

@@ -13,9 +13,9 @@ from measure.waveform import MeasurementError  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "powerup.sp.in"
 RAMP = 1e-9
-STOP = 20e-9
-STEP = 5e-12
-SETTLED_FROM = 15e-9
+STOP = 100e-9
+STEP = 20e-12
+SETTLED_FROM = 80e-9
 
 
 def measure_powerup(bench):

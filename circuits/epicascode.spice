@@ -3,18 +3,19 @@
 .include interstage_match.spice
 .include output_match.spice
 .include ground_return.spice
+.include bias_ctrl.spice
 
 * The core is not included here. A deck includes its schematic, and a bench script the sign-off
 * netlist, ahead of this file, because ngspice keeps the first of two definitions.
 
-.subckt epicascode rf_in rf_out iref vcc gnd
-Xamplifier rf_in rf_out iref vcc gnd follow follow epicascode_open
+.subckt epicascode rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 gnd
+Xamplifier rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 gnd follow follow epicascode_open
 .ends epicascode
 
 * amplifier with the bias loop open
 * The mirror loop crosses the net from the follower output (follow) to the replica feed (feed) once.
 * The top joins them, and the biasloop testbench opens the loop there.
-.subckt epicascode_open rf_in rf_out iref vcc gnd follow feed
+.subckt epicascode_open rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 gnd follow feed
 
 * matches
 Xinput rf_in b1 gnd input_match
@@ -22,7 +23,10 @@ Xinterstage c1 b2 vcc interstage_match
 Xoutput c2 rf_out vcc gnd output_match
 
 * core
-Xcore b1 c1 b2 c2 iref vcc gnd1 gnd2 gndb sub follow feed epicascode_core
+Xcore b1 c1 b2 c2 iref vbias gnd1 gnd2 gndb sub follow feed epicascode_core
+
+* bias control
+Xcontrol iref_in iref vbias enable trim3 trim2 trim1 trim0 vcc vdig gnd bias_ctrl
 
 * ground returns
 * the drawn core's estimates (layout/returns.py): each emitter drops through three via stacks to a

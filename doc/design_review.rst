@@ -317,8 +317,7 @@ project's own benches before their fixes.
 Review of the plan for the drawn core and the controller
 --------------------------------------------------------
 
-Of this review's cases, P2 belongs to the drawn core. P1 and P3 to P5 concern the controller,
-bias_ctrl and the model, which are not built yet and stand in the pending list.
+P2 was built with the drawn core, and P1 and P3 to P5 with the controller, bias_ctrl and the model.
 
 .. list-table::
    :header-rows: 1
@@ -336,6 +335,38 @@ bias_ctrl and the model, which are not built yet and stand in the pending list.
        and its CPU time on the extracted core is in the README.
      - ``.ci/run`` on a fresh clone with an empty HOME: 16.9 minutes of wall time and 109 CPU
        minutes on 8 cores (19.2 and 125 minutes in an earlier clean-clone run of the same benches).
+   * - P1
+     - high
+     - A trim that resets to 0000 and steps one code a cycle behind a fixed wake-up count lets
+       ``ready`` rise 0.3 dB short of the final gain when temp_code moves during the count.
+     - The trim loads its table code at once while the bias is off, and every trim step before
+       ``ready`` restarts the count.
+     - ``logic`` bench: temp_code changes every cycle of each wake-up window, and ``ready`` is
+       checked against a trim held at its target for the full count (failures 0).
+   * - P3
+     - high
+     - A trim that mirrors the whole 1.25 mA again adds 3.1 mW and takes dc_power_mismatch over
+       60 mW, and a vbias switch drop eats the 50 mV left in stage2_ce_headroom at slow_cold.
+     - bias_ctrl mirrors up from a 62.5 uA reference by 1.5 to 2.5 and then 10, and its vbias switch
+       is 800 um wide.
+     - Rows bias_ctrl_power (0.63 mW at tt) and vbias_switch_drop (15.2 mV at slow_cold) of the
+       ``biasctrl`` bench, and dc_power_mismatch with bias_ctrl in place.
+   * - P4
+     - medium
+     - A circuit slip that moves OIP3 by only 1 dB is not caught, and model_agreement refits on the
+       faulted circuit.
+     - The model fault is bias_ctrl's output mirror drawn at 40 um for 400 um, a tenth of the
+       reference.
+     - Fault output_mirror_tenth: OIP3 0.03 dBm at tt against the 12 dBm limit (``signoff sim`` of
+       the ``model`` bench on the patched copy).
+   * - P5
+     - medium
+     - A logic bench with no corners cannot tie the wake-up count to the analog settling, so a
+       ``ready`` one cycle early passes.
+     - The wake-up bench runs the RTL through d_cosim at every corner, and the logic bench asserts
+       exact cycle counts.
+     - Row wakeup_ready at every corner, and fault ready_one_cycle_early, which the logic bench
+       catches (224 failures).
 
 Review of the changed plan for the drawn core
 ---------------------------------------------

@@ -193,3 +193,49 @@ so the collector swung furthest while the cascode base sat at three quarters of 
 series output MIM went from 9.65 to 10.5 um and the output feed from 0.36 to 0.34 nH, which presents
 76 ohm. The CB then reaches -0.25 V at that crossing, at a cost of 0.4 dB of S21 at tt, and a project
 row holds the crossing at the fast_cold corner.
+
+Operating point with bias_ctrl in place
+---------------------------------------
+
+The first bias_ctrl cut left the operating point unsolved at slow_hot at every trim code, and at
+fast_cold and slow_cold at some codes. ngspice reported a NaN in the temperature limiting of the
+HBTs' thermal nodes, then gmin and source stepping failed. A nodeset on iref helped at one corner
+and not at another (hand runs, schematic core). A 1 Gohm shunt from every node to ground
+(``rshunt=1e9`` in the options of ``signoff/epicascode.toml``) solves every code at every corner,
+and a 100 kohm rppd from iref to ground gives that node a defined path in power-down as well.
+
+Bench reference with bias_ctrl
+------------------------------
+
+With the 62.5 uA bench reference the 100 kohm across it, kept from the 1.25 mA source, added 13 to
+17 uA, so code 0 gave 1.18 mA instead of 0.94 mA at tt and dc_power reached 65.6 mW at code 8 (the
+reviewer's runs, case B2 of the design review). The source now has 2 Mohm across it, the same output
+conductance for its current, and code 0 gives -23.8% and code 15 +26.8% at tt (``biasctrl``).
+
+vbias ahead of the reference on a supply ramp
+---------------------------------------------
+
+The plan ordered the reference ahead of vbias by an RC delay on enable. With enable already high
+during a 1 ns supply ramp, the delay had long settled, vbias followed the supply, and the reference
+lagged while its PMOS mirror pulled its gate down. The follower reached VCE 2.10 V at slow_cold (the
+reviewer's runs, case B1). The vbias switch is now pulled on only while a sense leg of the output
+mirror carries the reference. With bias_ctrl in place the powerup bench gives 0.77 V at slow_cold.
+
+Power-down with the reference held on
+-------------------------------------
+
+The plan held the reference on for about 140 ns after vbias to keep the follower's collector from
+the supply. While vbias fell with the reference on, the follower and the stages ran saturated, and
+the wake-up transient took steps of 5 ps there, too slow to finish (hand runs of the ``wakeup``
+bench at tt). The switch gate also took about 100 ns to rise through its 40 kohm pull-up. A 20 um
+PMOS now releases the gate within a nanosecond, and the reference and vbias are cut together. A
+schematic probe of that order gave a peak follower VCE of 1.02 V at tt and 1.08 V at fast_cold, and
+the wake-up bench holds the stress at every corner.
+
+Model fit of a compressing-free amplifier
+-----------------------------------------
+
+With bias_ctrl's output mirror drawn at a tenth (the model fault), the amplifier expands by 3.9 dB
+before it compresses, and the polynomial never reaches 1 dB of compression. The model bench then
+stopped without figures, which signoff does not count as a catch. P1dB has no row, so the bench now
+logs that it has none and still prints OIP3 (0.03 dBm at tt) and the gain error.

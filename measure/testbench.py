@@ -10,6 +10,8 @@ from .waveform import MeasurementError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "epicascode.spice"
+CONTROLS = ROOT / "benches" / "controls.spice"
+TOP_PORTS = ["rf_in", "rf_out", "iref_in", "vcc", "vdig", "enable", "trim3", "trim2", "trim1", "trim0", "0"]
 CORE = "epicascode_core"
 
 
@@ -54,7 +56,7 @@ class AmplifierBench:
         # list the HBTs
         instances = {}
         self.devices = netlist.flatten_hbts(
-            subcircuits, "epicascode", "xdut", ["rf_in", "rf_out", "iref", "vcc", "0"], instances)
+            subcircuits, "epicascode", "xdut", TOP_PORTS, instances)
         cores = [(path, mapping) for path, (name, mapping) in instances.items() if name == CORE]
         if len(cores) != 1:
             raise MeasurementError(f"{len(cores)} instances of {CORE}, expected one")
@@ -83,6 +85,7 @@ class AmplifierBench:
             header=self.header.resolve(),
             netlist=self.netlist.resolve(),
             top=self.top,
+            controls=CONTROLS,
             vectors=" ".join(self.vectors),
             data=data.name,
             **values))

@@ -34,7 +34,7 @@ XQfollow fcoll iref follow gndb npn13G2 Nx=1
 
 TOP = """\
 * top
-.subckt epicascode rf_in rf_out iref vcc gnd
+.subckt epicascode rf_in rf_out iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
 Xamplifier rf_in rf_out iref vcc gnd amplifier
 .ends epicascode
 .subckt amplifier rf_in rf_out iref vcc gnd

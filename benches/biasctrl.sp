@@ -1,0 +1,90 @@
+* epicascode bias control
+
+.include ../circuits/epicascode_core.spice
+.include ../circuits/epicascode.spice
+.include fixture.spice
+.include metered.spice
+
+.param vdd=2.5
+* code -1 takes the table's code for this temperature
+.param code=-1
+
+* supply
+Vsupply vsup 0 {vdd}
+Vsupply_p vsup_p 0 {vdd}
+
+* metered copy
+* the trim is driven here, so that codes 0 and 15 can be set as well as the table's
+Rsupply vsup vsup1 0.1
+Lsupply vsup1 vcc 0.5n
+Iref vcc iref_in 62.5u
+Rref vcc iref_in 2meg
+Cref vcc iref_in 0.1p
+Vdigital vdig 0 {vdig}
+Renable vdig enable 1k
+Btrim3 trim3_source 0 v = {vdig} * (floor((v(trim_code) + 0.5) / 8) - 2 * floor((v(trim_code) + 0.5) / 16))
+Btrim2 trim2_source 0 v = {vdig} * (floor((v(trim_code) + 0.5) / 4) - 2 * floor((v(trim_code) + 0.5) / 8))
+Btrim1 trim1_source 0 v = {vdig} * (floor((v(trim_code) + 0.5) / 2) - 2 * floor((v(trim_code) + 0.5) / 4))
+Btrim0 trim0_source 0 v = {vdig} * (floor((v(trim_code) + 0.5) / 1) - 2 * floor((v(trim_code) + 0.5) / 2))
+Rtrim3 trim3_source trim3 1k
+Rtrim2 trim2_source trim2 1k
+Rtrim1 trim1_source trim1 1k
+Rtrim0 trim0_source trim0 1k
+Rsource rf_in 0 50
+Rload rf_out 0 50
+Xmetered rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 0 metered
+
+* product copy at the table's code
+Rsource_p rf_in_p 0 50
+Rload_p rf_out_p 0 50
+Xproduct rf_in_p rf_out_p vsup_p fixture
+
+Bcode trim_code 0 v = {code} < 0 ? table_trim(temp_code(temper)) : {code}
+
+.control
+set num_threads=1
+
+* table code, checked against the product
+tran 0.5n 300n
+meas tran supply_ma find i(vsupply) at=299n
+meas tran product_ma find i(vsupply_p) at=299n
+let copy_error = abs(supply_ma/product_ma - 1)
+if copy_error > 1e-3
+  echo error: the metered copy draws $&supply_ma A against the product's $&product_ma A
+  quit 1
+end
+meas tran table_code find v(trim_code) at=299n
+meas tran vcc_v find v(vcc) at=299n
+meas tran control_a find i(v.xmetered.vcontrol) at=299n
+meas tran iref_a find i(v.xmetered.viref) at=299n
+meas tran vbias_a find i(v.xmetered.vvbias) at=299n
+meas tran vbias_v find v(xmetered.vbias) at=299n
+meas tran iref_v find v(xmetered.iref) at=299n
+meas tran vdig_a find i(vdigital) at=299n
+meas tran vdig_v find v(vdig) at=299n
+
+* own draw beyond the currents passed to the core, the bench reference included
+let control_mw = 1000*((control_a - iref_a - vbias_a + 62.5u)*vcc_v - vdig_a*vdig_v)
+let vbias_drop_mv = 1000*(vcc_v - vbias_v)
+let iref_headroom_v = vcc_v - iref_v
+let table_iref_ma = 1000*iref_a
+print table_iref_ma
+print control_mw
+print vbias_drop_mv
+print iref_headroom_v
+
+* trim range
+alterparam code=0
+reset
+tran 0.5n 300n
+meas tran low_a find i(v.xmetered.viref) at=299n
+let trim_low_pct = 100*(low_a/1.25m - 1)
+print trim_low_pct
+alterparam code=15
+reset
+tran 0.5n 300n
+meas tran high_a find i(v.xmetered.viref) at=299n
+let trim_high_pct = 100*(high_a/1.25m - 1)
+print trim_high_pct
+.endc
+.end

@@ -1,0 +1,186 @@
+#!/usr/bin/env python3
+# Wake-up and power-down under the controller
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import report, stress  # noqa: E402
+from measure.testbench import AmplifierBench, progress  # noqa: E402
+from measure.waveform import MeasurementError, fundamental, watts  # noqa: E402
+
+RTL = ROOT / "rtl" / "epicascode_ctrl.sv"
+WRAPPER = ROOT / "benches" / "wakeup_top.sv"
+TEMPLATE = ROOT / "benches" / "wakeup.sp.in"
+STDCELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+CLOCK_PERIOD = 20e-9
+FREQUENCY = 24.125e9
+DRIVE_DBM = -30.0
+SOURCE_OHMS = 50.0
+
+# Change enable between clock edges, which rise on multiples of 20 ns. The controller's outputs
+# follow an edge by d_cosim's default delay of 1 ns.
+OUTPUT_DELAY = 1e-9
+RESET_RELEASE = 15e-9
+ENABLE_ON = 45e-9
+FINAL_DELAY = 300e-9
+OFF_TIME = 400e-9
+SECOND_WAKE = 400e-9
+
+# Read the gain over the last 8 cycles of a 24-cycle burst, after the matches have rung down.
+WINDOW_CYCLES = 24
+READ_CYCLES = 8
+STEP = 1e-10
+RING_DOWN = 10e-9
+
+# A stage current within 2% of its final value keeps the gain within 0.1 dB: the trim runs moved
+# S21 by 1.0 dB for 20% of current at slow_hot, the steepest corner.
+CURRENT_TOLERANCE = 0.02
+VBIAS = "xdut.xamplifier.vbias"
+FEEDS = {
+    "stage1": "i(l.xdut.xamplifier.xinterstage.xfeed.lcoil)",
+    "stage2": "i(l.xdut.xamplifier.xoutput.xfeed.lcoil)",
+}
+
+
+def wake_cycles():
+    match = re.search(r"localparam\s+int\s+WAKE_CYCLES\s*=\s*(\d+)\s*;", RTL.read_text())
+    if not match:
+        raise MeasurementError(f"no WAKE_CYCLES in {RTL}")
+    return int(match.group(1))
+
+
+def compile_controller(folder):
+    """Compile the controller for d_cosim and return the image's name in the run folder."""
+    if shutil.which("iverilog") is None:
+        raise MeasurementError("iverilog is not on PATH")
+    image = folder / "controller.vvp"
+    result = subprocess.run(
+        ["iverilog", "-g2012", "-s", "epicascode_ctrl_cosim", "-o", str(image), str(WRAPPER), str(RTL)],
+        capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasurementError(f"iverilog exited with {result.returncode}: {result.stderr.strip()}")
+    return image.name
+
+
+def crossing(time, values, level, start):
+    """First time at or after start that values rise through level."""
+    above = (values >= level) & (time >= start)
+    index = np.argmax(above)
+    if not above[index]:
+        raise MeasurementError(f"no rise through {level:g} after {start * 1e9:.1f} ns")
+    return float(time[index])
+
+
+def burst_gain_db(table, start, amplitude):
+    period = 1.0 / FREQUENCY
+    read_start = start + (WINDOW_CYCLES - READ_CYCLES) * period
+    output = fundamental(table["time"], table["v(rf_out)"], FREQUENCY, read_start, READ_CYCLES)
+    return 20 * math.log10(2 * abs(output) / amplitude)
+
+
+def measure_wakeup(bench):
+    folder = bench.folder
+    cycles = wake_cycles()
+    vdig = float(os.environ.get("SIGNOFF_VDIG", "nan"))
+    if not math.isfinite(vdig):
+        raise MeasurementError("SIGNOFF_VDIG is not set")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk or not (Path(pdk) / STDCELLS).is_file():
+        raise MeasurementError(f"no standard cells at $PDK_ROOT/{STDCELLS}")
+    image = compile_controller(folder)
+    progress(f"controller compiled, WAKE_CYCLES {cycles}")
+
+    # The first edge after ENABLE_ON raises bias_on, and ready follows a full count later.
+    first_edge = math.ceil(ENABLE_ON / CLOCK_PERIOD) * CLOCK_PERIOD
+    ready_expected = first_edge + cycles * CLOCK_PERIOD + OUTPUT_DELAY
+    final = ready_expected + FINAL_DELAY
+    burst = WINDOW_CYCLES / FREQUENCY
+    off = final + burst + 10e-9
+    second = off + OFF_TIME
+    stop = second + SECOND_WAKE
+    windows = " + ".join(
+        f"(time >= {start:.6e} && time < {start + burst:.6e} ? 1 : 0)" for start in (ready_expected, final))
+    edge = 0.2e-9
+    enable_wave = " ".join(f"{t:.4e} {v}" for t, v in (
+        (0, 0), (ENABLE_ON, 0), (ENABLE_ON + edge, "{vdig}"), (off, "{vdig}"), (off + edge, 0),
+        (second, 0), (second + edge, "{vdig}")))
+    amplitude = math.sqrt(8 * SOURCE_OHMS * watts(DRIVE_DBM))
+
+    _, table = bench.simulate(
+        TEMPLATE, image=image, stdcells=Path(pdk) / STDCELLS,
+        reset_release=f"{RESET_RELEASE:.4e}", reset_rise=f"{RESET_RELEASE + edge:.4e}",
+        enable_wave=enable_wave, windows=windows, amplitude=f"{amplitude:.6e}",
+        frequency=f"{FREQUENCY:.6e}", step=f"{STEP:.3e}", stop=f"{stop:.4e}")
+    time = table["time"]
+
+    # controller outputs
+    bias_on = crossing(time, table["v(bias_on_level)"], vdig / 2, ENABLE_ON)
+    ready = crossing(time, table["v(ready_level)"], vdig / 2, ENABLE_ON)
+    progress(f"bias_on at {bias_on * 1e9:.2f} ns, ready at {ready * 1e9:.2f} ns")
+    if abs(ready - ready_expected) > 1e-9:
+        raise MeasurementError(f"ready at {ready * 1e9:.2f} ns, the burst at {ready_expected * 1e9:.2f} ns")
+
+    # settling on the stage currents, away from the burst at ready, whose RF and ring-down reach the
+    # feeds
+    quiet = ~((time >= ready_expected) & (time < ready_expected + burst + RING_DOWN))
+    settled = bias_on
+    for stage, vector in FEEDS.items():
+        current = table[vector]
+        final_current = float(np.mean(current[(time >= final - 20e-9) & (time < final)]))
+        if not final_current > 0:
+            raise MeasurementError(f"{stage} draws {final_current * 1e3:.3f} mA before the last burst")
+        outside = quiet & (time >= bias_on) & (time < final) & (np.abs(current / final_current - 1) > CURRENT_TOLERANCE)
+        last = float(time[outside][-1]) if outside.any() else bias_on
+        progress(f"{stage}: {final_current * 1e3:.2f} mA, within {100 * CURRENT_TOLERANCE:g}% from "
+                 f"{last * 1e9:.2f} ns")
+        settled = max(settled, last)
+
+    # gain at ready and at the end
+    ready_gain = burst_gain_db(table, ready_expected, amplitude)
+    final_gain = burst_gain_db(table, final, amplitude)
+    progress(f"gain {ready_gain:.3f} dB at ready, {final_gain:.3f} dB {FINAL_DELAY * 1e9:g} ns later")
+
+    # trace for the datasheet, every 0.5 ns
+    sample = np.searchsorted(time, np.arange(0.0, time[-1], 0.5e-9))
+    columns = [1e9 * time[sample], table["v(bias_on_level)"][sample], table["v(ready_level)"][sample],
+               1e3 * table[FEEDS["stage1"]][sample], 1e3 * table[FEEDS["stage2"]][sample],
+               table[f"v({VBIAS})"][sample]]
+    np.savetxt(folder / "wakeup_trace.csv", np.column_stack(columns), delimiter=",", fmt="%.6g",
+               header="time_ns,bias_on_v,ready_v,stage1_ma,stage2_ma,vbias_v", comments="")
+
+    # power-down current and junction stress through both wakes and the power-down
+    supply = -table["i(vsupply)"]
+    asleep = supply[(time >= second - 20e-9) & (time < second)]
+    figures = {
+        "ready_ns": 1e9 * (ready - ENABLE_ON),
+        "settle_ns": 1e9 * (settled - ENABLE_ON),
+        "ready_margin_ns": 1e9 * (ready - settled),
+        "ready_gain_error_db": abs(ready_gain - final_gain),
+        "gain_db": final_gain,
+        "powerdown_ma": 1e3 * float(np.mean(asleep)),
+    }
+    for figure, (value, device) in stress.rated_stress(stress.peak_stress(table, bench.devices), bench.devices).items():
+        progress(f"{figure}: {value:.3f} V at {device}")
+        figures[figure] = value
+    return figures
+
+
+class WakeupBench(AmplifierBench):
+    def __init__(self):
+        super().__init__("wakeup", extra_nodes=("rf_out", "bias_on_level", "ready_level", VBIAS))
+        self.vectors += list(FEEDS.values())
+
+
+if __name__ == "__main__":
+    sys.exit(report.emit("wakeup", lambda: measure_wakeup(WakeupBench())))

@@ -1,0 +1,81 @@
+* bias control: reference trim and power-down
+
+* logic gates on vdig
+.subckt bias_inverter in out vdig gnd
+XMp out in vdig vdig sg13_lv_pmos w=1u l=0.13u
+XMn out in gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+.ends bias_inverter
+
+* trim branch
+* A bit joins its mirror gate to the reference gate through a transmission gate, or grounds it.
+* The gates stay below 1.05 V, so the 1.2 V devices serve.
+.subckt trim_branch bit gate_ref x vdig gnd width=1u fingers=1
+Xinvert bit bit_b vdig gnd bias_inverter
+XMpass_n gate_ref bit gate gnd sg13_lv_nmos w=2u l=0.13u
+XMpass_p gate_ref bit_b gate vdig sg13_lv_pmos w=2u l=0.13u
+XMground gate bit_b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
+XMmirror x gate gnd gnd sg13_hv_nmos w={width} l=2u ng={fingers}
+XCwire gate gnd cparasitic c=2f
+.ends trim_branch
+
+.subckt bias_ctrl iref_in iref vbias enable trim3 trim2 trim1 trim0 vcc vdig gnd
+
+* power-down order
+* The reference comes on at once, and vbias only once the sense leg sees the reference at the
+* output mirror, because with vbias up and no reference the follower takes the whole of vbias
+* across its collector and emitter. A supply ramp with enable already high would otherwise do that.
+* Both go off together. A reference held on after vbias drove the follower and the stages into
+* saturation for as long as it lasted.
+Xbuffer1 enable enable_b vdig gnd bias_inverter
+Xbuffer2 enable_b enable_on vdig gnd bias_inverter
+XCenable_wire enable_on gnd cparasitic c=5f
+XCdisable_wire enable_b gnd cparasitic c=5f
+
+* reference input
+* 62.5 uA from the bench into 30 unit fingers of 1 x 2 um
+XMreference iref_in iref_in gnd gnd sg13_hv_nmos w=30u l=2u ng=30
+XMcut iref_in enable_b gnd gnd sg13_lv_nmos w=2u l=0.13u
+XCref_wire iref_in gnd cparasitic c=5f
+
+* trim mirror
+* 45 fingers always on and 2, 4, 8 and 16 switched sink (45 + 2 code) / 30 of the reference
+XMbase x iref_in gnd gnd sg13_hv_nmos w=45u l=2u ng=45
+Xtrim0 trim0 iref_in x vdig gnd trim_branch width=2u fingers=2
+Xtrim1 trim1 iref_in x vdig gnd trim_branch width=4u fingers=4
+Xtrim2 trim2 iref_in x vdig gnd trim_branch width=8u fingers=8
+Xtrim3 trim3 iref_in x vdig gnd trim_branch width=16u fingers=16
+XCx_wire x gnd cparasitic c=10f
+
+* output mirror
+* ratio 10 to iref; 400 um keeps the output within about 2% of saturation with the 0.44 V that
+* lies between vcc and iref at slow_cold
+XMdiode x x vcc vcc sg13_hv_pmos w=40u l=1u ng=8
+XMoutput iref x vcc vcc sg13_hv_pmos w=400u l=1u ng=80
+XCiref_wire iref gnd cparasitic c=10f
+* 100 kohm gives iref a path to ground in power-down and in the operating-point search
+XRbleed iref gnd gnd rppd w=0.5u l=192u
+
+* reference sense
+* a quarter of the diode current into 50 kohm, about 1.2 V at code 0
+XMsense sense x vcc vcc sg13_hv_pmos w=10u l=1u ng=2
+XRsense sense gnd gnd rppd w=0.5u l=96u
+XCsense_wire sense gnd cparasitic c=5f
+
+* vbias switch
+* 800 um drops about 15 mV at 1.8 mA at slow_cold. The gate is pulled down only with enable and
+* the sensed reference both present.
+XMenable switch_gate enable_on pull gnd sg13_hv_nmos w=20u l=0.45u ng=2
+XMsensed pull sense gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2
+XMswitch vbias switch_gate vcc vcc sg13_hv_pmos w=800u l=0.45u ng=80
+XCgate_wire switch_gate gnd cparasitic c=10f
+
+* switch release
+* Without enable a 20 um PMOS lifts the gate to vcc within a nanosecond. 200 kohm holds the gate
+* off while neither path drives it, which its gate-source capacitance keeps through a supply ramp.
+XMrelease switch_gate release vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2
+XRrelease vcc release gnd rppd w=0.5u l=192u
+XMrelease_on release enable_b gnd gnd sg13_hv_nmos w=2u l=0.45u
+XRhold vcc switch_gate gnd rppd w=0.5u l=385u
+XCrelease_wire release gnd cparasitic c=2f
+XCpull_wire pull gnd cparasitic c=2f
+.ends bias_ctrl

@@ -1,0 +1,1 @@
+# epicascode amplifier model
