@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 
 CROSSINGS := fast_hot_low fast_hot_high hbt_slow_passive_fast_hot hbt_fast_passive_slow_cold
-CROSSING_BENCHES := sparam wideband dcpower compression biasloop powerup
+CROSSING_BENCHES := sparam wideband dcpower compression biasloop powerup biasctrl
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).txt))
 
 .PHONY: all deps layout picture typical test check signoff crossings match-loss returns controls logic flow two-tone plots clean

@@ -241,6 +241,13 @@ def usable_steps(steps):
     return kept
 
 
+def write_points(path, steps):
+    """The fitted steps as complex input and output waves, for the datasheet's plots."""
+    rows = [(step.incident.real, step.incident.imag, step.output.real, step.output.imag) for step in steps]
+    np.savetxt(path, rows, delimiter=",", fmt="%.9g",
+               header="incident_real,incident_imag,output_real,output_imag", comments="")
+
+
 def fit_model(frequencies, grid, steps):
     """Fit the band-pass pair to the S21 grid and the polynomial to the steps."""
     try:
@@ -267,6 +274,7 @@ def measure_model(bench):
 
     # fit and figures
     model = fit_model(frequencies, grid, steps)
+    write_points(bench.folder / "model_points.csv", steps)
     try:
         figures = {
             "oip3_dbm": model.oip3_dbm(),
