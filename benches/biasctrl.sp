@@ -6,15 +6,15 @@
 .include metered.spice
 
 .param vdd=2.5
-* code -1 takes the table's code for this temperature
-.param code=-1
 
 * supply
 Vsupply vsup 0 {vdd}
 Vsupply_p vsup_p 0 {vdd}
 
 * metered copy
-* the trim is driven here, so that codes 0 and 15 can be set as well as the table's
+* The trim is driven here: the table's code for this temperature until 300 ns, then code 0 until
+* 600 ns and code 15 after. One transient keeps the operating point, which a new search after each
+* code failed to find at 125 C.
 Rsupply vsup vsup1 0.1
 Lsupply vsup1 vcc 0.5n
 Iref vcc iref_in 62.5u
@@ -39,13 +39,13 @@ Rsource_p rf_in_p 0 50
 Rload_p rf_out_p 0 50
 Xproduct rf_in_p rf_out_p vsup_p fixture
 
-Bcode trim_code 0 v = {code} < 0 ? table_trim(temp_code(temper)) : {code}
+Bcode trim_code 0 v = time < 300n ? table_trim(temp_code(temper)) : (time < 600n ? 0 : 15)
 
 .control
 set num_threads=1
 
 * table code, checked against the product
-tran 0.5n 300n
+tran 0.5n 900n
 meas tran supply_ma find i(vsupply) at=299n
 meas tran product_ma find i(vsupply_p) at=299n
 let copy_error = abs(supply_ma/product_ma - 1)
@@ -74,16 +74,10 @@ print vbias_drop_mv
 print iref_headroom_v
 
 * trim range
-alterparam code=0
-reset
-tran 0.5n 300n
-meas tran low_a find i(v.xmetered.viref) at=299n
+meas tran low_a find i(v.xmetered.viref) at=599n
 let trim_low_pct = 100*(low_a/1.25m - 1)
 print trim_low_pct
-alterparam code=15
-reset
-tran 0.5n 300n
-meas tran high_a find i(v.xmetered.viref) at=299n
+meas tran high_a find i(v.xmetered.viref) at=899n
 let trim_high_pct = 100*(high_a/1.25m - 1)
 print trim_high_pct
 .endc

@@ -218,24 +218,33 @@ class ModelBench(AmplifierBench):
 
 
 def usable_steps(steps):
-    """The settled steps below MAX_COMPRESSION_DB, up to the first that reaches it."""
+    """The settled steps below MAX_COMPRESSION_DB, up to the first that reaches it.
+
+    Where too few have settled, as with a starved bias that is still moving, the unsettled ones
+    below MAX_COMPRESSION_DB are kept as well and the log says so.
+    """
     if not steps[0].settled:
         raise MeasurementError(
             f"small-signal step has not settled: drift {steps[0].drift_db:+.4f} dB "
             f"{steps[0].drift_degrees:+.3f} deg")
-    kept = []
+    below = []
     for step in steps:
         if step.compression_db >= MAX_COMPRESSION_DB:
             dropped = [f"{later.drive_dbm:g}" for later in steps[steps.index(step):]]
             progress(f"dropped {', '.join(dropped)} dBm: {step.drive_dbm:g} dBm compresses by "
                      f"{step.compression_db:.2f} dB, not below {MAX_COMPRESSION_DB:g} dB")
             break
-        if not step.settled:
-            progress(f"dropped {step.drive_dbm:g} dBm: not settled, drift {step.drift_db:+.4f} dB "
-                     f"{step.drift_degrees:+.3f} deg")
-            continue
-        kept.append(step)
+        below.append(step)
     needed = (ORDER + 1) // 2 + 2
+    kept = [step for step in below if step.settled]
+    for step in below:
+        if not step.settled:
+            progress(f"{step.drive_dbm:g} dBm not settled: drift {step.drift_db:+.4f} dB "
+                     f"{step.drift_degrees:+.3f} deg")
+    if len(kept) < needed:
+        progress(f"only {len(kept)} steps settled, so the fit takes all {len(below)} below "
+                 f"{MAX_COMPRESSION_DB:g} dB of compression")
+        kept = below
     if len(kept) < needed:
         raise MeasurementError(f"{len(kept)} usable steps, at least {needed} needed for the fit")
     return kept

@@ -20,6 +20,12 @@ XCwire gate gnd cparasitic c=2f
 
 .subckt bias_ctrl iref_in iref vbias enable trim3 trim2 trim1 trim0 vcc vdig gnd
 
+* operating-point guess
+* From all nodes at zero, the output mirror's first step drives tens of milliamperes into iref, and
+* the self-heating HBTs then stop the operating point on a NaN at 125 C. These values only seed the
+* search.
+.nodeset v(x)=1.3 v(iref)=1.8 v(vbias)=2.4 v(switch_gate)=0 v(sense)=1.5
+
 * power-down order
 * The reference comes on at once, and vbias only once the sense leg sees the reference at the
 * output mirror, because with vbias up and no reference the follower takes the whole of vbias

@@ -26,6 +26,8 @@ Xoutput c2 rf_out vcc gnd output_match
 Xcore b1 c1 b2 c2 iref vbias gnd1 gnd2 gndb sub follow feed epicascode_core
 
 * bias control
+* The follower's emitter seeds the operating-point search with bias_ctrl's own guesses.
+.nodeset v(follow)=1.0
 Xcontrol iref_in iref vbias enable trim3 trim2 trim1 trim0 vcc vdig gnd bias_ctrl
 
 * ground returns

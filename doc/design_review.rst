@@ -166,18 +166,22 @@ Second review of the plan
      - Rows judged at the centre trim code miss the bias that the controller uses at the temperature
        extremes.
      - Judge each corner with bias_ctrl at the code that the controller selects there.
-     - Not built. The controller and bias_ctrl stand in the pending list with this rule.
+     - Every bench drives the trim from the controller's table through ``benches/controls.spice``,
+       which ``benches/controls.py`` writes from the RTL: code 2 at -40 C, 7 at 27 C and 13 at
+       125 C.
    * - S4
      - medium
      - In power-down the followers would see the full supply with their bases undriven.
-     - The core's vbias port feeds only the bias block, so bias_ctrl can cut it with the reference.
-     - The port exists. The transient through power-down and wake-up comes with bias_ctrl and stands in
-       the pending list.
+     - The core's vbias port feeds only the bias block, and bias_ctrl cuts it with the reference.
+     - Rows powerdown_ce_vce_stress and powerdown_cb_vcb_stress of the ``wakeup`` bench, through a
+       wake-up, a power-down and a second wake-up at every corner: 1.12 V and 2.63 V worst, both at
+       fast_cold.
    * - S5
      - medium
      - The wake-up count behind ready is never checked against the transistors.
      - A transistor bench that steps enable through bias_ctrl at every corner.
-     - Not built. It stands in the pending list with the controller.
+     - Row wakeup_ready of the ``wakeup`` bench, which runs the controller's RTL through d_cosim
+       (Icarus) and drives bias_ctrl through the PDK's buffers.
    * - S6
      - medium
      - A -30 dBm reference is already compressed at fast_cold, so a true 1.25 dB reads 0.94 dB.
@@ -548,3 +552,101 @@ the failure log), and the project row stage2_cb_headroom_hot_low now holds that 
      - 1.20, 2.00 V
      - 0.88, 1.81 V
      - 0.99, 2.22 V
+
+Review of the changed plan for bias_ctrl
+----------------------------------------
+
+bias_ctrl and the new top level changed the ports and the bias topology. A reader with no part in
+them got the specification and the changed plan (mirror up from a 62.5 uA reference, trim switches at
+the mirror gates, an 800 um vbias switch behind a level shifter, an RC delay to order the reference
+ahead of vbias, and a table that lowers the current when cold), built its own bias_ctrl from the text
+and ran it on copies of the schematic. Its figures below are from those runs. The rest of the reader's
+work found sound the transmission gates at vdig = 1.08 V, the LV devices' voltages through a supply
+ramp, the own draw, the switch drop, the steady power-down and the bias loop at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+   * - B1
+     - high
+     - With enable already high through a 1 ns supply ramp, the RC order has settled, so vbias
+       follows the supply while the reference still waits for the PMOS mirror's gate. The follower
+       reached VCE 2.10 V at slow_cold.
+     - vbias is switched on only while a sense leg of the output mirror carries the reference, and
+       a 200 kohm hold keeps the switch off until then.
+     - powerup rows with bias_ctrl in place and enable held high: 0.77 V at slow_cold
+       (``signoff sim`` of the ``powerup`` bench), and every corner in ``make check``.
+   * - B2
+     - high
+     - The 100 kohm across the bench reference adds 21 to 27% at 62.5 uA, so code 0 gave 1.18 mA
+       and dc_power reached 65.6 mW at tt.
+     - The bench reference has 2 Mohm across it, the same output conductance for its current.
+     - Rows trim_range_low and trim_range_high of the ``biasctrl`` bench at every corner: -25.2 to
+       -22.7% and +23.0 to +28.9%. dc_power 51.9 mW at tt.
+   * - B3
+     - medium
+     - A vbias switch at its 30 mV limit would cost stage2_ce_headroom 22 mV at slow_cold, more than
+       the 15 mV left there.
+     - stage2_ce_headroom is judged with bias_ctrl in place, and the table's code 2 at -40 C lowers
+       the stage current.
+     - stage2_ce_headroom at slow_cold: -0.41 V with the 15.2 mV switch drop (``signoff sim`` of
+       the ``compression`` bench).
+   * - B4
+     - medium
+     - The table raises the current at 125 C, where mu has the least margin.
+     - mu_min is set by the passives at 1 GHz and does not move with the trim.
+     - sparam at slow_hot: mu_min 1.063 at code 2, 8 and 13 alike (``signoff sim`` with the trim
+       held at each code).
+   * - B5
+     - low
+     - v(vcc) - v(iref) is set by the core, so a headroom row on it cannot show the output PMOS out
+       of saturation, and the plan's power budget missed the mirror's error.
+     - The output PMOS is 400 um, and the trim range rows at slow_cold carry any loss of
+       saturation. iref_headroom stays as the specification's row.
+     - trim_range_high at slow_cold: +23.0% against +26.8% at tt. iref_headroom 0.465 V at
+       slow_cold.
+
+The power-down order changed again after this review. The reference held on after vbias left the
+follower and the stages saturated while vbias fell, so the reference and vbias are now cut together
+(failure log, "Power-down with the reference held on"). The wake-up bench's stress rows cover that
+order at every corner.
+
+bias_ctrl's shortest bench, ``biasctrl``, ran once at the four crossings of ``make crossings``
+(extracted core, bias_ctrl as a schematic, at the table's code for 125 C or -40 C). It works at
+each, and each figure meets the limit of its row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - ff, 125 C, 2.375 V
+     - ff, 125 C, 2.625 V
+     - hbt wcs, passives bcs, 125 C
+     - hbt bcs, passives wcs, -40 C
+   * - own draw
+     - 0.68 mW
+     - 0.76 mW
+     - 0.67 mW
+     - 0.60 mW
+   * - vbias switch drop
+     - 16.9 mV
+     - 16.6 mV
+     - 25.6 mV
+     - 10.0 mV
+   * - vcc less iref
+     - 0.75 V
+     - 1.00 V
+     - 0.67 V
+     - 0.76 V
+   * - reference at code 0 and 15
+     - -23.7%, +26.8%
+     - -22.7%, +28.8%
+     - -24.7%, +24.6%
+     - -22.4%, +29.1%

@@ -200,9 +200,11 @@ Operating point with bias_ctrl in place
 The first bias_ctrl cut left the operating point unsolved at slow_hot at every trim code, and at
 fast_cold and slow_cold at some codes. ngspice reported a NaN in the temperature limiting of the
 HBTs' thermal nodes, then gmin and source stepping failed. A nodeset on iref helped at one corner
-and not at another (hand runs, schematic core). A 1 Gohm shunt from every node to ground
-(``rshunt=1e9`` in the options of ``signoff/epicascode.toml``) solves every code at every corner,
-and a 100 kohm rppd from iref to ground gives that node a defined path in power-down as well.
+and not at another (hand runs, schematic core). A 1 Gohm shunt from every node to ground solved
+every code at the four corners, but the ``biasctrl`` bench still failed the same way at two
+crossings at 125 C (``make crossings``). 100 Mohm (``rshunt=1e8`` in the options of the sign-off
+configuration) solves those as well, and moves the supply current by 0.05%. A 100 kohm rppd from
+iref to ground gives that node a defined path in power-down as well.
 
 Bench reference with bias_ctrl
 ------------------------------
@@ -232,8 +234,8 @@ PMOS now releases the gate within a nanosecond, and the reference and vbias are 
 schematic probe of that order gave a peak follower VCE of 1.02 V at tt and 1.08 V at fast_cold, and
 the wake-up bench holds the stress at every corner.
 
-Model fit of a compressing-free amplifier
------------------------------------------
+Model fit of an expanding amplifier
+-----------------------------------
 
 With bias_ctrl's output mirror drawn at a tenth (the model fault), the amplifier expands by 3.9 dB
 before it compresses, and the polynomial never reaches 1 dB of compression. The model bench then

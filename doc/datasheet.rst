@@ -1,0 +1,179 @@
+epicascode datasheet
+====================
+
+epicascode is a 24 GHz two-stage cascode driver amplifier for the transmit chain of a short-range
+radar on IHP SG13G2. It gives 25 dB of gain at 24.125 GHz with a 50 ohm input and output, holds at
+least @S21BAND_MIN@ dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
+@POWER_TT@ mW. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
+trimmed reference holds the gain over temperature, and a power-down cuts the bias under a small
+controller.
+
+Each figure below is marked with its source:
+
+- extracted: the drawn core as extracted by the sign-off flow, with the matches, the inductors
+  (Q = 15 at 24.125 GHz), the supply decoupling and bias_ctrl as schematics around it
+- schematic: bias_ctrl's own figures, from its schematic in the same runs
+- model: the Python amplifier model, fitted at each corner to the extracted transistors
+
+The figures come from ``make check`` (``signoff run signoff/epicascode.toml``), whose runs you can
+repeat for one bench and corner with ``signoff sim signoff/epicascode.toml BENCH --corner CORNER``.
+Minimum and maximum are over the four corners of the next section, and typical is the tt corner.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 28
+
+   * - condition
+     - minimum
+     - typical
+     - maximum
+     - note
+   * - supply vcc
+     - 2.375 V
+     - 2.5 V
+     - 2.625 V
+     - through 0.1 ohm and 0.5 nH of package
+   * - logic supply vdig
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+     -
+   * - temperature
+     - -40 C
+     - 27 C
+     - 125 C
+     -
+   * - reference into iref_in
+     -
+     - 62.5 uA
+     -
+     - sunk from the supply side, 2 Mohm or more in parallel
+   * - supply ramp
+     - 1 ns
+     -
+     -
+     - with enable high or low
+   * - source and load
+     -
+     - 50 ohm
+     -
+     -
+
+The corners are tt (27 C, 2.5 V), slow_hot (ss, 125 C, 2.375 V), slow_cold (ss, -40 C, 2.375 V) and
+fast_cold (ff, -40 C, 2.625 V). The resistor, capacitor and HBT corners follow the process corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - port
+     - direction
+     - function
+   * - rf_in
+     - input
+     - 50 ohm RF input, DC grounded through the pad inductor
+   * - rf_out
+     - output
+     - 50 ohm RF output, AC coupled
+   * - iref_in
+     - input
+     - 62.5 uA reference
+   * - enable
+     - input
+     - bias on, 1.2 V logic, driven by the controller's ``bias_on``
+   * - trim3 to trim0
+     - input
+     - reference trim code, 1.2 V logic, driven by the controller's ``trim``
+   * - vcc
+     - supply
+     - 2.5 V
+   * - vdig
+     - supply
+     - 1.2 V
+   * - gnd
+     - ground
+     -
+
+The controller ``epicascode_ctrl`` has the ports ``clk`` (50 MHz), ``rst_n``, ``enable``,
+``temp_code[2:0]``, ``bias_on``, ``trim[3:0]`` and ``ready``. You connect ``bias_on`` and ``trim``
+to the amplifier's ``enable`` and ``trim3`` to ``trim0``.
+
+Operation
+---------
+
+Raise ``enable`` at the controller to wake the amplifier. On the next clock edge the controller
+raises ``bias_on`` and sets the trim from its table for the present ``temp_code``. bias_ctrl then
+turns on the reference, and turns on the bias supply of the core once the reference has arrived.
+``ready`` rises 6 clock cycles (120 ns) later, when the gain has settled. The gain at ``ready`` is
+within @READY_GAIN_ERROR@ dB of its value 300 ns later at every corner (extracted).
+
+While the bias is on, a new ``temp_code`` moves the trim one step per clock cycle. Before ``ready``,
+every step restarts the count, so ``ready`` always follows a full count at the final code.
+
+Drop ``enable`` to power down. ``ready`` falls on the next clock edge and ``bias_on`` one cycle later.
+bias_ctrl then cuts the reference and the bias supply together. In power-down the amplifier draws
+the bench reference and leakage, @POWERDOWN_MAX@ mA or less.
+
+The trim table holds the gain over temperature. It raises the reference from 0.82 of 1.25 mA at
+-40 C to 1.18 at 125 C, so the gain at slow_cold and slow_hot lies within @TABLE_SPREAD@ dB, against
+@CENTRE_SPREAD@ dB at the centre code.
+
+Electrical characteristics
+--------------------------
+
+At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 8 10 15
+
+   * - parameter
+     - minimum
+     - typical
+     - maximum
+     - unit
+     - source
+     - bench
+@ROWS@
+
+The gain into a 2:1 load (VSWR 2, any phase) follows from S22 with S12 neglected: it moves by
+-2.3 to +1.7 dB at slow_hot and by -2.4 to +2.0 dB at fast_cold (extracted S-parameters,
+``sparam``). No transient runs the amplifier into a 2:1 load.
+
+The OIP3 and P1dB of the model were compared once with a two-tone transient of the extracted
+amplifier at tt (``make two-tone``, tones 100 MHz apart). The transistors gave 19.9 dBm at -30 dBm
+a tone and 19.5 dBm at -26 dBm a tone, and the model 19.5 dBm.
+
+Curves
+------
+
+.. figure:: sparam.png
+
+   S21 and S11 against frequency at the four corners (extracted, ``sparam``).
+
+.. figure:: compression.png
+
+   Output power, gain and AM-PM against available input power at tt (model, with the transistor
+   points of the ``model`` bench).
+
+.. figure:: wakeup.png
+
+   Wake-up under the controller at tt (extracted, ``wakeup``): ``bias_on``, ``ready``, vbias and
+   the stage currents.
+
+``python3 doc/plot_datasheet.py`` redraws the three from the runs of ``make check``.
+
+Layout
+------
+
+The core is 164.2 x 130.2 um. bias_ctrl and the matching networks are not drawn.
+
+.. figure:: core_layout.png
+
+   The drawn core.

@@ -4,16 +4,19 @@ epicascode is a 24 GHz two-stage, class-A cascode driver amplifier for the trans
 short-range automotive radar on IHP SG13G2. Each stage is a row of npn13G2 cascode cells, and lumped
 L-sections match the input and the output to 50 ohm. The interstage network gives stage 1 a load line
 and stage 2 a conjugate match. A current mirror with a replica cell and one emitter follower sets both
-stages from a 1.25 mA reference at `iref`. On the extracted core it gives 25.3 dB at 24.125 GHz at
-typical, and at least 19.1 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, in
-51.6 mW.
+stages from a 1.25 mA reference. bias_ctrl makes that reference from a 62.5 uA bench reference with a
+4-bit trim against temperature, and cuts the bias in power-down. A small controller in SystemVerilog
+sequences the wake-up and sets the trim from the chip's temperature code. The user's document is the
+[datasheet](doc/datasheet.rst).
 
 ```
 rf_in -> input_match -> [ stage1 ] -> interstage_match -> [ stage2 ] -> output_match -> rf_out
                           ^    ^                            ^    ^
-                       bias1  vcb1        bias           bias2  vcb2        (iref, vcc)
+                       bias1  vcb1        bias           bias2  vcb2
                           \______________ epicascode_core (drawn) ________/
                                 gnd1, gnd2, gndb: metal returns    sub: every substrate tie
+                                          ^ iref, vbias
+                     iref_in -> bias_ctrl (trim3..0, enable) <- epicascode_ctrl (RTL, 50 MHz)
 ```
 
 ## Getting started
@@ -23,16 +26,18 @@ make          # draws the core, runs the typical-corner testbenches and prints t
 make check    # draws the core, runs the project tests and signoff run on every configuration (what CI runs)
 ```
 
-Both install the Python packages of `requirements.txt` first. The testbenches need ngspice, the
-IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`, or `klayout` from
-`requirements.txt`) and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS`
+Both install the Python packages of `requirements.txt` first. The testbenches need ngspice with
+XSPICE and its Icarus co-simulation library (`ivlng`), the IHP SG13G2 PDK under `$PDK_ROOT`,
+KLayout's Python module (`$PYTHON_EXE`, or `klayout` from `requirements.txt`), Icarus Verilog,
+OpenROAD-flow-scripts in `$FLOW_HOME` with Yosys and OpenROAD, and `signoff`, the project's sign-off
+tool. Only a last line of `SIGNOFF PASS`
 from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item is in
 `signoff/pending`, which CI prints.
 
 | configuration | kind | what it judges | verdict now |
 |---|---|---|---|
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its stage 2 current at four corners, the layout fault | SIGNOFF PASS |
-| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core, and the circuit faults | SIGNOFF OPEN |
+| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core with bias_ctrl and the controller, and the circuit and logic faults | SIGNOFF_VERDICT |
 
 The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project:
 
@@ -40,65 +45,83 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 |---|---|---|
 | decoupling_tenth | the supply decoupling MIMs drawn at a tenth of their side | stability: mu_min 0.16 at slow_hot |
 | plate_return_left_out | the via stacks from the bypass plates' bottom plates to the ground strap left out of the layout | LVS of `signoff/core.toml` |
+| output_mirror_tenth | bias_ctrl's output mirror drawn at 40 um for 400 um, a tenth of the reference | oip3 (model): 0.03 dBm at tt |
+| ready_one_cycle_early | the controller's settle count ends one value early | logic_bench: 200 failures |
 | output_damping_decade | the output damping resistor drawn at 10 kohm | nothing: a listed miss in `signoff/pending`, because mu no longer depends on it |
 
 ## Results
 
-Every figure below is from the extracted core, from `make check` (`signoff run
-signoff/epicascode.toml`), whose logs are in `build/signoff/epicascode/spec/BENCH/CORNER`. The same
-figures come from `signoff sim signoff/epicascode.toml BENCH --corner CORNER`. The matches, the
-inductors and the supply decoupling outside the core are schematic, with the drawn estimates of the
-core's ground returns.
+Every figure below is from `make check` (`signoff run signoff/epicascode.toml`), whose logs are in
+`build/signoff/epicascode/spec/BENCH/CORNER`. The same figures come from `signoff sim
+signoff/epicascode.toml BENCH --corner CORNER`. The core is extracted. The matches, the inductors,
+the supply decoupling and bias_ctrl outside it are schematic, with the drawn estimates of the core's
+ground returns. Every corner runs with bias_ctrl at the trim code of the controller's table for its
+temperature. The model rows are from the Python model fitted at each corner.
 
 | row | limit | tt | worst | bench | status |
 |---|---|---|---|---|---|
-| function_typical, function | gain at least 12 dB | 25.2 dB | 21.7 dB, slow_hot | gain | met |
-| s21_center | at least 12 dB | 25.3 dB | 21.8 dB, slow_hot | sparam | met |
-| s21_band | at least 9 dB, 22 to 26 GHz | 23.0 dB | 19.1 dB, slow_hot | sparam | met |
-| s11_center | at most -10 dB | -26.9 dB | -20.5 dB, slow_hot | sparam | met |
+| function_typical, function | gain at least 12 dB | 25.2 dB | 22.3 dB, slow_hot | gain | met |
+| s21_center | at least 12 dB | 25.2 dB | 22.4 dB, slow_hot | sparam | met |
+| s21_band | at least 9 dB, 22 to 26 GHz | 23.0 dB | 19.6 dB, slow_hot | sparam | met |
+| s11_center | at most -10 dB | -26.8 dB | -20.0 dB, slow_hot | sparam | met |
 | stability | mu above 1, 1 to 60 GHz | 1.070 | 1.063, slow_hot | sparam | met |
 | s21_mismatch | at least 12 dB, 20 seeds at tt | | 24.5 dB | sparam | met |
-| compression | at most 1 dB at 5 dBm out | 0.29 dB | 0.41 dB, slow_hot | compression | met |
-| dc_power | at most 60 mW at tt | 51.6 mW | | dcpower | met |
-| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 54.1 mW | dcpower | met |
-| bias_loop_stability | at least 45 degrees | 60.3 degrees | 60.3 degrees, tt | biasloop | met |
+| compression | at most 1 dB at 5 dBm out | 0.30 dB | 0.49 dB, slow_cold | compression | met |
+| dc_power | at most 60 mW at tt | 51.9 mW | | dcpower | met |
+| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 53.9 mW | dcpower | met |
+| bias_loop_stability | at least 45 degrees | 68.0 degrees | 68.0 degrees, tt | biasloop | met |
+| oip3 (model) | at least 12 dBm | 19.5 dBm | 17.4 dBm, slow_hot | model | met |
+| model_agreement (model) | at most 0.5 dB | 0.08 dB | 0.08 dB, slow_hot | model | met |
 | wiring_estimate | at most 25% | 22.1% | | wirecap | met |
-| oip3, model_agreement | at least 12 dBm, at most 0.5 dB (model) | | | model | not built |
-| logic_bench, logic_reset, flow rows | 0 failures, no negative slack | | | logic, flow | not built |
-| pae (stretch) | at least 12% at tt | 13.4% | | pae | met |
-| bias_recovery (stretch) | at most 4 ns | 0.67 ns | 1.00 ns, fast_cold | recovery | met |
+| logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | logic | met |
+| flow_routing | no route violation | 0 | | flow | met |
+| flow setup and hold slack | not negative, slow and fast, 5% derate | | 0.114 ns, hold at fast | flow | met |
+| pae (stretch) | at least 12% at tt | 13.0% | | pae | met |
+| bias_recovery (stretch) | at most 4 ns | 0.67 ns | 1.21 ns, fast_cold | recovery | met |
 
 The project adds rows of its own, from the same runs:
 
 | row | limit | worst | bench | status |
 |---|---|---|---|---|
 | wide_stability | mu above 1, 1 to 300 GHz | 1.063, slow_hot (at 1 GHz) | wideband | met |
-| short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | -44.7 dB, slow_hot | kick | met |
-| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -51.9 dB, slow_hot | kick | met |
-| output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -47.9 dB, slow_hot | kick | met |
+| short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | KICK_SHORT | kick | met |
+| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | KICK_INTER | kick | met |
+| output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | KICK_OUTPUT | kick | met |
 | gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.0 dBc | gain | met |
-| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.38 dB | compression | met |
-| ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.11 V, fast_cold | compression | met |
+| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.39 dB | compression | met |
+| ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.12 V, fast_cold | compression | met |
 | cb_vcb_stress | at most 3.8 V (BVCBO) at 5 dBm out | 1.40 V, fast_cold | compression | met |
 | stage2_cb_headroom | at least -0.3 V at 5 dBm out | -0.20 V, slow_cold | compression | met |
-| stage2_cb_headroom_hot_low | at least -0.3 V at 5 dBm out, fast devices at 125 C and 2.375 V | -0.25 V | compression | met |
-| stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.435 V, slow_cold | compression | met |
-| powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp | 1.01 V, fast_cold | powerup | met |
-| powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp | 2.02 V, tt | powerup | met |
+| stage2_cb_headroom_hot_low | at least -0.3 V at 5 dBm out, fast devices at 125 C and 2.375 V | -0.24 V | compression | met |
+| stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.42 V, slow_cold | compression | met |
+| powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp, enable high | 1.04 V, fast_cold | powerup | met |
+| powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp, enable high | 2.58 V, fast_cold | powerup | met |
+| bias_ctrl_power | at most 1 mW of bias_ctrl's own draw at tt | 0.63 mW | biasctrl | met |
+| vbias_switch_drop | at most 30 mV at slow_cold | 15.1 mV | biasctrl | met |
+| iref_headroom | at least 0.35 V between vcc and iref at slow_cold | 0.46 V | biasctrl | met |
+| trim_range_low, trim_range_high | code 0 at least 20% under 1.25 mA, code 15 at least 20% over | -22.7%, +23.0% | biasctrl | met |
+| wakeup_ready | ready no earlier than the stage currents settle within 2% | 90.2 ns to spare, slow_hot | wakeup | met |
+| wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.002 dB, slow_hot | wakeup | met |
+| powerdown_ce_vce_stress | at most 1.4 V through wake-up, power-down and wake-up | 1.12 V, fast_cold | wakeup | met |
+| powerdown_cb_vcb_stress | at most 3.8 V through wake-up, power-down and wake-up | 2.63 V, fast_cold | wakeup | met |
 | stage2_current (core.toml) | 11.25 to 13.75 mA, the drawn core alone | 12.54 to 12.58 mA | corebias | met |
 
 The figures at every corner, from the same runs:
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| S21 at 24.125 GHz (sparam) | 25.3 dB | 21.8 dB | 23.5 dB | 27.9 dB |
-| lowest S21, 22 to 26 GHz (sparam) | 23.0 dB | 19.1 dB | 21.0 dB | 23.7 dB |
-| S11 at 24.125 GHz (sparam) | -26.9 dB | -20.5 dB | -22.5 dB | -45.4 dB |
-| S22 at 24.125 GHz (sparam) | -3.0 dB | -3.3 dB | -3.1 dB | -2.6 dB |
+| trim code (controller's table) | 7 | 13 | 2 | 2 |
+| S21 at 24.125 GHz (sparam) | 25.2 dB | 22.4 dB | 22.9 dB | 27.2 dB |
+| lowest S21, 22 to 26 GHz (sparam) | 23.0 dB | 19.6 dB | S21BAND_SC | 23.1 dB |
+| S11 at 24.125 GHz (sparam) | -26.8 dB | -20.0 dB | -22.6 dB | -46.6 dB |
+| S22 at 24.125 GHz (sparam) | -3.0 dB | -3.3 dB | -3.2 dB | -2.7 dB |
 | mu_min, 1 to 60 GHz (sparam) | 1.070 | 1.063 | 1.064 | 1.078 |
-| mu_min, 1 to 300 GHz (wideband) | 1.070 | 1.063 | 1.064 | 1.078 |
-| compression at 5 dBm out (compression) | 0.29 dB | 0.41 dB | 0.27 dB | 0.26 dB |
-| bias loop phase margin (biasloop) | 60.3 degrees | 60.5 degrees | 61.7 degrees | 60.8 degrees |
+| mu_min, 1 to 300 GHz (wideband) | WIDE_TT | 1.063 | WIDE_SC | WIDE_FC |
+| compression at 5 dBm out (compression) | 0.30 dB | 0.33 dB | 0.49 dB | 0.40 dB |
+| OIP3 (model) | 19.5 dBm | 17.4 dBm | 17.5 dBm | 18.4 dBm |
+| P1dB at the output (model) | 8.6 dBm | 8.0 dBm | 6.9 dBm | 7.9 dBm |
+| bias loop phase margin (biasloop) | 68.0 degrees | 70.3 degrees | 70.5 degrees | 68.3 degrees |
+| ready after enable, settled after enable (wakeup) | 136 ns, 43 ns | 136 ns, 46 ns | 136 ns, 42 ns | 136 ns, 42 ns |
 
 S22 is close to that of a power match, so the gain moves with the load. From S22 alone, with S12
 neglected, a 2:1 load at the output moves the gain by -2.4 to +2.0 dB at fast_cold and by -2.3 to
@@ -115,8 +138,11 @@ sparam --samples 0`.
 |---|---|---|
 | rf_in | input | 50 ohm RF input, DC grounded through the pad inductor |
 | rf_out | output | 50 ohm RF output, AC coupled |
-| iref | input | 1.25 mA reference current, sunk from the supply side |
+| iref_in | input | 62.5 uA reference current, sunk from the supply side |
 | vcc | supply | 2.5 V plus or minus 5% |
+| vdig | supply | 1.2 V logic supply plus or minus 10% |
+| enable | input | bias on (1.2 V logic), from the controller's `bias_on` |
+| trim3 to trim0 | input | reference trim code (1.2 V logic), from the controller's `trim` |
 | gnd | ground | common ground |
 
 The drawn core, `epicascode_core`, has the ports below. The top joins each ground to `gnd` through
@@ -131,6 +157,64 @@ its own return.
 | gndb | bias return, metal only (17 pH) |
 | sub | every npn13G2 substrate, rppd bulk, cap_rfcmim ring and ptap1 tie (3 pH) |
 | follow, feed | follower output and replica feed, joined by the top; the biasloop bench opens the loop there |
+
+## Bias control and controller
+
+bias_ctrl (`circuits/bias_ctrl.spice`) lies outside the drawn core and is simulated as a schematic
+with the PDK's MOS devices, their junction areas and estimated wire loads. A diode of 30 sg13_hv_nmos
+fingers takes the 62.5 uA bench reference. A mirror of 45 fingers, plus 2, 4, 8 and 16 fingers
+switched at their gates by `trim0` to `trim3`, sinks (45 + 2 code)/30 of it from a PMOS mirror of
+ratio 10, whose output is the core's `iref`. Code 0 gives 0.95 mA and code 15 gives 1.58 mA at tt,
+and the step is 3.3% of 1.25 mA. An 800 um PMOS switches `vbias`. It is pulled on only while `enable`
+is high and a sense leg of the output mirror carries the reference, so vbias never comes up ahead of
+the reference, not even when the supply ramps with `enable` already high. When `enable` falls, the
+reference diode is shorted and a 20 um PMOS releases the switch within a nanosecond, so both go off
+together.
+
+The controller (`rtl/epicascode_ctrl.sv`) runs on vdig at 50 MHz and has 11 flip-flops with an
+asynchronous reset. `enable` and `temp_code` come from the radar's sequencer in the same clock
+domain, so they are not synchronised. Inputs are sampled on the rising edge of `clk`:
+
+| at the edge | bias_on | trim | settle count | ready |
+|---|---|---|---|---|
+| `rst_n` low (at once) | 0 | 0 | 0 | 0 |
+| `enable` low | `enable` at the previous edge | table code if `bias_on` was low, else one step toward it | 0 | 0 |
+| `enable` high, `bias_on` low | 1 | table code of `temp_code` | 0 | 0 |
+| `enable` high, `bias_on` high, trim off its table code | 1 | one step toward the table code | 0 | unchanged |
+| `enable` high, `bias_on` high, trim at its table code | 1 | unchanged | plus 1, up to WAKE_CYCLES - 1 | 1 once the count is full |
+
+So `ready` rises WAKE_CYCLES = 6 edges (120 ns) after `bias_on`, or after the last trim step. When
+`enable` falls, `ready` drops on the first edge that sees it, and `bias_on` one edge later. The count
+is four times the slowest settling of the stage currents after `bias_on`, 29.8 ns at slow_hot
+(`wakeup` bench, 2% band).
+
+`temp_code` is the sensor's 20.6 C bin above -40 C (0 for -40 to -19.4 C, 7 from 104.4 C). The
+table aims to hold the gain over temperature. The HBTs lose gain as they heat, so the table raises
+the reference by about 2.5% for every 10 C, from 0.82 of 1.25 mA in the coldest bin to 1.18 in the
+hottest. The middle bin that holds 27 C gets code 7, the design's 1.25 mA. The cold end also lowers
+the stage 2 collector current where stage2_ce_headroom has the least margin, and the hot end raises
+it where S21 is lowest.
+
+| temp_code | temperature | trim code | reference by design | reason |
+|---|---|---|---|---|
+| 0 | -40 to -19.4 C | 2 | 1.021 mA (0.82) | the cold end: S21 at slow_cold is 22.9 dB at code 2 against 23.5 dB at code 8, and stage2_ce_headroom -0.42 V against -0.435 V at 1.25 mA |
+| 1 | -19.4 to 1.3 C | 4 | 1.104 mA (0.88) | 2.5% of 1.25 mA for every 10 C between the ends |
+| 2 | 1.3 to 21.9 C | 5 | 1.146 mA (0.92) | as for 1 |
+| 3 | 21.9 to 42.5 C | 7 | 1.229 mA (0.98) | holds 27 C: bias_ctrl gives 1.249 mA at tt, the design's 1.25 mA |
+| 4 | 42.5 to 63.1 C | 8 | 1.271 mA (1.02) | as for 1 |
+| 5 | 63.1 to 83.8 C | 10 | 1.354 mA (1.08) | as for 1 |
+| 6 | 83.8 to 104.4 C | 11 | 1.396 mA (1.12) | as for 1 |
+| 7 | 104.4 to 125 C | 13 | 1.479 mA (1.18) | the hot end: S21 at slow_hot is 22.4 dB at code 13 against 21.8 dB at code 8 |
+
+With the table, S21 at 24.125 GHz lies 0.46 dB apart at slow_cold and slow_hot. At the centre code 8
+at both, it lies 1.65 dB apart. These S21 figures are from the `sparam` bench on the extracted core,
+the table's codes from `make check` and code 8 from `signoff sim signoff/epicascode.toml sparam
+--corner CORNER` with the bench trim held at 8. The reference by design is (45 + 2 code)/30 x 62.5 uA
+x 10.
+
+`make controls` rewrites `benches/controls.spice` from the table in the RTL, and every bench drives
+the trim through it at the code for its corner's temperature. `make logic` and `make flow` run the
+controller's bench and flow on their own.
 
 ## Layout
 
@@ -191,9 +275,12 @@ process to SG13G2.
 | The interstage gives stage 1 a 150 to 300 ohm load line and stage 2 a conjugate match | A conjugate match of stage 1's high output resistance would clip it near -10 dBm. |
 | Each CB base has its own bypass plate, the substrate has its own port, and the output feed is damped by 1 kohm | A shared bypass, and substrate terminals on the stage returns, made the output resistance negative from 30 to 60 GHz and near 180 GHz. |
 | Each pad has a 50 ohm absorber on an 18 fF MIM, and the output pad a 1.5 kohm shunt | The absorbers keep mu above 1 up to 300 GHz with margin for the substrate return, and the shunt keeps it above 1 below the band, where the series MIM leaves the pad open. |
+| A trimmed reference and a power-down switch on the bias supply, with a controller in SystemVerilog | The source design has a fixed bias. The trim holds the gain over -40 to 125 C, and the power-down cuts the bias block's supply as well as the reference, so no follower is left with the supply across it. |
+| The bias reference is 62.5 uA from the bench, mirrored up on chip | Trimming a 1.25 mA reference by mirroring it again would cost 3.1 mW. Mirroring up costs 0.63 mW at tt. |
 
 ## Documents
 
+- `doc/datasheet.rst` is the user's datasheet.
 - `doc/design_review.rst` keeps the reviews of the plan and the tests or runs that cover each finding,
   with the crossing runs.
 - `doc/failures.rst` keeps each design failure with its cause and fix.
