@@ -3,7 +3,6 @@
 
 import math
 import sys
-import warnings
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import report, spice  # noqa: E402
 from measure.testbench import AmplifierBench, CONTROLS, TOP, progress  # noqa: E402
-from measure.waveform import MeasurementError, harmonics  # noqa: E402
+from measure.waveform import MeasurementError, harmonics, read_table  # noqa: E402
 from model import amplifier  # noqa: E402
 
 FREQUENCY = amplifier.CENTER_FREQUENCY
@@ -76,29 +75,13 @@ class Step:
 
 def read_sparameters(path, frequencies):
     """Read S21 from an ngspice wrdata table of frequency, s21_real and s21_imag."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no S21 table")
-    with path.open() as stream:
-        header = stream.readline().split()
-    if header != SPARAM_COLUMNS:
-        raise MeasurementError(f"{path}: header {header}, expected {SPARAM_COLUMNS}")
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("error")
-            data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (ValueError, UserWarning) as error:
-        raise MeasurementError(f"{path}: garbled S21 table ({error})") from None
+    table = read_table(path, SPARAM_COLUMNS[1:], scale="frequency", minimum_rows=1)
     frequencies = np.asarray(frequencies, dtype=float)
-    if data.shape != (frequencies.size, 3):
-        raise MeasurementError(
-            f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-            f"expected {frequencies.size} rows of 3")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: S21 holds values that are not finite")
-    if np.any(np.abs(data[:, 0] - frequencies) > 1e-6 * frequencies):
-        raise MeasurementError(f"{path}: frequencies {data[:, 0]} differ from {frequencies}")
-    return data[:, 1] + 1j * data[:, 2]
+    if table["frequency"].size != frequencies.size:
+        raise MeasurementError(f"{path}: {table['frequency'].size} frequencies, expected {frequencies.size}")
+    if np.any(np.abs(table["frequency"] - frequencies) > 1e-6 * frequencies):
+        raise MeasurementError(f"{path}: frequencies {table['frequency']} differ from {frequencies}")
+    return table["s21_real"] + 1j * table["s21_imag"]
 
 
 def envelope_points(drives_dbm, period):

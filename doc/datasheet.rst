@@ -3,8 +3,8 @@ epicascode datasheet
 
 epicascode is a 24 GHz two-stage cascode driver amplifier for the transmit chain of a short-range
 radar on IHP SG13G2. It gives 25 dB of gain at 24.125 GHz with a 50 ohm input and output, holds at
-least @S21BAND_MIN@ dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
-@POWER_TT@ mW. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
+least 19.6 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
+51.9 mW. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
 trimmed reference holds the gain over temperature, and a power-down cuts the bias under a small
 controller.
 
@@ -111,18 +111,18 @@ Raise ``enable`` at the controller to wake the amplifier. On the next clock edge
 raises ``bias_on`` and sets the trim from its table for the present ``temp_code``. bias_ctrl then
 turns on the reference, and turns on the bias supply of the core once the reference has arrived.
 ``ready`` rises 6 clock cycles (120 ns) later, when the gain has settled. The gain at ``ready`` is
-within @READY_GAIN_ERROR@ dB of its value 300 ns later at every corner (extracted).
+within 0.002 dB of its value 300 ns later at every corner (extracted).
 
 While the bias is on, a new ``temp_code`` moves the trim one step per clock cycle. Before ``ready``,
 every step restarts the count, so ``ready`` always follows a full count at the final code.
 
 Drop ``enable`` to power down. ``ready`` falls on the next clock edge and ``bias_on`` one cycle later.
 bias_ctrl then cuts the reference and the bias supply together. In power-down the amplifier draws
-the bench reference and leakage, @POWERDOWN_MAX@ mA or less.
+the bench reference and leakage, 0.096 mA or less.
 
 The trim table holds the gain over temperature. It raises the reference from 0.82 of 1.25 mA at
--40 C to 1.18 at 125 C, so the gain at slow_cold and slow_hot lies within @TABLE_SPREAD@ dB, against
-@CENTRE_SPREAD@ dB at the centre code.
+-40 C to 1.18 at 125 C, so the gain at slow_cold and slow_hot lies within 0.46 dB, against
+1.65 dB at the centre code.
 
 Electrical characteristics
 --------------------------
@@ -146,9 +146,9 @@ The gain into a 2:1 load (VSWR 2, any phase) follows from S22 with S12 neglected
 -2.3 to +1.7 dB at slow_hot and by -2.4 to +2.0 dB at fast_cold (extracted S-parameters,
 ``sparam``). No transient runs the amplifier into a 2:1 load.
 
-The OIP3 and P1dB of the model were compared once with a two-tone transient of the extracted
-amplifier at tt (``make two-tone``, tones 100 MHz apart). The transistors gave 19.9 dBm at -30 dBm
-a tone and 19.5 dBm at -26 dBm a tone, and the model 19.5 dBm.
+The model's OIP3 was compared once with a two-tone transient of the extracted amplifier at tt
+(``make two-tone``, tones 100 MHz apart, outside CI). The transistors gave 19.8 dBm at -30 dBm a
+tone and 19.5 dBm at -26 dBm a tone, with an IM3 slope of 3.08 dB/dB, and the model 19.5 dBm.
 
 Curves
 ------

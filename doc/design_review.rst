@@ -601,8 +601,8 @@ ramp, the own draw, the switch drop, the steady power-down and the bias loop at 
      - medium
      - The table raises the current at 125 C, where mu has the least margin.
      - mu_min is set by the passives at 1 GHz and does not move with the trim.
-     - sparam at slow_hot: mu_min 1.063 at code 2, 8 and 13 alike (``signoff sim`` with the trim
-       held at each code).
+     - sparam at slow_hot: mu_min 1.063 at code 13 (``make check``), and at codes 2 and 8 in hand
+       runs of ``signoff sim`` on copies with the trim held at each code.
    * - B5
      - low
      - v(vcc) - v(iref) is set by the core, so a headroom row on it cannot show the output PMOS out

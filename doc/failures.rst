@@ -231,8 +231,8 @@ the supply. While vbias fell with the reference on, the follower and the stages 
 the wake-up transient took steps of 5 ps there, too slow to finish (hand runs of the ``wakeup``
 bench at tt). The switch gate also took about 100 ns to rise through its 40 kohm pull-up. A 20 um
 PMOS now releases the gate within a nanosecond, and the reference and vbias are cut together. A
-schematic probe of that order gave a peak follower VCE of 1.02 V at tt and 1.08 V at fast_cold, and
-the wake-up bench holds the stress at every corner.
+hand run of a probe deck with the schematic core gave a peak follower VCE of 1.02 V at tt and 1.08 V
+at fast_cold in that order, and the wake-up bench holds the stress at every corner.
 
 Model fit of an expanding amplifier
 -----------------------------------
@@ -240,4 +240,5 @@ Model fit of an expanding amplifier
 With bias_ctrl's output mirror drawn at a tenth (the model fault), the amplifier expands by 3.9 dB
 before it compresses, and the polynomial never reaches 1 dB of compression. The model bench then
 stopped without figures, which signoff does not count as a catch. P1dB has no row, so the bench now
-logs that it has none and still prints OIP3 (0.03 dBm at tt) and the gain error.
+logs that it has none and still prints OIP3 (0.03 dBm at tt in a hand run on a patched copy) and
+the gain error.

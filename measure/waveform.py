@@ -11,8 +11,8 @@ class MeasurementError(Exception):
     pass
 
 
-def read_table(path, names):
-    """Read an ngspice wrdata file with one time column and the given vectors."""
+def read_table(path, names, scale="time", minimum_rows=2):
+    """Read an ngspice wrdata file with one scale column (time or frequency) and the given vectors."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no waveform file")
@@ -20,9 +20,9 @@ def read_table(path, names):
     # check the header against the vectors asked for
     with path.open() as stream:
         header = stream.readline().split()
-    if len(header) != len(names) + 1 or header[0].lower() != "time":
+    if len(header) != len(names) + 1 or header[0].lower() != scale:
         raise MeasurementError(
-            f"{path}: header has {len(header)} columns, expected time and {len(names)} vectors")
+            f"{path}: header has {len(header)} columns, expected {scale} and {len(names)} vectors")
 
     try:
         with warnings.catch_warnings():
@@ -30,14 +30,14 @@ def read_table(path, names):
             data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (ValueError, UserWarning) as error:
         raise MeasurementError(f"{path}: garbled waveform ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != len(names) + 1:
+    if data.shape[0] < minimum_rows or data.shape[1] != len(names) + 1:
         raise MeasurementError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: waveform holds values that are not finite")
     if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time does not rise")
+        raise MeasurementError(f"{path}: {scale} does not rise")
 
-    table = {"time": data[:, 0]}
+    table = {scale: data[:, 0]}
     for column, name in enumerate(names, start=1):
         table[name] = data[:, column]
     return table

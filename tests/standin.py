@@ -25,3 +25,24 @@ def install(tmp_path, monkeypatch, simulator, netlist, top):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     return tmp_path / "top.spice"
+
+
+# one cascode cell per stage, under the product top's ports
+CELL_NETLIST = """\
+* one cascode cell per stage
+.subckt cell b c vcb gnd
+XQce mid b emit gnd npn13G2 Nx=1
+XQcb c vcb mid gnd npn13G2 Nx=1
+.ends cell
+.subckt epicascode_core b1 c1 b2 c2 vcb gnd
+Xstage1 b1 c1 vcb gnd cell
+Xstage2 b2 c2 vcb gnd cell
+.ends epicascode_core
+"""
+
+CELL_TOP = """\
+* top
+.subckt epicascode rf_in rf_out iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
+Xcore rf_in c1 c1 c2 vcb gnd epicascode_core
+.ends epicascode
+"""

@@ -231,24 +231,8 @@ def test_envelope_holds_each_level_for_whole_cycles():
 
 # Model bench on a stand-in simulator
 
-NETLIST = """\
-* one cascode cell per stage
-.subckt cell b c vcb gnd
-XQce mid b emit gnd npn13G2 Nx=1
-XQcb c vcb mid gnd npn13G2 Nx=1
-.ends cell
-.subckt epicascode_core b1 c1 b2 c2 vcb gnd
-Xstage1 b1 c1 vcb gnd cell
-Xstage2 b2 c2 vcb gnd cell
-.ends epicascode_core
-"""
-
-TOP = """\
-* top
-.subckt epicascode rf_in rf_out iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
-Xcore rf_in c1 c1 c2 vcb gnd epicascode_core
-.ends epicascode
-"""
+NETLIST = standin.CELL_NETLIST
+TOP = standin.CELL_TOP
 
 # The stand-in answers the AC deck with S21 of the band-pass pair KNOWN, and the stepped deck with
 # the cubic y = (c1 + c3 |x|^2) x applied to the source's own envelope, in the model's waves.

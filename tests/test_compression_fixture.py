@@ -19,24 +19,8 @@ from measure.waveform import MeasurementError, watts  # noqa: E402
 
 GAIN_DB = 26.0
 
-NETLIST = """\
-* one cascode cell per stage
-.subckt cell b c vcb gnd
-XQce mid b emit gnd npn13G2 Nx=1
-XQcb c vcb mid gnd npn13G2 Nx=1
-.ends cell
-.subckt epicascode_core b1 c1 b2 c2 vcb gnd
-Xstage1 b1 c1 vcb gnd cell
-Xstage2 b2 c2 vcb gnd cell
-.ends epicascode_core
-"""
-
-TOP = """\
-* top
-.subckt epicascode rf_in rf_out iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
-Xcore rf_in c1 c1 c2 vcb gnd epicascode_core
-.ends epicascode
-"""
+NETLIST = standin.CELL_NETLIST
+TOP = standin.CELL_TOP
 
 # The stand-in writes what the testbench asks for: a matched input, a Rapp
 # amplifier with amplitude exponent 2, 20 mA from the supply, collectors that

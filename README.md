@@ -208,13 +208,30 @@ it where S21 is lowest.
 
 With the table, S21 at 24.125 GHz lies 0.46 dB apart at slow_cold and slow_hot. At the centre code 8
 at both, it lies 1.65 dB apart. These S21 figures are from the `sparam` bench on the extracted core,
-the table's codes from `make check` and code 8 from `signoff sim signoff/epicascode.toml sparam
---corner CORNER` with the bench trim held at 8. The reference by design is (45 + 2 code)/30 x 62.5 uA
-x 10.
+the table's codes from `make check`, and code 8 from hand runs of `signoff sim
+signoff/epicascode.toml sparam --corner CORNER` on a copy of the project with the bench trim held at
+8. The reference by design is (45 + 2 code)/30 x 62.5 uA x 10.
 
 `make controls` rewrites `benches/controls.spice` from the table in the RTL, and every bench drives
 the trim through it at the code for its corner's temperature. `make logic` and `make flow` run the
 controller's bench and flow on their own.
+
+## Amplifier model
+
+`model/amplifier.py` is a quasi-memoryless model of the amplifier. Its gain against frequency is
+G(f) = G0 exp(-j 2 pi f tau) H1(f) H2(f), with two second-order band-pass sections H(f) = 1/(1 + j Q
+(f/f0 - f0/f)). Its AM-AM and AM-PM are the complex odd polynomial y = (c1 + c3 abs(x)^2 + c5
+abs(x)^4) x in the input wave x (sqrt(W), peak). A single-tone sweep gives P1dB, and a two-tone
+envelope with tones 100 MHz apart gives OIP3 from the tones and the third-order products at a drive
+where c5 moves the result by less than 0.01 dB.
+
+The `model` bench fits the model at each corner in CI. The band-pass pair is fitted to the extracted
+amplifier's S21 on a 1 GHz grid from 18 to 30 GHz that leaves 24.125 GHz out, and the polynomial to
+one stepped transient at 24.125 GHz of 9 drive levels, 1 ns each, below 3 dB of compression. The
+bench prints the model's OIP3, P1dB, and the gain error against S21 at 24.125 GHz. `make two-tone`
+compares the model with a two-tone transient of the extracted amplifier at tt, outside CI. The
+transistors gave 19.8 dBm at -30 dBm a tone and 19.5 dBm at -26 dBm a tone (IM3 slope 3.08 dB/dB),
+and the model 19.5 dBm.
 
 ## Layout
 
@@ -238,10 +255,10 @@ built GDS.
 
 ## CI time
 
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 16.9 minutes of wall time and 109 minutes of
-CPU time on 8 cores (19.2 and 125 minutes in an earlier clean-clone run of the same benches). On 2
-cores it should take about an hour, within CI's 120 minutes. Each bench's CPU time was measured once
-on the extracted core, from its own `signoff sim` run with `/usr/bin/time`:
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took CI_WALL minutes of wall time and CI_CPU minutes
+of CPU time on 8 cores. On 2 cores it should take about CI_TWO minutes, within CI's 120 minutes. Each
+bench's CPU time was measured once on the extracted core, from its own `signoff sim` run with
+`/usr/bin/time`, before bias_ctrl was added unless the row says otherwise:
 
 | bench | transient steps or points, one run | CPU per run | runs in CI |
 |---|---|---|---|
@@ -252,10 +269,15 @@ on the extracted core, from its own `signoff sim` run with `/usr/bin/time`:
 | pae | 5 points of 6,600 steps | 214 s | tt |
 | kick | 20,000 steps (4 ns at 0.2 ps), three copies | 310 to 326 s | 4 corners |
 | recovery | 27,000 steps (27 ns at 1 ps) | 157 s | 4 corners |
-| powerup | 4,000 steps or more (20 ns, 5 ps at most) | 31 s | 4 corners |
+| powerup | 5,000 steps or more (100 ns, 20 ps at most), with bias_ctrl | 24 s | 4 corners |
 | dcpower | 1,000 steps and 2 x 250 | 15 s | tt and 20 seeds |
 | biasloop | 548 AC points, two copies | 10 s | 4 corners |
 | wirecap | no simulation | 4 s | tt |
+| biasctrl | 1,800 steps (900 ns at 0.5 ns), two copies, with bias_ctrl | 30 s | 4 corners |
+| model | 13 AC points and 9 steps of 24 cycles at 80 steps a cycle, with bias_ctrl | 127 to 134 s | 4 corners, and 4 for the model fault |
+| wakeup | 1.3 us, 0.1 ns at most and two bursts of 24 cycles, with bias_ctrl and the RTL | 134 s | 4 corners |
+| logic | Icarus, 5,826 checks and 234 reset samples | under 1 s | once, and once for the logic fault |
+| flow | the stock flow on 2 cores and two timing sessions | 91 to 104 s | once |
 
 ## Changes from the source design
 
