@@ -217,8 +217,6 @@ module ctrl_tb;
 
     // Move temp_code on every cycle of the wake-up window, then hold it
     task automatic scrambled_wake(input int window, input logic drop_early);
-        int edges;
-
         enable = 1'b1;
         temp_code = $random(seed);
         for (int cycle = 0; cycle < window; cycle++) begin
@@ -229,37 +227,31 @@ module ctrl_tb;
                 return;
             end
         end
-        edges = 0;
+        expect_ready("after the scrambled wake-up");
+        power_down();
+    endtask
+
+    // Wait for ready and check the count behind it
+    task automatic expect_ready(input string situation);
+        int edges = 0;
         while (ready !== 1'b1 && edges < 4 * dut.WAKE_CYCLES) begin
             next_cycle();
             edges++;
         end
         checks++;
         if (ready !== 1'b1)
-            fail("ready never rose after the scrambled wake-up");
+            fail({"ready never rose ", situation});
         else if (rise_gap != dut.WAKE_CYCLES)
             fail($sformatf("ready %0d cycles after the last trim step, expected %0d", rise_gap, dut.WAKE_CYCLES));
-        power_down();
     endtask
 
     // Move temp_code once, a given number of edges into the count
     task automatic late_step(input int delay);
-        int edges;
-
         temp_code = 3'd2;
         enable = 1'b1;
         wait_cycles(delay);
         temp_code = 3'd3;
-        edges = 0;
-        while (ready !== 1'b1 && edges < 4 * dut.WAKE_CYCLES) begin
-            next_cycle();
-            edges++;
-        end
-        checks++;
-        if (ready !== 1'b1)
-            fail($sformatf("ready never rose with temp_code moved after %0d cycles", delay));
-        else if (rise_gap != dut.WAKE_CYCLES)
-            fail($sformatf("ready %0d cycles after the last trim step, expected %0d", rise_gap, dut.WAKE_CYCLES));
+        expect_ready($sformatf("with temp_code moved after %0d cycles", delay));
         power_down();
     endtask
 
