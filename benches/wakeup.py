@@ -82,6 +82,22 @@ def crossing(time, values, level, start):
     return float(time[index])
 
 
+def settling_time(time, currents, start, final, quiet):
+    """Last time from start to final, outside the quiet mask's gaps, that a current lies more than
+    CURRENT_TOLERANCE from its mean over the 20 ns before final; start if none does."""
+    settled = start
+    for stage, current in currents.items():
+        final_current = float(np.mean(current[(time >= final - 20e-9) & (time < final)]))
+        if not final_current > 0:
+            raise MeasurementError(f"{stage} draws {final_current * 1e3:.3f} mA before the last burst")
+        outside = quiet & (time >= start) & (time < final) & (np.abs(current / final_current - 1) > CURRENT_TOLERANCE)
+        last = float(time[outside][-1]) if outside.any() else start
+        progress(f"{stage}: {final_current * 1e3:.2f} mA, within {100 * CURRENT_TOLERANCE:g}% from "
+                 f"{last * 1e9:.2f} ns")
+        settled = max(settled, last)
+    return settled
+
+
 def burst_gain_db(table, start, amplitude):
     period = 1.0 / FREQUENCY
     read_start = start + (WINDOW_CYCLES - READ_CYCLES) * period
@@ -134,17 +150,8 @@ def measure_wakeup(bench):
     # settling on the stage currents, away from the burst at ready, whose RF and ring-down reach the
     # feeds
     quiet = ~((time >= ready_expected) & (time < ready_expected + burst + RING_DOWN))
-    settled = bias_on
-    for stage, vector in FEEDS.items():
-        current = table[vector]
-        final_current = float(np.mean(current[(time >= final - 20e-9) & (time < final)]))
-        if not final_current > 0:
-            raise MeasurementError(f"{stage} draws {final_current * 1e3:.3f} mA before the last burst")
-        outside = quiet & (time >= bias_on) & (time < final) & (np.abs(current / final_current - 1) > CURRENT_TOLERANCE)
-        last = float(time[outside][-1]) if outside.any() else bias_on
-        progress(f"{stage}: {final_current * 1e3:.2f} mA, within {100 * CURRENT_TOLERANCE:g}% from "
-                 f"{last * 1e9:.2f} ns")
-        settled = max(settled, last)
+    settled = settling_time(time, {stage: table[vector] for stage, vector in FEEDS.items()},
+                            bias_on, final, quiet)
 
     # gain at ready and at the end
     ready_gain = burst_gain_db(table, ready_expected, amplitude)

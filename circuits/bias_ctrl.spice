@@ -8,7 +8,7 @@ XMn out in gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 
 * trim branch
 * A bit joins its mirror gate to the reference gate through a transmission gate, or grounds it.
-* The gates stay below 1.05 V, so the 1.2 V devices serve.
+* The gates stay below 1.1 V, so the 1.2 V devices serve.
 .subckt trim_branch bit gate_ref x vdig gnd width=1u fingers=1
 Xinvert bit bit_b vdig gnd bias_inverter
 XMpass_n gate_ref bit gate gnd sg13_lv_nmos w=2u l=0.13u

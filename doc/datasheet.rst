@@ -143,7 +143,7 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
 @ROWS@
 
 The gain into a 2:1 load (VSWR 2, any phase) follows from S22 with S12 neglected: it moves by
--2.3 to +1.7 dB at slow_hot and by -2.4 to +2.0 dB at fast_cold (extracted S-parameters,
+-2.3 to +1.7 dB at slow_hot and by -2.4 to +1.9 dB at fast_cold (extracted S-parameters,
 ``sparam``). No transient runs the amplifier into a 2:1 load.
 
 The model's OIP3 was compared once with a two-tone transient of the extracted amplifier at tt

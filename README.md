@@ -124,7 +124,7 @@ The figures at every corner, from the same runs:
 | ready after enable, settled after enable (wakeup) | 136 ns, 43 ns | 136 ns, 46 ns | 136 ns, 42 ns | 136 ns, 42 ns |
 
 S22 is close to that of a power match, so the gain moves with the load. From S22 alone, with S12
-neglected, a 2:1 load at the output moves the gain by -2.4 to +2.0 dB at fast_cold and by -2.3 to
+neglected, a 2:1 load at the output moves the gain by -2.4 to +1.9 dB at fast_cold and by -2.3 to
 +1.7 dB at slow_hot. No bench runs the amplifier into a 2:1 load yet.
 
 ![S21 and S11 at the four corners](doc/sparam.png)
