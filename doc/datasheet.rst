@@ -111,14 +111,14 @@ Raise ``enable`` at the controller to wake the amplifier. On the next clock edge
 raises ``bias_on`` and sets the trim from its table for the present ``temp_code``. bias_ctrl then
 turns on the reference, and turns on the bias supply of the core once the reference has arrived.
 ``ready`` rises 6 clock cycles (120 ns) later, when the gain has settled. The gain at ``ready`` is
-within 0.002 dB of its value 300 ns later at every corner (extracted).
+within 0.001 dB of its value 300 ns later at every corner (extracted).
 
 While the bias is on, a new ``temp_code`` moves the trim one step per clock cycle. Before ``ready``,
 every step restarts the count, so ``ready`` always follows a full count at the final code.
 
 Drop ``enable`` to power down. ``ready`` falls on the next clock edge and ``bias_on`` one cycle later.
 bias_ctrl then cuts the reference and the bias supply together. In power-down the amplifier draws
-the bench reference and leakage, 0.096 mA or less.
+the bench reference and leakage, 0.098 mA or less.
 
 The trim table holds the gain over temperature. It raises the reference from 0.82 of 1.25 mA at
 -40 C to 1.18 at 125 C, so the gain at slow_cold and slow_hot lies within 0.46 dB, against
@@ -140,7 +140,240 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - unit
      - source
      - bench
-@ROWS@
+   * - gain, -45 dBm available
+     - 22.3
+     - 25.2
+     - 27.2
+     - dB
+     - extracted
+     - gain
+   * - S21
+     - 22.4
+     - 25.2
+     - 27.2
+     - dB
+     - extracted
+     - sparam
+   * - lowest S21, 22 to 26 GHz
+     - 19.6
+     - 23.0
+     - 23.1
+     - dB
+     - extracted
+     - sparam
+   * - S11
+     - -46.6
+     - -26.8
+     - -20.0
+     - dB
+     - extracted
+     - sparam
+   * - S22
+     - -3.3
+     - -3.0
+     - -2.7
+     - dB
+     - extracted
+     - sparam
+   * - lowest mu, 1 to 60 GHz
+     - 1.063
+     - 1.070
+     - 1.078
+     -
+     - extracted
+     - sparam
+   * - lowest mu, 1 to 300 GHz
+     - 1.063
+     - 1.070
+     - 1.078
+     -
+     - extracted
+     - wideband
+   * - gain compression at 5 dBm out
+     - 0.30
+     - 0.30
+     - 0.49
+     - dB
+     - extracted
+     - compression
+   * - output P1dB
+     - 6.9
+     - 8.6
+     - 8.6
+     - dBm
+     - model
+     - model
+   * - OIP3, tones 100 MHz apart
+     - 17.4
+     - 19.5
+     - 19.5
+     - dBm
+     - model
+     - model
+   * - model gain against S21
+     - 0.01
+     - 0.08
+     - 0.08
+     - dB
+     - model
+     - model
+   * - PAE at 1 dB compression
+     -
+     - 13.0
+     -
+     - %
+     - extracted
+     - pae
+   * - bias settling after a 10 dB input step
+     - 0.00
+     - 0.67
+     - 1.21
+     - ns
+     - extracted
+     - recovery
+   * - DC power, no RF
+     -
+     - 51.9
+     -
+     - mW
+     - extracted
+     - dcpower
+   * - bias_ctrl's own draw
+     - 0.53
+     - 0.63
+     - 0.66
+     - mW
+     - schematic
+     - biasctrl
+   * - vbias switch drop
+     - 12.1
+     - 15.2
+     - 21.6
+     - mV
+     - schematic
+     - biasctrl
+   * - vcc less iref
+     - 0.46
+     - 0.70
+     - 0.77
+     - V
+     - schematic
+     - biasctrl
+   * - reference at code 0 against 1.25 mA
+     - -25.2
+     - -23.8
+     - -22.7
+     - %
+     - schematic
+     - biasctrl
+   * - reference at code 15 against 1.25 mA
+     - 22.9
+     - 26.6
+     - 28.8
+     - %
+     - schematic
+     - biasctrl
+   * - reference at the table's code
+     - 1.017
+     - 1.248
+     - 1.481
+     - mA
+     - schematic
+     - biasctrl
+   * - enable to ready
+     - 136
+     - 136
+     - 136
+     - ns
+     - extracted
+     - wakeup
+   * - enable to settled stage currents (2%)
+     - 41
+     - 43
+     - 45
+     - ns
+     - extracted
+     - wakeup
+   * - gain at ready against 300 ns later
+     - 0.000
+     - 0.000
+     - 0.001
+     - dB
+     - extracted
+     - wakeup
+   * - supply current in power-down
+     - 0.089
+     - 0.093
+     - 0.098
+     - mA
+     - extracted
+     - wakeup
+   * - largest spur, 0.25 to 60 GHz
+     - -93
+     - -93
+     - -93
+     - dBc
+     - extracted
+     - gain
+   * - peak VCE, unheld HBTs, at 5 dBm out
+     - 0.93
+     - 1.05
+     - 1.12
+     - V
+     - extracted
+     - compression
+   * - peak VCB, CB devices, at 5 dBm out
+     - 1.29
+     - 1.35
+     - 1.40
+     - V
+     - extracted
+     - compression
+   * - peak VCE, unheld HBTs, 1 ns supply ramp
+     - 0.77
+     - 0.91
+     - 1.03
+     - V
+     - extracted
+     - powerup
+   * - peak VCB, CB devices, 1 ns supply ramp
+     - 2.34
+     - 2.46
+     - 2.58
+     - V
+     - extracted
+     - powerup
+   * - peak VCE, unheld HBTs, power-down and wake-up
+     - 0.86
+     - 1.04
+     - 1.11
+     - V
+     - extracted
+     - wakeup
+   * - peak VCB, CB devices, power-down and wake-up
+     - 2.38
+     - 2.50
+     - 2.63
+     - V
+     - extracted
+     - wakeup
+   * - S21 over 20 mismatch seeds at tt
+     - 24.5
+     -
+     - 25.5
+     - dB
+     - extracted
+     - sparam
+   * - DC power over 20 mismatch seeds at tt
+     - 47.0
+     -
+     - 53.8
+     - mW
+     - extracted
+     - dcpower
+
+Bias settling reads 0 where a 10 dB step moves the bias by less than 1%, as at slow_hot. The power-down
+current includes the 62.5 uA of the bench reference.
 
 The gain into a 2:1 load (VSWR 2, any phase) follows from S22 with S12 neglected: it moves by
 -2.3 to +1.7 dB at slow_hot and by -2.4 to +1.9 dB at fast_cold (extracted S-parameters,
@@ -159,15 +392,17 @@ Curves
 
 .. figure:: compression.png
 
-   Output power, gain and AM-PM against available input power at tt (model, with the transistor
-   points of the ``model`` bench).
+   Output power, gain (green, right axis) and AM-PM against available input power at tt (model,
+   with the transistor points of the ``model`` bench).
 
 .. figure:: wakeup.png
 
    Wake-up under the controller at tt (extracted, ``wakeup``): ``bias_on``, ``ready``, vbias and
-   the stage currents.
+   the stage currents. vbias follows the reference by about 20 ns, and the spike at ``ready`` is the
+   bench's RF burst that reads the gain there.
 
-``python3 doc/plot_datasheet.py`` redraws the three from the runs of ``make check``.
+``python3 doc/plot_datasheet.py`` redraws the three from the runs of ``make check`` (here, those of
+the clean-clone run recorded in the README).
 
 Layout
 ------

@@ -338,7 +338,8 @@ P2 was built with the drawn core, and P1 and P3 to P5 with the controller, bias_
      - Shorter compression settles, kicks and recovery windows (L5). Each bench is budgeted in steps,
        and its CPU time on the extracted core is in the README.
      - ``.ci/run`` on a fresh clone with an empty HOME: 16.9 minutes of wall time and 109 CPU
-       minutes on 8 cores (19.2 and 125 minutes in an earlier clean-clone run of the same benches).
+       minutes on 8 cores with the drawn core, and 17.9 and 104 minutes with bias_ctrl, the
+       controller, the model and their benches and faults.
    * - P1
      - high
      - A trim that resets to 0000 and steps one code a cycle behind a fixed wake-up count lets
@@ -353,7 +354,7 @@ P2 was built with the drawn core, and P1 and P3 to P5 with the controller, bias_
        60 mW, and a vbias switch drop eats the 50 mV left in stage2_ce_headroom at slow_cold.
      - bias_ctrl mirrors up from a 62.5 uA reference by 1.5 to 2.5 and then 10, and its vbias switch
        is 800 um wide.
-     - Rows bias_ctrl_power (0.63 mW at tt) and vbias_switch_drop (15.2 mV at slow_cold) of the
+     - Rows bias_ctrl_power (0.63 mW at tt) and vbias_switch_drop (15.1 mV at slow_cold) of the
        ``biasctrl`` bench, and dc_power_mismatch with bias_ctrl in place.
    * - P4
      - medium
@@ -361,8 +362,7 @@ P2 was built with the drawn core, and P1 and P3 to P5 with the controller, bias_
        faulted circuit.
      - The model fault is bias_ctrl's output mirror drawn at 40 um for 400 um, a tenth of the
        reference.
-     - Fault output_mirror_tenth: OIP3 0.03 dBm at tt against the 12 dBm limit (``signoff sim`` of
-       the ``model`` bench on the patched copy).
+     - Fault output_mirror_tenth, caught by the oip3 row at every corner: -1.2 to 2.1 dBm.
    * - P5
      - medium
      - A logic bench with no corners cannot tie the wake-up count to the analog settling, so a
@@ -370,7 +370,7 @@ P2 was built with the drawn core, and P1 and P3 to P5 with the controller, bias_
      - The wake-up bench runs the RTL through d_cosim at every corner, and the logic bench asserts
        exact cycle counts.
      - Row wakeup_ready at every corner, and fault ready_one_cycle_early, which the logic bench
-       catches (224 failures).
+       catches (200 failures).
 
 Review of the changed plan for the drawn core
 ---------------------------------------------
@@ -588,15 +588,14 @@ ramp, the own draw, the switch drop, the steady power-down and the bias loop at 
        and dc_power reached 65.6 mW at tt.
      - The bench reference has 2 Mohm across it, the same output conductance for its current.
      - Rows trim_range_low and trim_range_high of the ``biasctrl`` bench at every corner: -25.2 to
-       -22.7% and +23.0 to +28.9%. dc_power 51.9 mW at tt.
+       -22.7% and +22.9 to +28.8%. dc_power 51.9 mW at tt.
    * - B3
      - medium
      - A vbias switch at its 30 mV limit would cost stage2_ce_headroom 22 mV at slow_cold, more than
        the 15 mV left there.
      - stage2_ce_headroom is judged with bias_ctrl in place, and the table's code 2 at -40 C lowers
        the stage current.
-     - stage2_ce_headroom at slow_cold: -0.41 V with the 15.2 mV switch drop (``signoff sim`` of
-       the ``compression`` bench).
+     - stage2_ce_headroom at slow_cold: -0.42 V with the 15.1 mV switch drop.
    * - B4
      - medium
      - The table raises the current at 125 C, where mu has the least margin.
@@ -609,7 +608,7 @@ ramp, the own draw, the switch drop, the steady power-down and the bias loop at 
        of saturation, and the plan's power budget missed the mirror's error.
      - The output PMOS is 400 um, and the trim range rows at slow_cold carry any loss of
        saturation. iref_headroom stays as the specification's row.
-     - trim_range_high at slow_cold: +23.0% against +26.8% at tt. iref_headroom 0.465 V at
+     - trim_range_high at slow_cold: +22.9% against +26.6% at tt. iref_headroom 0.465 V at
        slow_cold.
 
 The power-down order changed again after this review. The reference held on after vbias left the

@@ -59,7 +59,7 @@ def plot_compression(runs):
     table = np.loadtxt(need(runs / "model" / "tt" / "model_points.csv"), delimiter=",", skiprows=1)
     incident = table[:, 0] + 1j * table[:, 1]
     output = table[:, 2] + 1j * table[:, 3]
-    envelope, _, _ = amplifier.fit_polynomial(incident, output, 5)
+    envelope, _, _ = amplifier.fit_polynomial(incident.real, output, 5)
 
     # sweep the model over the fitted range and a little past it
     drives = np.linspace(amplifier.power_dbm(abs(incident[0])) - 5, amplifier.power_dbm(abs(incident[-1])) + 2, 200)

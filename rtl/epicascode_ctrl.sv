@@ -12,7 +12,7 @@ module epicascode_ctrl (
 
     // Trim code for each temp_code, from code 7 down to code 0, and the wake-up count in clock
     // cycles. The README gives the reason for each entry. The count is four times the slowest
-    // corner's settling of the stage currents after bias_on (30 ns at slow_hot, wakeup bench).
+    // corner's settling of the stage currents after bias_on (29 ns at slow_hot, wakeup bench).
     localparam logic [31:0] TRIM_TABLE = {4'd13, 4'd11, 4'd10, 4'd8, 4'd7, 4'd5, 4'd4, 4'd2};
     localparam int WAKE_CYCLES = 6;
 

@@ -3,8 +3,8 @@
 // S21 at 24.125 GHz against trim code at tt, extracted, from hand runs of `signoff sim
 // signoff/epicascode.toml sparam --corner tt` on copies of the project with the bench trim held at
 // each code. The settling time is the slowest corner's, slow_hot, from bias_on until both stage
-// currents stay within 2% (wakeup bench, extracted, every corner): 27.1 ns at tt, 25.9 ns at
-// fast_cold, 26.3 ns at slow_cold, 29.8 ns at slow_hot.
+// currents stay within 2% (wakeup bench, extracted, every corner): 26.6 ns at tt, 25.3 ns at
+// fast_cold, 25.9 ns at slow_cold, 29.0 ns at slow_hot.
 localparam real BIAS_SETTLE_NS = 30.0;
 
 function automatic real trim_gain_db(input logic [3:0] code);

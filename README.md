@@ -37,15 +37,15 @@ from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item i
 | configuration | kind | what it judges | verdict now |
 |---|---|---|---|
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its stage 2 current at four corners, the layout fault | SIGNOFF PASS |
-| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core with bias_ctrl and the controller, and the circuit and logic faults | SIGNOFF_VERDICT |
+| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core with bias_ctrl and the controller, and the circuit and logic faults | SIGNOFF OPEN: only the listed miss output_damping_decade |
 
 The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project:
 
 | fault | slip | caught by |
 |---|---|---|
-| decoupling_tenth | the supply decoupling MIMs drawn at a tenth of their side | stability: mu_min 0.16 at slow_hot |
+| decoupling_tenth | the supply decoupling MIMs drawn at a tenth of their side | stability: mu_min 0.19 at slow_hot, below 1 at every corner |
 | plate_return_left_out | the via stacks from the bypass plates' bottom plates to the ground strap left out of the layout | LVS of `signoff/core.toml` |
-| output_mirror_tenth | bias_ctrl's output mirror drawn at 40 um for 400 um, a tenth of the reference | oip3 (model): 0.03 dBm at tt |
+| output_mirror_tenth | bias_ctrl's output mirror drawn at 40 um for 400 um, a tenth of the reference | oip3 (model): -1.2 to 2.1 dBm at the four corners |
 | ready_one_cycle_early | the controller's settle count ends one value early | logic_bench: 200 failures |
 | output_damping_decade | the output damping resistor drawn at 10 kohm | nothing: a listed miss in `signoff/pending`, because mu no longer depends on it |
 
@@ -68,7 +68,7 @@ temperature. The model rows are from the Python model fitted at each corner.
 | s21_mismatch | at least 12 dB, 20 seeds at tt | | 24.5 dB | sparam | met |
 | compression | at most 1 dB at 5 dBm out | 0.30 dB | 0.49 dB, slow_cold | compression | met |
 | dc_power | at most 60 mW at tt | 51.9 mW | | dcpower | met |
-| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 53.9 mW | dcpower | met |
+| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 53.8 mW | dcpower | met |
 | bias_loop_stability | at least 45 degrees | 68.0 degrees | 68.0 degrees, tt | biasloop | met |
 | oip3 (model) | at least 12 dBm | 19.5 dBm | 17.4 dBm, slow_hot | model | met |
 | model_agreement (model) | at most 0.5 dB | 0.08 dB | 0.08 dB, slow_hot | model | met |
@@ -84,9 +84,9 @@ The project adds rows of its own, from the same runs:
 | row | limit | worst | bench | status |
 |---|---|---|---|---|
 | wide_stability | mu above 1, 1 to 300 GHz | 1.063, slow_hot (at 1 GHz) | wideband | met |
-| short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | KICK_SHORT | kick | met |
-| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | KICK_INTER | kick | met |
-| output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | KICK_OUTPUT | kick | met |
+| short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | -46.2 dB, slow_hot | kick | met |
+| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -54.8 dB, slow_hot | kick | met |
+| output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -49.4 dB, slow_hot | kick | met |
 | gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.0 dBc | gain | met |
 | compression_mismatch | at most 1 dB, 20 seeds at tt | 0.39 dB | compression | met |
 | ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.12 V, fast_cold | compression | met |
@@ -94,14 +94,14 @@ The project adds rows of its own, from the same runs:
 | stage2_cb_headroom | at least -0.3 V at 5 dBm out | -0.20 V, slow_cold | compression | met |
 | stage2_cb_headroom_hot_low | at least -0.3 V at 5 dBm out, fast devices at 125 C and 2.375 V | -0.24 V | compression | met |
 | stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.42 V, slow_cold | compression | met |
-| powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp, enable high | 1.04 V, fast_cold | powerup | met |
+| powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp, enable high | 1.03 V, fast_cold | powerup | met |
 | powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp, enable high | 2.58 V, fast_cold | powerup | met |
 | bias_ctrl_power | at most 1 mW of bias_ctrl's own draw at tt | 0.63 mW | biasctrl | met |
 | vbias_switch_drop | at most 30 mV at slow_cold | 15.1 mV | biasctrl | met |
 | iref_headroom | at least 0.35 V between vcc and iref at slow_cold | 0.46 V | biasctrl | met |
-| trim_range_low, trim_range_high | code 0 at least 20% under 1.25 mA, code 15 at least 20% over | -22.7%, +23.0% | biasctrl | met |
-| wakeup_ready | ready no earlier than the stage currents settle within 2% | 90.2 ns to spare, slow_hot | wakeup | met |
-| wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.002 dB, slow_hot | wakeup | met |
+| trim_range_low, trim_range_high | code 0 at least 20% under 1.25 mA, code 15 at least 20% over | -22.7%, +22.9% | biasctrl | met |
+| wakeup_ready | ready no earlier than the stage currents settle within 2% | 91.0 ns to spare, slow_hot | wakeup | met |
+| wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.001 dB, slow_hot | wakeup | met |
 | powerdown_ce_vce_stress | at most 1.4 V through wake-up, power-down and wake-up | 1.12 V, fast_cold | wakeup | met |
 | powerdown_cb_vcb_stress | at most 3.8 V through wake-up, power-down and wake-up | 2.63 V, fast_cold | wakeup | met |
 | stage2_current (core.toml) | 11.25 to 13.75 mA, the drawn core alone | 12.54 to 12.58 mA | corebias | met |
@@ -112,16 +112,16 @@ The figures at every corner, from the same runs:
 |---|---|---|---|---|
 | trim code (controller's table) | 7 | 13 | 2 | 2 |
 | S21 at 24.125 GHz (sparam) | 25.2 dB | 22.4 dB | 22.9 dB | 27.2 dB |
-| lowest S21, 22 to 26 GHz (sparam) | 23.0 dB | 19.6 dB | S21BAND_SC | 23.1 dB |
+| lowest S21, 22 to 26 GHz (sparam) | 23.0 dB | 19.6 dB | 20.5 dB | 23.1 dB |
 | S11 at 24.125 GHz (sparam) | -26.8 dB | -20.0 dB | -22.6 dB | -46.6 dB |
 | S22 at 24.125 GHz (sparam) | -3.0 dB | -3.3 dB | -3.2 dB | -2.7 dB |
 | mu_min, 1 to 60 GHz (sparam) | 1.070 | 1.063 | 1.064 | 1.078 |
-| mu_min, 1 to 300 GHz (wideband) | WIDE_TT | 1.063 | WIDE_SC | WIDE_FC |
+| mu_min, 1 to 300 GHz (wideband) | 1.070 | 1.063 | 1.064 | 1.078 |
 | compression at 5 dBm out (compression) | 0.30 dB | 0.33 dB | 0.49 dB | 0.40 dB |
 | OIP3 (model) | 19.5 dBm | 17.4 dBm | 17.5 dBm | 18.4 dBm |
 | P1dB at the output (model) | 8.6 dBm | 8.0 dBm | 6.9 dBm | 7.9 dBm |
 | bias loop phase margin (biasloop) | 68.0 degrees | 70.3 degrees | 70.5 degrees | 68.3 degrees |
-| ready after enable, settled after enable (wakeup) | 136 ns, 43 ns | 136 ns, 46 ns | 136 ns, 42 ns | 136 ns, 42 ns |
+| ready after enable, settled after enable (wakeup) | 136 ns, 43 ns | 136 ns, 45 ns | 136 ns, 42 ns | 136 ns, 41 ns |
 
 S22 is close to that of a power match, so the gain moves with the load. From S22 alone, with S12
 neglected, a 2:1 load at the output moves the gain by -2.4 to +1.9 dB at fast_cold and by -2.3 to
@@ -129,8 +129,8 @@ neglected, a 2:1 load at the output moves the gain by -2.4 to +1.9 dB at fast_co
 
 ![S21 and S11 at the four corners](doc/sparam.png)
 
-`doc/sparam.png` is made by `python3 doc/plot_sparam.py` after `signoff sim signoff/epicascode.toml
-sparam --samples 0`.
+`python3 doc/plot_datasheet.py` draws `doc/sparam.png`, `doc/compression.png` and `doc/wakeup.png`
+from the runs of `make check`. The committed ones are from the clean-clone run below.
 
 ## Ports
 
@@ -185,7 +185,7 @@ domain, so they are not synchronised. Inputs are sampled on the rising edge of `
 
 So `ready` rises WAKE_CYCLES = 6 edges (120 ns) after `bias_on`, or after the last trim step. When
 `enable` falls, `ready` drops on the first edge that sees it, and `bias_on` one edge later. The count
-is four times the slowest settling of the stage currents after `bias_on`, 29.8 ns at slow_hot
+is four times the slowest settling of the stage currents after `bias_on`, 29.0 ns at slow_hot
 (`wakeup` bench, 2% band).
 
 `temp_code` is the sensor's 20.6 C bin above -40 C (0 for -40 to -19.4 C, 7 from 104.4 C). The
@@ -255,8 +255,8 @@ built GDS.
 
 ## CI time
 
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took CI_WALL minutes of wall time and CI_CPU minutes
-of CPU time on 8 cores. On 2 cores it should take about CI_TWO minutes, within CI's 120 minutes. Each
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 17.9 minutes of wall time and 104 minutes
+of CPU time on 8 cores. On 2 cores it should take about 55 minutes, within CI's 120 minutes. Each
 bench's CPU time was measured once on the extracted core, from its own `signoff sim` run with
 `/usr/bin/time`, before bias_ctrl was added unless the row says otherwise:
 
