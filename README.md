@@ -197,7 +197,7 @@ it where S21 is lowest.
 
 | temp_code | temperature | trim code | reference by design | reason |
 |---|---|---|---|---|
-| 0 | -40 to -19.4 C | 2 | 1.021 mA (0.82) | the cold end: S21 at slow_cold is 22.9 dB at code 2 against 23.5 dB at code 8, and stage2_ce_headroom -0.42 V against -0.435 V at 1.25 mA |
+| 0 | -40 to -19.4 C | 2 | 1.021 mA (0.82) | the cold end: S21 at slow_cold is 22.9 dB at code 2 against 23.5 dB at code 8, and stage2_ce_headroom -0.42 V against -0.435 V with the fixed 1.25 mA reference of the drawn-core sign-off |
 | 1 | -19.4 to 1.3 C | 4 | 1.104 mA (0.88) | 2.5% of 1.25 mA for every 10 C between the ends |
 | 2 | 1.3 to 21.9 C | 5 | 1.146 mA (0.92) | as for 1 |
 | 3 | 21.9 to 42.5 C | 7 | 1.229 mA (0.98) | holds 27 C: bias_ctrl gives 1.249 mA at tt, the design's 1.25 mA |
