@@ -17,19 +17,10 @@ Vsupply_p vsup_p 0 {vdd}
 * code failed to find at 125 C.
 Rsupply vsup vsup1 0.1
 Lsupply vsup1 vcc 0.5n
-Iref vcc iref_in 62.5u
-Rref vcc iref_in 2meg
-Cref vcc iref_in 0.1p
+Xreference vcc iref_in bench_reference
 Vdigital vdig 0 {vdig}
 Renable vdig enable 1k
-Btrim3 trim3_source 0 v = {vdig} * (floor((v(trim_code) + 0.5) / 8) - 2 * floor((v(trim_code) + 0.5) / 16))
-Btrim2 trim2_source 0 v = {vdig} * (floor((v(trim_code) + 0.5) / 4) - 2 * floor((v(trim_code) + 0.5) / 8))
-Btrim1 trim1_source 0 v = {vdig} * (floor((v(trim_code) + 0.5) / 2) - 2 * floor((v(trim_code) + 0.5) / 4))
-Btrim0 trim0_source 0 v = {vdig} * (floor((v(trim_code) + 0.5) / 1) - 2 * floor((v(trim_code) + 0.5) / 2))
-Rtrim3 trim3_source trim3 1k
-Rtrim2 trim2_source trim2 1k
-Rtrim1 trim1_source trim1 1k
-Rtrim0 trim0_source trim0 1k
+Xtrim trim_code trim3 trim2 trim1 trim0 bench_trim
 Rsource rf_in 0 50
 Rload rf_out 0 50
 Xmetered rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 0 metered

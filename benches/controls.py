@@ -19,25 +19,33 @@ HEADER = """* bench controls: reference, logic supply, enable and trim
 
 BODY = """
 .subckt bench_controls vcc iref_in vdig enable trim3 trim2 trim1 trim0
+Xreference vcc iref_in bench_reference
+Xlogic vdig enable trim3 trim2 trim1 trim0 bench_logic
+.ends bench_controls
 
 * reference
 * 62.5 uA with 2 Mohm and 0.1 pF, the same output conductance for its current as a 1.25 mA
 * source with 100 kohm
+.subckt bench_reference vcc iref_in
 Iref vcc iref_in 62.5u
 Rref vcc iref_in 2meg
 Cref vcc iref_in 0.1p
-
-Xlogic vdig enable trim3 trim2 trim1 trim0 bench_logic
-.ends bench_controls
-
-.subckt bench_logic vdig enable trim3 trim2 trim1 trim0
+.ends bench_reference
 
 * logic supply and controller outputs
-* enable held high and the trim at the table's code for this temperature, each through 1 kohm
+* enable held high and the trim at the table's code for this temperature
+.subckt bench_logic vdig enable trim3 trim2 trim1 trim0
 Vdigital vdig 0 {{vdig}}
 Renable vdig enable 1k
-{bits}
+Bcode code 0 v = table_trim(temp_code(temper))
+Xtrim code trim3 trim2 trim1 trim0 bench_trim
 .ends bench_logic
+
+* trim bits of the code at node code, each through 1 kohm
+* The code is rounded first, because a code from a node voltage can sit just under its integer.
+.subckt bench_trim code trim3 trim2 trim1 trim0
+{bits}
+.ends bench_trim
 """
 
 
@@ -64,7 +72,7 @@ def render(codes):
     ]
     bits = []
     for bit in range(3, -1, -1):
-        value = f"floor(table_trim(temp_code(temper)) / {2 ** bit}) - 2 * floor(table_trim(temp_code(temper)) / {2 ** (bit + 1)})"
+        value = f"floor((v(code) + 0.5) / {2 ** bit}) - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)})"
         bits.append(f"Btrim{bit} trim{bit}_source 0 v = {{vdig}} * ({value})")
         bits.append(f"Rtrim{bit} trim{bit}_source trim{bit} 1k")
     return HEADER + "\n".join(lines) + "\n" + BODY.format(bits="\n".join(bits))

@@ -36,7 +36,7 @@ def test_bad_table_fails(text):
 def test_rendered_table_picks_each_code():
     text = controls.render([2, 4, 5, 7, 8, 10, 11, 13])
     assert ".func table_trim(c) {c < 0.5 ? 2 : c < 1.5 ? 4 :" in text
-    assert text.rstrip().endswith(".ends bench_logic")
+    assert ".ends bench_logic" in text and text.rstrip().endswith(".ends bench_trim")
 
 
 def test_committed_controls_match_the_rtl():
