@@ -1,6 +1,7 @@
 * bias control: reference trim and power-down
 
 * logic gates on vdig
+* minimum-length devices, the PMOS twice the NMOS for equal edges; they drive gates only
 .subckt bias_inverter in out vdig gnd
 XMp out in vdig vdig sg13_lv_pmos w=1u l=0.13u
 XMn out in gnd gnd sg13_lv_nmos w=0.5u l=0.13u
@@ -40,6 +41,7 @@ XCdisable_wire enable_b gnd cparasitic c=5f
 * reference input
 * 62.5 uA from the bench into 30 unit fingers of 1 x 2 um
 XMreference iref_in iref_in gnd gnd sg13_hv_nmos w=30u l=2u ng=30
+* 2 um holds iref_in within a few millivolts of ground with the 62.5 uA in it
 XMcut iref_in enable_b gnd gnd sg13_lv_nmos w=2u l=0.13u
 XCref_wire iref_in gnd cparasitic c=5f
 
@@ -70,6 +72,7 @@ XCsense_wire sense gnd cparasitic c=5f
 * vbias switch
 * 800 um drops about 15 mV at 1.8 mA at slow_cold. The gate is pulled down only with enable and
 * the sensed reference both present.
+* 20 um each sinks the 12 uA of the 200 kohm hold with the gate near ground, even at vdig = 1.08 V
 XMenable switch_gate enable_on pull gnd sg13_hv_nmos w=20u l=0.45u ng=2
 XMsensed pull sense gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2
 XMswitch vbias switch_gate vcc vcc sg13_hv_pmos w=800u l=0.45u ng=80
@@ -79,6 +82,7 @@ XCgate_wire switch_gate gnd cparasitic c=10f
 * Without enable a 20 um PMOS lifts the gate to vcc within a nanosecond. 200 kohm holds the gate
 * off while neither path drives it, which its gate-source capacitance keeps through a supply ramp.
 XMrelease switch_gate release vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2
+* 100 kohm and a 2 um NMOS draw about 25 uA, in power-down only, to hold the release PMOS on
 XRrelease vcc release gnd rppd w=0.5u l=192u
 XMrelease_on release enable_b gnd gnd sg13_hv_nmos w=2u l=0.45u
 XRhold vcc switch_gate gnd rppd w=0.5u l=385u
