@@ -338,8 +338,8 @@ P2 was built with the drawn core, and P1 and P3 to P5 with the controller, bias_
      - Shorter compression settles, kicks and recovery windows (L5). Each bench is budgeted in steps,
        and its CPU time on the extracted core is in the README.
      - ``.ci/run`` on a fresh clone with an empty HOME: 16.9 minutes of wall time and 109 CPU
-       minutes on 8 cores with the drawn core, and 17.9 and 104 minutes with bias_ctrl, the
-       controller, the model and their benches and faults.
+       minutes on 8 cores with the drawn core, and 17.9 to 20.6 minutes and 100 to 121 CPU minutes
+       with bias_ctrl, the controller, the model and their benches and faults.
    * - P1
      - high
      - A trim that resets to 0000 and steps one code a cycle behind a fixed wake-up count lets

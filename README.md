@@ -255,9 +255,9 @@ built GDS.
 
 ## CI time
 
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 17.9 minutes of wall time and 100 minutes
-of CPU time on 8 cores (104 minutes in the clean-clone run before it, with the same benches). On 2 cores
-it should take about 55 minutes, within CI's 120 minutes. Each
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 20.6 minutes of wall time and 121 minutes
+of CPU time on 8 cores. Two earlier clean-clone runs of the same benches took 17.9 minutes and 100
+and 104 CPU minutes. On 2 cores it should take about 65 minutes, within CI's 120 minutes. Each
 bench's CPU time was measured once on the extracted core, from its own `signoff sim` run with
 `/usr/bin/time`, before bias_ctrl was added unless the row says otherwise:
 
