@@ -31,14 +31,27 @@ XRfeed2 follow bias2 sub rppd w=5u l=0.692u
 * 0.5 pF on the reference node sets the dominant pole of the mirror loop
 XCcomp iref gndb cap_cmim w=18u l=18u
 
-* cascode base divider
-* 1.3 mA at 0.75 of the supply with a 350 ohm source, which splits the slow_cold headroom
-* between the CE and the stage 2 CB at 0.77 V peak swing
-XRtop vcc vcb sub rppd w=2u l=3.31u
-XRbottom vcb gndb sub rppd w=2u l=10.6u
+* stage 1 cascode base divider
+* 0.64 mA at 0.75 of the supply with a 720 ohm source: half the current of the two-stage divider
+* before it, which kept DC power within 60 mW over mismatch. 1.5 um wide, so each head has four
+* contacts, rated 1.2 mA against the 0.8 to 1.0 mA that the current_density bench books to it.
+XRtop vcc vcb sub rppd w=1.5u l=5.31u
+XRbottom vcb gndb sub rppd w=1.5u l=16.9u
 XCvcb vcb gndb cap_cmim w=25u l=25u
-* 50 ohm isolates the two stages' cascode bases from each other at RF, and keeps vcb2 within
-* 50 mV for 100 uA
+* 50 ohm keeps the divider's MIM and its return off the stage 1 bypass plates at RF
 XRvcb1 vcb vcb1 sub rppd w=4u l=0.5u
-XRvcb2 vcb vcb2 sub rppd w=4u l=0.5u
+
+* stage 2 cascode base stack
+* Two diode levels hold vcb2 at two VBEs, so it tracks the stage's own CE and CB over temperature
+* and does not follow the supply. A divider that followed it put the CE at 1.37 V VCE under
+* overdrive at 2.625 V, and starved the CE's headroom at 2.375 V. Two devices a level run below
+* the cells' density, which sets the CE's own VCB near -0.13 V at slow_cold and slow_hot alike.
+* 690 ohm feeds 0.73 mA at slow_cold, 1.12 mA at tt and 1.72 mA at ff, 125 C and 2.625 V (the
+* current_density bench, at 5 dBm out). When the saturating CB bases draw more than that at 0 dBm
+* in, vcb2 falls below two VBEs, which lowers the CE and the CB peaks alike.
+XRstack vcc vcb2 sub rppd w=2u l=5.1u
+XQstack_top1 vcb2 vcb2 stack sub npn13G2 Nx=1
+XQstack_top2 vcb2 vcb2 stack sub npn13G2 Nx=1
+XQstack_bottom1 stack stack gndb sub npn13G2 Nx=1
+XQstack_bottom2 stack stack gndb sub npn13G2 Nx=1
 .ends bias

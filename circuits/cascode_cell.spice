@@ -4,13 +4,10 @@
 * cascode pair
 * Nx = 1 at 1.25 mA sits near peak fT and far below ICMAX 3.5 mA
 XQce mid b emit sub npn13G2 Nx=1
-* the CB takes the swing so the CE stays below BVCEO
-XQcb c cbase mid sub npn13G2 Nx=1
-
-* CB base damping
-* 150 ohm in series with each CB base damps the bypass plate's own inductance and the shared return,
-* which made the output resistance negative near 180 GHz; at 24 GHz the base current is small
-XRcbbase vcb cbase sub rppd w=4u l=2u
+* The CB takes the swing so the CE stays below BVCEO. Its base goes straight to its bypass plate,
+* because a base resistor lets the base follow the collector when the CB saturates under overdrive,
+* and the CE collector rides up with it (150 ohm gave 1.89 V VCE at 0 dBm in, 25 ohm 1.37 V).
+XQcb c vcb mid sub npn13G2 Nx=1
 
 * emitter degeneration
 * 50 ohm sets gm near 1/RE, so gain and match move little over temperature and process

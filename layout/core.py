@@ -11,12 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 GDS = ROOT / "build" / "gds" / "epicascode_core.gds"
 NODES = GDS.with_suffix(".nodes.json")
+PATHS = GDS.with_suffix(".paths.json")
 PLAN = (150.0, 150.0)
 
 sys.path[0:0] = [str(KIT / "libs.tech/klayout/python"), str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
+CONTACT = (6, 0)
 
 # cell column, in um from the CE centre
 PITCH = 22.5
@@ -25,8 +28,13 @@ PLATE = (11.83, CB_Y + 11.1)
 GND_LOW = (-7.5, -4.3)
 BIAS_BUS = (-3.1, -2.3)
 B_BUS = (-1.5, -1.02)
-C_BUS = (CB_Y + 1.7, CB_Y + 2.9)
-VCB_LINE = (CB_Y + 3.65, CB_Y + 5.45)
+RISER = (-2.2, CB_Y + 2.17)
+PAD_Y = 2.3
+STRAP = 0.6
+BASE_X = 3.2
+C_BUS = (7.55, 9.8)
+C_PORT = 8.7
+VCB_LINE = (10.1, 11.3)
 GND_HIGH = (PLATE[1] + 15.9, PLATE[1] + 19.1)
 
 # floorplan: three rows of five columns, the bias block on the right
@@ -36,10 +44,15 @@ ROWS.append(ROWS[0] + GND_HIGH[1] + 1.64 - GND_LOW[0])
 ROWS.append(ROWS[1] + GND_HIGH[0] - GND_LOW[0])
 EDGE = 121.0
 
+# The collector buses leave on TopMetal2 over the ground bar, whose TopMetal1 they may not cross.
+PORT_X = 3.0 + 1.64 + 3.96
+PORT_VIAS = 4
+
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("epicascode_core")
 made = {}
+paths = []
 
 
 def snap(value):
@@ -79,9 +92,14 @@ def vline(metal, x, y1, y2, width):
     box(metal, x - width / 2, y1, x + width / 2, y2)
 
 
-def stack(bottom, upper, x, y, columns=2, rows=2):
+def cuts(bottom, upper):
+    names = list(METAL)
+    return [CUTS[metal] for metal in names[names.index(bottom):names.index(upper)]]
+
+
+def stack(bottom, upper, x, y, columns=2, rows=2, thick=(1, 1)):
     place(kit("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows,
-              vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1), x, y)
+              vt1_columns=thick[0], vt1_rows=thick[1], vt2_columns=thick[0], vt2_rows=thick[1]), x, y)
 
     # pad the landings of a one- or two-cut stack to the minimum metal area
     if columns * rows <= 2:
@@ -92,7 +110,28 @@ def stack(bottom, upper, x, y, columns=2, rows=2):
 
 
 def resistor(x, y, w, l):
-    place(kit("rppd", w=f"{w}u", l=f"{l}u", b=0), x, y)
+    """Place an rppd with square head contacts and return the boxes of its bottom and top contacts."""
+    key = ("rppd", w, l)
+    if key not in made:
+        variant = layout.create_cell("rppd", "SG13_dev", {"w": f"{w}u", "l": f"{l}u", "b": 0})
+        cell = layout.cell(layout.convert_cell_to_static(variant.cell_index()))
+        layout.delete_cell(variant.cell_index())
+        cell.name = f"rppd_w{w}_l{l}".replace(".", "p")
+
+        # The kit draws one contact bar a head, which counts as a single cut against the current
+        # limit. Draw the squares that the kit rates the head by instead. Rppd.c holds every head
+        # contact at exactly 0.2 um from SalBlock, so a head takes one row.
+        contacts = cell.shapes(layout.layer(*CONTACT))
+        contacts.clear()
+        count = int((w - 2 * 0.07 + 0.18) / 0.34 + 1e-6)
+        start = snap((w - count * 0.16 - (count - 1) * 0.18) / 2)
+        for low in (-0.36, l + 0.2):
+            for column in range(count):
+                left = start + 0.34 * column
+                contacts.insert(db.DBox(snap(left), snap(low), snap(left + 0.16), snap(low + 0.16)))
+        made[key] = cell
+    place(made[key], x, y)
+    return (x - 0.05, y - 0.41, x + w + 0.05, y - 0.15), (x - 0.05, y + l + 0.15, x + w + 0.05, y + l + 0.41)
 
 
 def mim(x, y, side):
@@ -110,20 +149,45 @@ def label(metal, name, x, y):
     top.shapes(layout.layer(METAL[metal], 25)).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
 
 
-def cascode_cell(x, y, replica=False):
+def path(name, current, metal=None, stacks=()):
+    record = {"name": name, "current": current}
+    if metal is not None:
+        layer, area, flow = metal
+        record["metal"] = {"layer": layer, "box": [round(value, 3) for value in area], "flow": flow}
+    record["stacks"] = [{"box": [round(value, 3) for value in area], "vias": list(vias)} for area, vias in stacks]
+    paths.append(record)
+
+
+def around(x, y, half_width, half_height):
+    return x - half_width, y - half_height, x + half_width, y + half_height
+
+
+def cascode_cell(x, y, name, current, replica=False):
     # place the CE and the CB above it, turned so that its emitter faces the CE collector
     place(npn(), x, y)
     place(npn(), x, y + CB_Y, 1)
 
-    # strap the cascode node
-    box("Metal1", x - 0.13, y + 1.01, x + 0.13, y + CB_Y)
+    # strap the cascode node on Metal2, from a pad on the CE collector to the CB emitter
+    box("Metal1", x - 1.15, y + 1.01, x + 1.15, y + PAD_Y + 0.31)
+    stack("Metal1", "Metal2", x, y + PAD_Y, 5, 2)
+    path(f"{name} collector pad", current, ("Metal1", (x - 1.2, y + 1.3, x + 1.2, y + PAD_Y - 0.35), "y"))
+    box("Metal2", x - STRAP, y + PAD_Y - 0.305, x + STRAP, y + CB_Y - 0.6)
+    path(f"{name} cascode strap", current, ("Metal2", (x - 1.05, y + PAD_Y + 0.35, x + 1.05, y + CB_Y - 0.98), "y"),
+         [(around(x, y + PAD_Y, 1.1, 0.4), ["Via1"]), (around(x, y + CB_Y, 0.9, 0.9), ["Via1"])])
 
     # drop the emitter through its resistor to the return
-    resistor(x - 2, y - 4.8, 4, 0.5)
-    stack("Metal1", "Metal2", x, y - 4.02, 4, 1)
-    box("Metal2", x - 0.9, y - 4.12, x + 0.9, y - 0.6)
+    contacts = resistor(x - 2, y - 4.8, 4, 0.5)
+    stack("Metal1", "Metal2", x, y - 4.02, 8, 1)
+    box("Metal2", x - 1.75, y - 4.35, x + 1.75, y - 3.7)
+    box("Metal2", x - 0.9, y - 4.35, x + 0.9, y - 0.6)
     for dx in (-1.3, 0, 1.3):
         stack("Metal1", "TopMetal1", x + dx, y - 5.3)
+    path(f"{name} emitter drop", current, ("Metal2", (x - 0.95, y - 3.6, x + 0.95, y - 0.9), "y"), [
+        (around(x, y, 0.5, 0.85), ["Via1"]),
+        ((x - 1.7, y - 4.2, x + 1.7, y - 3.84), ["Via1"]),
+        (contacts[1], ["Cont"]),
+        (contacts[0], ["Cont"]),
+        ((x - 1.75, y - 5.7, x + 1.75, y - 4.9), cuts("Metal1", "TopMetal1"))])
 
     # feed the base through its ballast
     resistor(x + 3.9, y - 2.4, 1, 0.88)
@@ -135,19 +199,24 @@ def cascode_cell(x, y, replica=False):
         for metal in ("Metal2", "Metal3"):
             box(metal, x + 3.95, y - 2.83, x + 4.85, y - 2.53)
 
-    # lift the CB collector to the collector bus
-    box("Metal1", x - 2.35, y + CB_Y + 0.3, x - 1.01, y + CB_Y + 0.925)
-    box("Metal1", x - 2.35, y + CB_Y + 0.3, x - 1.65, y + CB_Y + 2.6)
-    stack("Metal1", "Metal3", x - 2.0, y + CB_Y + 2.3)
+    # lift the CB collector to the collector bus, or to iref for the replica
+    riser_x, riser_y = x + RISER[0], y + RISER[1]
+    upper = "Metal3" if replica else "TopMetal1"
+    box("Metal1", x - 3.5, y + CB_Y - 0.925, x - 1.01, riser_y + 0.555)
+    stack("Metal1", upper, riser_x, riser_y, 3, 3, thick=(2, 1))
+    path(f"{name} collector riser", current, ("Metal1", (x - 3.55, y + CB_Y + 0.97, x - 0.9, riser_y - 0.6), "y"),
+         [(around(riser_x, riser_y, 0.7, 0.7), cuts("Metal1", upper))])
 
-    # take the CB base through its resistor to the plate, or to the bias block
-    box("Metal1", x + 1.02, y + CB_Y - 0.53, x + 4.5, y + CB_Y - 0.23)
-    resistor(x + 3.9, y + CB_Y - 0.1, 4, 2)
-    box("Metal1", x + 5.55, y + CB_Y + 2.03, x + 6.25, y + CB_Y + 4.5)
+    # tie the CB base straight to its plate, or to the bias block's vcb for the replica
+    box("Metal1", x + 1.02, y + CB_Y - 0.965, x + BASE_X + 0.65, y + CB_Y + 0.975)
     if replica:
-        stack("Metal1", "Metal2", x + 5.9, y + CB_Y + 4.5)
+        stack("Metal1", "Metal2", x + BASE_X, y + CB_Y, 3, 4)
+        box("Metal2", x + BASE_X - 0.5, y + CB_Y - 0.6, x + BASE_X + 0.5, y + CB_Y + 4.8)
     else:
-        stack("Metal1", "TopMetal1", x + 5.9, y + CB_Y + 4.5)
+        stack("Metal1", "Metal5", x + BASE_X, y + CB_Y, 3, 4)
+        box("Metal5", x + BASE_X - 0.55, y + CB_Y - 0.78, x + BASE_X + 2.45, y + 13.5)
+        box("Metal5", x + BASE_X - 0.55, y + 11.95, x + 9.0, y + 13.5)
+        stack("Metal5", "TopMetal1", x + 6.83, y + 12.73, thick=(5, 1))
         bypass_plate(x, y)
 
     # tie the substrate beside the pair
@@ -162,7 +231,6 @@ def bypass_plate(x, y):
     # place the plate turned so that its top-plate feed points down at the CB
     px, py = x + PLATE[0], y + PLATE[1]
     place(kit("rfcmim", w="10u", l="10u", wfeed="5u"), px, py, 1)
-    box("TopMetal1", px - 7.5, y + CB_Y + 5.3, px - 2.5, py - 5.5)
 
     # return the bottom-plate feed to the upper ground strap
     box("Metal5", px - 7.5, py + 15.5, px - 2.5, py + 17.6)
@@ -175,19 +243,28 @@ def bypass_plate(x, y):
         stack("Metal1", "TopMetal2", px + 4.6, py + dy)
 
 
-def stage_row(y, count, stage, replica=False, trim=0.0):
+def stage_row(y, count, stage, first=1, replica=False, trim=0.0):
     xs = COLUMNS[:count]
     print(f"drawing the row at y {y:.2f} um: {count} cells of stage {stage}" + (" and the replica" if replica else ""))
-    for x in xs:
-        cascode_cell(x, y)
+    for number, x in enumerate(xs, start=first):
+        cascode_cell(x, y, f"stage{stage}_cell{number}", f"stage{stage}_cell")
     if replica:
-        cascode_cell(COLUMNS[count], y, replica=True)
+        cascode_cell(COLUMNS[count], y, "replica", "replica_cell", replica=True)
     last = xs[-1]
 
-    # run the base, collector and cascode base buses
+    # run the base bus and the cascode base line
     hline("Metal1", 0, last + 5, y + sum(B_BUS) / 2, B_BUS[1] - B_BUS[0])
-    hline("Metal3", 0, last - 1, y + sum(C_BUS) / 2, C_BUS[1] - C_BUS[0])
-    box("TopMetal1", xs[0] - 3.8, y + VCB_LINE[0], EDGE, y + VCB_LINE[1])
+    box("Metal5", xs[0] + BASE_X - 0.55, y + VCB_LINE[0], EDGE, y + VCB_LINE[1])
+
+    # run the collector bus on TopMetal1 and lift it to TopMetal2 for the port
+    reach = (0.9 * PORT_VIAS + 1.06 * (PORT_VIAS - 1)) / 2 + 0.5
+    box("TopMetal1", PORT_X - reach, y + C_BUS[0], last + RISER[0] + 1.05, y + C_BUS[1])
+    stack("TopMetal1", "TopMetal2", PORT_X, y + C_PORT, thick=(PORT_VIAS, 1))
+    box("TopMetal2", 0, y + C_PORT - 1.0, PORT_X, y + C_PORT + 1.0)
+    bus = f"c{stage} bus" + (f" row {first // 5 + 1}" if stage == 2 else "")
+    path(bus, f"stage{stage}", ("TopMetal1", (PORT_X + reach + 0.3, y + C_BUS[0] - 0.3,
+                                              xs[1] + RISER[0] - 1.35, y + C_BUS[1] + 0.3), "x"),
+         [(around(PORT_X, y + C_PORT, reach - 0.3, 0.6), ["TopVia2"])])
 
     # strap the plate rings to the substrate; below the plates only the island side is covered
     top_y = y + GND_HIGH[1] - trim
@@ -212,8 +289,8 @@ def floorplan():
     # draw stage 1 with the replica, then stage 2 in two rows
     stage_row(row0, 4, 1, replica=True, trim=0.7)
     hline("Metal4", COLUMNS[0] + 4, 130.4, row0 + sum(BIAS_BUS) / 2, BIAS_BUS[1] - BIAS_BUS[0])
-    for y in (row1, row2):
-        stage_row(y, 5, 2)
+    for y, first in ((row1, 1), (row2, 6)):
+        stage_row(y, 5, 2, first=first)
         hline("Metal4", COLUMNS[0] + 4, 135.2, y + sum(BIAS_BUS) / 2, BIAS_BUS[1] - BIAS_BUS[0])
 
     # lay the returns, split where the replica's emitter goes to gndb
@@ -225,17 +302,23 @@ def floorplan():
     strap("TopMetal1", row2, 0, 158, GND_HIGH)
     box("TopMetal1", 0, row0 + GND_LOW[0], 3, row0 + GND_HIGH[1])
     box("TopMetal1", 0, row1 + GND_LOW[0], 3, row2 + GND_HIGH[1])
+    for name, current, y in (("gnd1", "stage1", row0), ("gnd2", "stage2", row1)):
+        path(f"{name} return at the port", current, ("TopMetal1", (3.5, y + GND_LOW[0] - 0.1, 8.0, y + GND_LOW[1] + 0.1), "x"))
+    path("gnd2 return up the left edge", "stage2", ("TopMetal1", (-0.05, row1 + 12.0, 3.05, row1 + 30.0), "y"))
 
-    # cover the returns with substrate straps
+    # cover the returns with substrate straps, leaving the left edge of row 1's upper strap to c2
     box("TopMetal2", 0, row0 + GND_LOW[0], 119.43, row0 + GND_LOW[1])
     box("TopMetal2", 0, row0 + GND_HIGH[0], 119.43, row0 + GND_HIGH[1] - 0.7)
     box("TopMetal2", 0, row1 + GND_LOW[0] + 0.1, 119.43, row1 + GND_LOW[1])
-    box("TopMetal2", 0, row1 + GND_HIGH[0], 119.43, row1 + GND_HIGH[1])
+    box("TopMetal2", 4.0, row1 + GND_HIGH[0], 119.43, row1 + GND_HIGH[1])
     box("TopMetal2", 0, row2 + GND_HIGH[0], 119.43, row2 + GND_HIGH[1])
 
     # join the two stage 2 rows at the left edge
     vline("Metal1", 4.25, row1 + B_BUS[0], row2 + B_BUS[1], 0.5)
-    vline("Metal3", 6.5, row1 + C_BUS[0], row2 + C_BUS[1], 2)
+    box("TopMetal2", 0, row1 + C_PORT - 1.0, 2.0, row2 + C_PORT + 1.0)
+    path("c2 join up the left edge", "stage2", ("TopMetal2", (-0.05, row1 + 12.0, 2.1, row2), "y"))
+    for name, current, y in (("c1", "stage1", row0), ("c2", "stage2", row1)):
+        path(f"{name} bus at the port", current, ("TopMetal2", (0.0, y + C_PORT - 1.3, 4.0, y + C_PORT + 1.3), "x"))
 
 
 def bias_block():
@@ -244,32 +327,58 @@ def bias_block():
     print("drawing the bias block")
 
     # bring rfeed, iref and vcb over from the replica
+    iref_y = row0 + RISER[1]
     hline("Metal2", replica + 4.4, 127.0, row0 - 2.68, 0.4)
-    hline("Metal3", replica - 2.0, 132.5, row0 + sum(C_BUS) / 2, C_BUS[1] - C_BUS[0])
-    hline("Metal2", replica + 5.9, 122.4, row0 + CB_Y + 4.5, 0.6)
+    hline("Metal3", replica + RISER[0] - 0.6, 132.9, iref_y, 1.2)
+    hline("Metal2", replica + BASE_X - 0.5, 122.4, row0 + CB_Y + 4.5, 0.6)
+    path("iref to the replica", "iref", ("Metal3", (replica + 5.0, iref_y - 0.8, 118.0, iref_y + 0.8), "x"))
 
     # put the compensation MIM where the replica's plate would be
     plate = mim(replica - 2.5, row0 + 13.3, 18)
     box("TopMetal1", plate[2] - 0.5, row0 + 21.0, 120.0, row0 + 23.0)
     stack("Metal3", "TopMetal1", 119.0, row0 + 22)
-    vline("Metal3", 119.0, row0 + C_BUS[1] - 0.5, row0 + 22, 0.4)
+    vline("Metal3", 119.0, iref_y, row0 + 22, 0.4)
     box("Metal5", replica + 15.5, row0 + 16.5, 127.0, row0 + 18.5)
 
     # The follower and the small resistors lie under the collector MIM, so their wiring keeps to
-    # Metal1 to Metal4 there and reaches the plate through a tab at its left edge.
+    # Metal1 to Metal4 there and reaches the plate through a tab at its left edge. Metal5 under
+    # it is the bottom plate, gndb.
     plate = mim(127.1, 2.0, 36.5)
     tab(125.4, 11.15, plate[0])
     stack("Metal1", "TopMetal1", 125.4, 11.15)
-    stack("Metal5", "TopMetal1", 120.5, 1.6, 1, 1)
-    box("Metal5", 120.2, 1.3, 127.0, 1.9)
+
+    # return gndb from the bottom plate to its strap
+    box("Metal5", 118.95, 0.1, 131.0, 3.1)
+    stack("Metal5", "TopMetal1", 119.95, 1.6, thick=(2, 3))
+    path("gndb return", "vbias", ("Metal5", (121.2, 0.0, 126.3, 3.3), "x"),
+         [((119.0, 0.0, 120.9, 3.2), ["TopVia1"])])
+
+    # bring vbias in on Metal3 under the three resistors that it feeds
+    box("Metal3", 136.6, 0, 140.0, 5.2)
+    box("Metal3", 136.6, 2.4, 148.2, 5.2)
+    path("vbias entry", "vbias", ("Metal3", (136.5, 0.0, 140.1, 2.0), "y"))
+
+    def fed(x, w, l, columns):
+        contacts = resistor(x, 6.15, w, l)
+        box("Metal1", x + 0.02, 4.2, x + w - 0.02, 6.02)
+        stack("Metal1", "Metal3", x + w / 2, 4.6, columns, 2)
+        return contacts, (around(x + w / 2, 4.6, 0.25 * columns, 0.4), cuts("Metal1", "Metal3"))
 
     # place the follower and wire its collector, base and emitter
     place(npn(), 134.5, 10)
     hline("Metal1", 125.1, 139.8, 11.15, 0.3)
+    box("Metal1", 133.6, 11.01, 135.5, 12.1)
+    box("Metal1", 135.5, 10.7, 139.98, 12.1)
     box("Metal1", 132.15, 8.74, 133.6, 8.98)
     stack("Metal1", "Metal3", 132.3, 8.86, 1, 1)
-    vline("Metal3", 132.3, 0, row0 + C_BUS[1], 0.4)
-    hline("Metal2", 124.0, 134.5, 9.8, 0.4)
+    vline("Metal3", 132.3, 0, iref_y + 0.6, 1.2)
+    hline("Metal2", 124.0, 134.5, 9.8, 0.6)
+    path("iref entry", "iref", ("Metal3", (131.6, 0.0, 133.0, 2.0), "y"))
+    contacts, feed = fed(139.0, 1, 4.73, 2)
+    path("follower collector", "follower", ("Metal1", (135.6, 10.5, 138.9, 12.5), "x"),
+         [feed, (contacts[0], ["Cont"]), (contacts[1], ["Cont"])])
+    path("follower emitter", "follower", ("Metal2", (129.5, 9.2, 133.0, 10.4), "x"),
+         [(around(134.5, 10.0, 0.5, 0.85), ["Via1"])])
 
     # place the replica feed and stage 1 feed resistors
     resistor(126.3, 2.3, 0.5, 0.69)
@@ -283,30 +392,67 @@ def bias_block():
     vline("Metal4", 130.1, 3.17, 4.8, 0.4)
 
     # pull the follower emitter down to gndb
-    resistor(127.0, 6.3, 1, 7.8)
+    contacts = resistor(127.0, 6.3, 1, 7.8)
     stack("Metal1", "Metal5", 127.5, 6.02)
-    stack("Metal1", "Metal2", 127.5, 14.38, 1, 1)
-    vline("Metal2", 127.5, 9.8, 14.38, 0.4)
+    stack("Metal1", "Metal2", 127.5, 14.38)
+    vline("Metal2", 127.5, 9.8, 14.38, 0.6)
+    path("follower pull-down", "follower", ("Metal2", (127.15, 10.3, 127.85, 13.8), "y"), [
+        (around(127.5, 14.38, 0.45, 0.45), ["Via1"]), (contacts[1], ["Cont"]), (contacts[0], ["Cont"]),
+        (around(127.5, 6.02, 0.45, 0.45), cuts("Metal1", "Metal5"))])
 
-    # place the collector resistor and the cascode base divider
-    resistor(139.0, 6.15, 1, 4.73)
-    resistor(141.5, 6.15, 2, 3.31)
-    box("Metal1", 139.02, 5.72, 143.48, 6.02)
-    vline("Metal1", 139.5, 0, 5.72, 0.4)
-    resistor(145.0, 3.0, 2, 10.6)
-    stack("Metal1", "Metal5", 146.0, 2.72, 2, 1)
-    resistor(148.5, 16.0, 4, 0.5)
-    hline("Metal3", 122.0, 152.2, 20.0, 0.4)
-    for x, y in ((142.5, 9.74), (146.0, 13.88), (152.0, 15.72)):
-        stack("Metal1", "Metal3", x, y, 1, 1)
-        vline("Metal3", x, y, 20.0, 0.4)
+    # place the cascode base divider, the lower resistor standing on the upper one
+    contacts, feed = fed(141.5, 1.5, 5.31, 3)
+    upper = resistor(141.5, 12.55, 1.5, 16.9)
+    box("Metal1", 140.4, 11.44, 144.0, 12.42)
+    box("Metal1", 141.52, 29.58, 143.48, 30.3)
+    stack("Metal1", "Metal5", 142.5, 29.95, 4, 2)
+    path("divider", "divider", ("Metal1", (140.95, 11.8, 144.05, 11.92), "y"), [
+        feed, (contacts[0], ["Cont"]), (contacts[1], ["Cont"]), (upper[0], ["Cont"]), (upper[1], ["Cont"]),
+        (around(142.5, 29.95, 1.0, 0.4), cuts("Metal1", "Metal5"))])
+
+    # take vcb to the stage 1 base resistor and over to the replica
+    vline("Metal1", 140.65, 12.42, 20.1, 0.5)
+    resistor(136.0, 18.48, 4, 0.5)
+    box("Metal1", 139.9, 19.11, 140.9, 19.41)
+    stack("Metal1", "Metal3", 140.65, 19.85, 1, 1)
+    hline("Metal3", 122.0, 140.85, 20.0, 0.4)
     stack("Metal2", "Metal3", 122.2, 20.0, 1, 1)
 
-    # bring vcb1 down to its resistor
-    stack("Metal4", "TopMetal1", 120.2, row0 + VCB_LINE[1] - 0.5)
-    hline("Metal4", 120.2, 149.5, row0 + VCB_LINE[1] - 0.5, 0.6)
-    stack("Metal1", "Metal4", 149.0, 16.78, 1, 1)
-    vline("Metal4", 149.0, 16.78, row0 + VCB_LINE[1] - 0.5, 0.4)
+    # bring vcb1 over to the stage 1 cascode base line
+    stack("Metal1", "Metal4", 136.4, 18.2, 1, 1)
+    hline("Metal4", 120.2, 136.6, 18.2, 0.6)
+    stack("Metal4", "Metal5", 120.2, row0 + sum(VCB_LINE) / 2)
+
+    # place the stack resistor and the two diode levels that hold vcb2
+    contacts, feed = fed(145.5, 2, 5.1, 4)
+    columns, low, high = (152.4, 159.1), 5.45, 12.56
+    box("Metal1", 145.52, 11.38, 147.9, high + 3.4)
+    box("Metal1", 145.52, high + 1.01, columns[1] + 1.55, high + 3.4)
+    path("stack feed", "stack", ("Metal1", (145.45, 11.7, 147.95, high + 0.9), "y"),
+         [feed, (contacts[0], ["Cont"]), (contacts[1], ["Cont"])])
+    path("stack top line", "stack", ("Metal1", (148.0, high + 0.95, 149.8, high + 3.5), "x"))
+    for number, x in enumerate(columns, start=1):
+        for y in (low, high):
+            place(npn(), x, y)
+            for side in (-1, 1):
+                box("Metal1", x + side * 0.75, y - 1.26, x + side * 1.55, y + 1.25)
+
+        # drop each upper emitter onto the lower collector, and the lower emitter to gndb
+        box("Metal1", x - 0.965, low + 1.01, x + 0.965, low + 1.71)
+        stack("Metal1", "Metal2", x, low + 1.4, 5, 2)
+        box("Metal2", x - 1.0, low + 1.09, x + 1.0, high - 0.6)
+        stack("Metal2", "Metal5", x, low, 3, 3)
+        path(f"stack column {number}", "stack", ("Metal2", (x - 1.05, low + 1.75, x + 1.05, high - 0.9), "y"), [
+            (around(x, high, 0.5, 0.85), ["Via1"]), ((x - 1.1, low + 1.0, x + 1.1, low + 1.8), ["Via1"]),
+            (around(x, low, 0.5, 0.85), ["Via1"]), (around(x, low, 0.7, 0.7), cuts("Metal2", "Metal5"))])
+
+    # join the two middle nodes across the lower collectors
+    box("Metal1", columns[0], low + 1.01, columns[1], low + 1.71)
+
+    # run vcb2 up the right side and over to the stage 2 cascode base lines
+    stack("Metal1", "Metal3", 155.75, high + 2.2)
+    vline("Metal3", 155.75, high + 1.8, 65.5, 1.0)
+    hline("Metal3", 120.3, 156.25, 65.0, 1.0)
 
     # tie the substrate under the collector MIM
     place(kit("ptap1", w="36u", l="0.78u"), 126.0, 35.1)
@@ -340,23 +486,17 @@ def bias_block():
     stack("Metal3", "TopMetal1", 136.9, 78.0)
     tab(136.9, 78.0, plate[0])
 
-    # place the stage 2 feed and cascode base resistors
+    # place the stage 2 feed resistor
     resistor(127.5, 70.0, 5, 0.69)
     stack("Metal1", "Metal2", 128.0, 69.72, 1, 1)
     hline("Metal2", 124.0, 128.2, 69.72, 0.4)
     stack("Metal1", "Metal4", 131.5, 70.97, 1, 1)
     hline("Metal4", 131.3, 135.2, 70.97, 0.6)
-    resistor(128.0, 80.0, 4, 0.5)
-    stack("Metal1", "Metal3", 131.5, 79.72, 1, 1)
-    vline("Metal3", 131.5, 78.0, 79.72, 0.4)
-    stack("Metal1", "Metal4", 128.6, 80.78, 1, 1)
-    hline("Metal4", 120.6, 128.8, 80.78, 0.6)
 
     # join the two vcb2 lines
-    vline("Metal3", 120.8, row1 + sum(VCB_LINE) / 2, row2 + sum(VCB_LINE) / 2, 0.4)
+    vline("Metal3", 120.8, row1 + sum(VCB_LINE) / 2, row2 + sum(VCB_LINE) / 2, 1.0)
     for y in (row1, row2):
-        stack("Metal3", "TopMetal1", 120.8, y + sum(VCB_LINE) / 2)
-    stack("Metal3", "Metal4", 120.8, 80.78, 1, 1)
+        stack("Metal3", "Metal5", 120.8, y + sum(VCB_LINE) / 2)
 
     # join the two bias2 buses and place their MIM on gnd2
     vline("Metal4", 135.0, row1 + sum(BIAS_BUS) / 2, 110.0, 0.4)
@@ -374,15 +514,15 @@ def ports():
     print("labelling the ports")
 
     # label the amplifier side on the left edge
-    for name, metal, y in [("b1", "Metal1", row0 + sum(B_BUS) / 2), ("c1", "Metal3", row0 + sum(C_BUS) / 2),
-                           ("b2", "Metal1", row1 + sum(B_BUS) / 2), ("c2", "Metal3", row1 + sum(C_BUS) / 2),
+    for name, metal, y in [("b1", "Metal1", row0 + sum(B_BUS) / 2), ("c1", "TopMetal2", row0 + C_PORT),
+                           ("b2", "Metal1", row1 + sum(B_BUS) / 2), ("c2", "TopMetal2", row1 + C_PORT),
                            ("gnd1", "TopMetal1", row0 + GND_LOW[0] + 1.6), ("gnd2", "TopMetal1", row1 + GND_LOW[0] + 1.6),
                            ("sub", "TopMetal2", row0 + GND_LOW[0] + 1.6)]:
         label(metal, name, 0.1, y)
 
     # label the bias side on the bottom edge
     for name, metal, x in [("gndb", "TopMetal1", 110.0), ("feed", "Metal1", 126.55), ("follow", "Metal2", 128.7),
-                           ("iref", "Metal3", 132.3), ("vbias", "Metal1", 139.5)]:
+                           ("iref", "Metal3", 132.3), ("vbias", "Metal3", 138.3)]:
         label(metal, name, x, 0.1)
 
 
@@ -390,7 +530,7 @@ def cascode_nodes():
     places = [(f"xstage1_xcell{n + 1}_mid", COLUMNS[n], ROWS[0]) for n in range(4)]
     places += [(f"xstage2_xcell{n + 1}_mid", COLUMNS[n % 5], ROWS[1 + n // 5]) for n in range(10)]
     places += [("xbias_xreplica_mid", COLUMNS[4], ROWS[0])]
-    return [{"net": net, "layer": "Metal1", "x": round(x, 3), "y": round(y + CB_Y / 2, 3)} for net, x, y in places]
+    return [{"net": net, "layer": "Metal1", "x": round(x, 3), "y": round(y + PAD_Y, 3)} for net, x, y in places]
 
 
 def main():
@@ -399,18 +539,20 @@ def main():
     ports()
 
     # LVS cannot tell the cells of a stage apart, so their inner nets would come out with made-up
-    # names. Label each cascode strap with its schematic name, which the extracted netlist keeps.
+    # names. Label each cascode node, on its collector pad, with its schematic name, which the
+    # extracted netlist keeps.
     nodes = cascode_nodes()
     for node in nodes:
         label(node["layer"], node["net"], node["x"], node["y"])
 
-    # write the layout and the node list, and report the size
+    # write the layout, the node list and the path list, and report the size
     GDS.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(GDS))
     NODES.write_text(json.dumps({"cell": top.name, "nodes": nodes}, indent=1) + "\n")
+    PATHS.write_text(json.dumps({"cell": top.name, "paths": paths}, indent=1) + "\n")
     bounds = top.dbbox()
     area = bounds.width() * bounds.height()
-    print(f"wrote {GDS.relative_to(ROOT)} and {NODES.relative_to(ROOT)} ({len(nodes)} cascode nodes)")
+    print(f"wrote {GDS.relative_to(ROOT)}, {NODES.name} ({len(nodes)} cascode nodes) and {PATHS.name} ({len(paths)} paths)")
     print(f"core {bounds.width():.2f} x {bounds.height():.2f} um, {area:.0f} um2; "
           f"plan {PLAN[0]:.0f} x {PLAN[1]:.0f} um, {PLAN[0] * PLAN[1]:.0f} um2 ({100 * area / (PLAN[0] * PLAN[1]):.0f}% of it)")
 
