@@ -44,6 +44,7 @@ class Point:
     delivered_dbm: float
     supply_w: float
     stress: dict
+    table: dict = None
 
 
 class Fixture(AmplifierBench):
@@ -92,7 +93,8 @@ class Fixture(AmplifierBench):
             gain_db=dbm(output_w) - drive_dbm,
             delivered_dbm=dbm(delivered_w),
             supply_w=supply_w,
-            stress=stress.peak_stress(table, self.devices))
+            stress=stress.peak_stress(table, self.devices),
+            table=table)
         progress(f"{name}: {drive_dbm:.3f} dBm available, {result.output_dbm:.3f} dBm out, "
                  f"gain {result.gain_db:.3f} dB, supply {1e3 * supply_w:.2f} mW")
         return result
@@ -131,8 +133,8 @@ def stress_figures(point, devices, stage_collectors):
     return figures
 
 
-def measure_compression(fixture):
-    # small-signal reference
+def search_output(fixture):
+    """Small-signal gain and the point within TOLERANCE_DB of TARGET_DBM out."""
     reference = fixture.small_signal()
     small_signal_gain = reference.gain_db
 
@@ -144,7 +146,11 @@ def measure_compression(fixture):
     found, _ = secant_search(
         measure, TARGET_DBM, TARGET_DBM - small_signal_gain, first_slope=1.0,
         tolerance=TOLERANCE_DB, max_points=MAX_POINTS, report=progress)
-    final = found.result
+    return small_signal_gain, found.result
+
+
+def measure_compression(fixture):
+    small_signal_gain, final = search_output(fixture)
 
     # collect the figures
     figures = {

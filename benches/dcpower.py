@@ -44,24 +44,8 @@ def measure_dcpower(bench):
     figures["stage1_ma"] = 1e3 * table["i(l.xdut.xamplifier.xinterstage.xfeed.lcoil)"][-1]
     figures["stage2_ma"] = 1e3 * table["i(l.xdut.xamplifier.xoutput.xfeed.lcoil)"][-1]
 
-    # sort the CE devices by the collector of the CB above them
-    common_base = {device.emitter: device for device in bench.devices if device.role == "cb"}
-    stages = {"stage1": [], "stage2": [], "replica": []}
-    owners = {core["c1"]: "stage1", core["c2"]: "stage2", core["iref"]: "replica"}
-    for device in bench.devices:
-        if device.role == "ce":
-            owner = owners.get(common_base[device.collector].collector)
-            if owner is None:
-                raise MeasurementError(f"{device.name} sits under no stage and no replica")
-            stages[owner].append(device)
-    counts = {"stage1": 4, "stage2": 10, "replica": 1}
-    for owner, count in counts.items():
-        if len(stages[owner]) != count:
-            raise MeasurementError(f"{len(stages[owner])} CE devices in {owner}, expected {count}")
-    followers = [device for device in bench.devices if device.role == "other"]
-    if len(followers) != 1:
-        raise MeasurementError(f"{len(followers)} followers, expected one")
-    follower = followers[0]
+    groups, follower, _ = bench.cells()
+    stages = {owner: [ce for ce, _ in pairs] for owner, pairs in groups.items()}
 
     # cell currents from the emitter resistors
     emitter_ohm = last(table, "emitter") / 1e-3

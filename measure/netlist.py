@@ -125,10 +125,13 @@ def flatten_hbts(subcircuits, top, instance, nodes, instances=None):
     # name each device's role from the stack
     # A device whose emitter is another's collector is a common-base device,
     # and one whose collector is another's emitter is a common-emitter device.
+    # A device with its base on its collector is a diode, wherever it stacks.
     collectors = {hbt.collector for hbt in hbts}
     emitters = {hbt.emitter for hbt in hbts}
     for hbt in hbts:
-        if hbt.emitter in collectors:
+        if hbt.base == hbt.collector:
+            hbt.role = "diode"
+        elif hbt.emitter in collectors:
             hbt.role = "cb"
         elif hbt.collector in emitters:
             hbt.role = "ce"

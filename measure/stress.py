@@ -24,16 +24,18 @@ def node_voltage(table, node):
 
 
 def peak_stress(table, devices):
-    """Highest VCE, highest VCB and lowest VCB of each device over the table."""
+    """Highest VCE, highest VCB, lowest VCB and highest reverse VEB of each device over the table."""
     stress = {}
     for device in devices:
         collector = node_voltage(table, device.collector)
         vce = collector - node_voltage(table, device.emitter)
-        vcb = collector - node_voltage(table, device.base)
+        base = node_voltage(table, device.base)
+        vcb = collector - base
         stress[device.name] = {
             "vce_max": float(np.max(vce)),
             "vcb_max": float(np.max(vcb)),
             "vcb_min": float(np.min(vcb)),
+            "veb_max": float(np.max(node_voltage(table, device.emitter) - base)),
         }
     return stress
 

@@ -13,6 +13,7 @@ TOP = ROOT / "circuits" / "epicascode.spice"
 CONTROLS = ROOT / "benches" / "controls.spice"
 TOP_PORTS = ["rf_in", "rf_out", "iref_in", "vcc", "vdig", "enable", "trim3", "trim2", "trim1", "trim0", "0"]
 CORE = "epicascode_core"
+CELL_COUNTS = {"stage1": 4, "stage2": 10, "replica": 1}
 
 
 def progress(message):
@@ -70,6 +71,31 @@ class AmplifierBench:
             nodes.update((device.collector, device.base, device.emitter))
         nodes.discard("0")
         self.vectors = [f"v({node})" for node in sorted(nodes)] + ["i(vsupply)"]
+
+    def cells(self):
+        """CE and CB pairs of stage 1, stage 2 and the replica, the follower, and the diodes."""
+        common_base = {device.emitter: device for device in self.devices if device.role == "cb"}
+        owners = {self.core_ports["c1"]: "stage1", self.core_ports["c2"]: "stage2",
+                  self.core_ports["iref"]: "replica"}
+        groups = {"stage1": [], "stage2": [], "replica": []}
+
+        # sort the CE devices by the collector of the CB above them
+        for device in self.devices:
+            if device.role == "ce":
+                above = common_base.get(device.collector)
+                owner = owners.get(above.collector) if above else None
+                if owner is None:
+                    raise MeasurementError(f"{device.name} sits under no stage and no replica")
+                groups[owner].append((device, above))
+        for owner, count in CELL_COUNTS.items():
+            if len(groups[owner]) != count:
+                raise MeasurementError(f"{len(groups[owner])} CE devices in {owner}, expected {count}")
+
+        followers = [device for device in self.devices if device.role == "other"]
+        if len(followers) != 1:
+            raise MeasurementError(f"{len(followers)} followers, expected one")
+        diodes = [device for device in self.devices if device.role == "diode"]
+        return groups, followers[0], diodes
 
     def core_net(self, name):
         """A net of the core by its schematic name: a port's outside net, or an inner net of the core's own level."""

@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+# Current density of the drawn core at 5 dBm out
+
+import sys
+from pathlib import Path
+
+from compression import CYCLES, FREQUENCY, SETTLE_TIME, Fixture, progress, search_output
+from measure import current_density, report
+from measure.waveform import MeasurementError, cycle_mean
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "epicascode_core"
+LAYOUT = ROOT / "build" / "gds" / f"{CELL}.gds"
+PATH_LIST = ROOT / "build" / "gds" / f"{CELL}.paths.json"
+
+
+def current_vectors(device):
+    instance = f"@q.{device.name}.qnpn13g2"
+    return f"{instance}[ic]", f"{instance}[ib]"
+
+
+def path_currents(table, bench):
+    """Currents in mA of the layout's DC paths, averaged over whole cycles."""
+    def mean(vector):
+        if vector not in table:
+            raise MeasurementError(f"no waveform {vector}")
+        return 1e3 * cycle_mean(table["time"], table[vector], FREQUENCY, SETTLE_TIME, CYCLES)
+
+    def collector(device):
+        return mean(current_vectors(device)[0])
+
+    def emitter(device):
+        return sum(mean(vector) for vector in current_vectors(device))
+
+    # cells, by the emitter current of the CE, which is the largest of its cell
+    groups, follower, diodes = bench.cells()
+    currents = {}
+    for owner, pairs in groups.items():
+        emitters = [emitter(ce) for ce, _ in pairs]
+        currents[f"{owner}_cell"] = max(emitters)
+        if owner != "replica":
+            currents[owner] = sum(emitters)
+    currents["iref"] = collector(groups["replica"][0][1])
+
+    # bias block
+    # The vbias current is taken as the supply current less every collector current of the
+    # stages and the replica, so it also holds bias_ctrl's own draw and reads high. The divider
+    # gets the rest of it after the follower and the stack.
+    currents["follower"] = emitter(follower)
+    collectors = {device.collector for device in diodes}
+    top = [device for device in diodes if device.emitter in collectors]
+    if not top:
+        raise MeasurementError("no diode stack in the bias block")
+    currents["stack"] = sum(emitter(device) for device in top)
+    supply = -mean("i(vsupply)")
+    currents["vbias"] = supply - sum(collector(cb) for pairs in groups.values() for _, cb in pairs)
+    currents["divider"] = currents["vbias"] - currents["follower"] - currents["stack"]
+    for name, value in currents.items():
+        progress(f"{name}: {value:.3f} mA")
+        if not value > 0:
+            raise MeasurementError(f"{name} current {value:.4f} mA is not positive")
+    return currents
+
+
+def measure_current_density(fixture, layout=LAYOUT, path_list=PATH_LIST):
+    paths = current_density.read_paths(path_list, CELL)
+    for device in fixture.devices:
+        fixture.vectors += current_vectors(device)
+
+    # drive to 5 dBm out and take the currents there
+    _, final = search_output(fixture)
+    currents = path_currents(final.table, fixture)
+
+    # check every path against the kit's limits
+    rows = current_density.measure(layout, CELL, paths, currents)
+    for row in rows:
+        progress(str(row))
+    worst = current_density.worst(rows)
+    progress(f"worst: {worst}")
+    return {"ratio_max": worst.ratio, "output_dbm": final.output_dbm,
+            "stage2_cell_ma": currents["stage2_cell"], "stage2_ma": currents["stage2"]}
+
+
+if __name__ == "__main__":
+    sys.exit(report.emit("current_density", lambda: measure_current_density(Fixture("current_density"))))

@@ -1,0 +1,108 @@
+# Path currents of the current-density bench
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tests"))
+
+import current_density as bench_script  # noqa: E402
+import standin  # noqa: E402
+from compression import CYCLES, FREQUENCY, SETTLE_TIME  # noqa: E402
+from measure.testbench import AmplifierBench  # noqa: E402
+from measure.waveform import MeasurementError  # noqa: E402
+
+# four stage 1 cells, ten stage 2 cells, the replica under iref, the follower and a stack of two
+# diode levels of two devices
+CELLS = "\n".join(
+    [f"Xs1c{n} b1 c1 vcb1 gnd1 cell" for n in range(4)]
+    + [f"Xs2c{n} b2 c2 vcb2 gnd2 cell" for n in range(10)])
+NETLIST = f"""\
+* epicascode_core
+.subckt cell b c vcb gnd
+XQce mid b emit gnd npn13G2 Nx=1
+XQcb c vcb mid gnd npn13G2 Nx=1
+.ends cell
+.subckt epicascode_core b1 c1 b2 c2 iref vbias gnd1 gnd2 gndb
+{CELLS}
+Xreplica rbase iref vcb gndb cell
+XQfollow fcoll iref follow gndb npn13G2 Nx=1
+XQtop1 vcb2 vcb2 stack gndb npn13G2 Nx=1
+XQtop2 vcb2 vcb2 stack gndb npn13G2 Nx=1
+XQbottom1 stack stack gndb gndb npn13G2 Nx=1
+XQbottom2 stack stack gndb gndb npn13G2 Nx=1
+.ends epicascode_core
+"""
+
+TOP = """\
+* top
+.subckt epicascode rf_in rf_out iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
+Xcore rf_in c1 b2 c2 iref vcc gnd1 gnd2 gndb epicascode_core
+.ends epicascode
+"""
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    top = standin.install(tmp_path, monkeypatch, "#!/bin/false\n", NETLIST, TOP)
+    return AmplifierBench("current_density", top=top)
+
+
+def table_for(bench, hot="xs2c7", supply_ma=30.0):
+    """Currents with a full-scale carrier on top: 1.5 mA a cell, 1.9 mA in one hot stage 2 cell."""
+    time = np.linspace(0, SETTLE_TIME + (CYCLES + 1) / FREQUENCY, 4000)
+    ripple = np.sin(2 * math.pi * FREQUENCY * time)
+    table = {"time": time, "i(vsupply)": -1e-3 * supply_ma * (1 + 0.3 * ripple)}
+    for device in bench.devices:
+        collector, base = bench_script.current_vectors(device)
+        current = 1.9e-3 if f".{hot}." in device.name else 1.5e-3
+        if device.role == "other":
+            current = 0.5e-3
+        elif device.role == "diode":
+            current = 0.7e-3
+        table[collector] = current * (1 + ripple)
+        table[base] = 0.01 * current + 0 * time
+    return table
+
+
+def test_currents_are_cycle_averages(bench):
+    currents = bench_script.path_currents(table_for(bench), bench)
+    print(currents)
+    assert currents["stage2_cell"] == pytest.approx(1.9 * 1.01, rel=1e-3)
+    assert currents["stage1_cell"] == pytest.approx(1.5 * 1.01, rel=1e-3)
+    assert currents["stage2"] == pytest.approx((9 * 1.5 + 1.9) * 1.01, rel=1e-3)
+    assert currents["stage1"] == pytest.approx(4 * 1.5 * 1.01, rel=1e-3)
+    assert currents["iref"] == pytest.approx(1.5, rel=1e-3)
+    assert currents["follower"] == pytest.approx(0.5 * 1.01, rel=1e-3)
+    assert currents["stack"] == pytest.approx(2 * 0.7 * 1.01, rel=1e-3)
+
+    # vbias is the supply less every CB collector current of the stages and the replica
+    collectors = 4 * 1.5 + 9 * 1.5 + 1.9 + 1.5
+    assert currents["vbias"] == pytest.approx(30.0 - collectors, rel=1e-3)
+    assert currents["divider"] == pytest.approx(currents["vbias"] - 0.505 - 1.414, rel=1e-3)
+
+
+@pytest.mark.parametrize("hot", ["xs2c0", "xs2c9"])
+def test_hot_cell_in_either_place(bench, hot):
+    currents = bench_script.path_currents(table_for(bench, hot=hot), bench)
+    print(hot, currents["stage2_cell"])
+    assert currents["stage2_cell"] == pytest.approx(1.919, rel=1e-3)
+
+
+def test_missing_device_current_fails(bench):
+    table = table_for(bench)
+    device = next(device for device in bench.devices if device.role == "ce" and ".xs2c4." in device.name)
+    del table[bench_script.current_vectors(device)[1]]
+    with pytest.raises(MeasurementError, match="no waveform"):
+        bench_script.path_currents(table, bench)
+
+
+def test_supply_below_the_collectors_fails(bench):
+    with pytest.raises(MeasurementError, match="not positive"):
+        bench_script.path_currents(table_for(bench, supply_ma=20.0), bench)
