@@ -8,10 +8,10 @@
 .param freq=24.125e9
 
 * drive
-* -30 dBm for 3 ns, a 10 dB step up over two cycles to -20 dBm (near 5 dBm out at tt),
-* held 12 ns, then the same step down, held 12 ns
-.param vlow={sqrt(8*50*1e-3*pow(10, -30/10))}
-.param vhigh={sqrt(8*50*1e-3*pow(10, -20/10))}
+* -24 dBm for 3 ns, a 10 dB step up over two cycles to -14 dBm (near 5 dBm out at tt, behind the
+* 6 dB input pad), held 12 ns, then the same step down, held 12 ns
+.param vlow={sqrt(8*50*1e-3*pow(10, -24/10))}
+.param vhigh={sqrt(8*50*1e-3*pow(10, -14/10))}
 .param edge={2/freq}
 
 * supply
