@@ -44,17 +44,25 @@ def path_currents(table, bench):
 
     # bias block
     # The vbias current is taken as the supply current less every collector current of the
-    # stages and the replica, so it also holds bias_ctrl's own draw and reads high. The divider
-    # gets the rest of it after the follower and the stack.
+    # stages and the replica, so it also holds bias_ctrl's own draw and reads high. The drop
+    # resistor returns to the stack's middle node, so its current is the lower diode's less the
+    # upper one's, and the tap carries it with the stage 2 CB base currents. The divider gets the
+    # rest of vbias after the follower and the stack feed.
     currents["follower"] = emitter(follower)
     collectors = {device.collector for device in diodes}
-    top = [device for device in diodes if device.emitter in collectors]
-    if not top:
-        raise MeasurementError("no diode stack in the bias block")
-    currents["stack"] = sum(emitter(device) for device in top)
+    upper = [device for device in diodes if device.emitter in collectors]
+    lower = [device for device in diodes if device not in upper]
+    if len(upper) != 1 or len(lower) != 1:
+        raise MeasurementError(f"{len(diodes)} diodes in the bias block, not one a level")
+    currents["stack"] = emitter(upper[0])
+    currents["stack_bottom"] = emitter(lower[0])
+    currents["stack_drop"] = currents["stack_bottom"] - currents["stack"]
+    cb_bases = sum(mean(current_vectors(cb)[1]) for _, cb in groups["stage2"])
+    currents["stack_tap"] = currents["stack_drop"] + cb_bases
+    currents["stack_feed"] = currents["stack"] + currents["stack_tap"]
     supply = -mean("i(vsupply)")
     currents["vbias"] = supply - sum(collector(cb) for pairs in groups.values() for _, cb in pairs)
-    currents["divider"] = currents["vbias"] - currents["follower"] - currents["stack"]
+    currents["divider"] = currents["vbias"] - currents["follower"] - currents["stack_feed"]
     for name, value in currents.items():
         progress(f"{name}: {value:.3f} mA")
         if not value > 0:

@@ -42,16 +42,19 @@ XCvcb vcb gndb cap_cmim w=25u l=25u
 XRvcb1 vcb vcb1 sub rppd w=4u l=0.5u
 
 * stage 2 cascode base stack
-* Two diode levels hold vcb2 at two VBEs, so it tracks the stage's own CE and CB over temperature
-* and does not follow the supply. A divider that followed it put the CE at 1.37 V VCE under
-* overdrive at 2.625 V, and starved the CE's headroom at 2.375 V. Two devices a level run below
-* the cells' density, which sets the CE's own VCB near -0.13 V at slow_cold and slow_hot alike.
-* 690 ohm feeds 0.73 mA at slow_cold, 1.12 mA at tt and 1.72 mA at ff, 125 C and 2.625 V (the
-* current_density bench, at 5 dBm out). When the saturating CB bases draw more than that at 0 dBm
-* in, vcb2 falls below two VBEs, which lowers the CE and the CB peaks alike.
-XRstack vcc vcb2 sub rppd w=2u l=5.1u
-XQstack_top1 vcb2 vcb2 stack sub npn13G2 Nx=1
-XQstack_top2 vcb2 vcb2 stack sub npn13G2 Nx=1
-XQstack_bottom1 stack stack gndb sub npn13G2 Nx=1
-XQstack_bottom2 stack stack gndb sub npn13G2 Nx=1
+* Two diode levels hold vcb2 near two VBEs, so it follows the stage's own CE and CB over
+* temperature and not the supply. A divider that followed the supply put the CE at 1.37 V VCE under
+* overdrive at 2.625 V.
+* Plain diodes fell too far at 125 C, where the trim raises the cells' current, and left the stage 2
+* CE 6 mV short of its headroom at slow_hot. One device a level runs denser, so the stack rises by
+* VT ln of the density, more at 125 C than at -40 C, and XRtap with XRdrop takes 7% of the upper
+* VBE back off, more at -40 C. Together they lift vcb2 by about 28 mV at slow_hot and lower it by
+* about 12 mV at slow_cold, where the stage 2 CB has the thinner headroom.
+* XRdrop returns to the middle node, so its current shows in the lower diode.
+* 3 um wide, so each head has eight contacts for the 2.1 mA of ff, 125 C and 2.625 V
+XRstack vcc stack_top sub rppd w=3u l=5.3u
+XQstack_top stack_top stack_top stack sub npn13G2 Nx=1
+XQstack_bottom stack stack gndb sub npn13G2 Nx=1
+XRtap stack_top vcb2 sub rppd w=2u l=0.84u
+XRdrop vcb2 stack sub rppd w=1u l=6.91u
 .ends bias

@@ -424,35 +424,42 @@ def bias_block():
     stack("Metal4", "Metal5", 120.2, row0 + sum(VCB_LINE) / 2)
 
     # place the stack resistor and the two diode levels that hold vcb2
-    contacts, feed = fed(145.5, 2, 5.1, 4)
-    columns, low, high = (152.4, 159.1), 5.45, 12.56
-    box("Metal1", 145.52, 11.38, 147.9, high + 3.4)
-    box("Metal1", 145.52, high + 1.01, columns[1] + 1.55, high + 3.4)
-    path("stack feed", "stack", ("Metal1", (145.45, 11.7, 147.95, high + 0.9), "y"),
+    contacts, feed = fed(145.5, 3, 5.3, 6)
+    x, low, high = 152.4, 5.45, 12.56
+    box("Metal1", 145.52, 11.58, 148.48, high + 3.9)
+    box("Metal1", 145.52, high + 1.01, 160.08, high + 3.9)
+    path("stack feed", "stack_feed", ("Metal1", (145.45, 11.9, 148.55, high + 0.9), "y"),
          [feed, (contacts[0], ["Cont"]), (contacts[1], ["Cont"])])
-    path("stack top line", "stack", ("Metal1", (148.0, high + 0.95, 149.8, high + 3.5), "x"))
-    for number, x in enumerate(columns, start=1):
-        for y in (low, high):
-            place(npn(), x, y)
-            for side in (-1, 1):
-                box("Metal1", x + side * 0.75, y - 1.26, x + side * 1.55, y + 1.25)
+    path("stack top line", "stack_feed", ("Metal1", (148.6, high + 0.95, 150.0, high + 4.0), "x"))
+    for y in (low, high):
+        place(npn(), x, y)
+        for side in (-1, 1):
+            box("Metal1", x + side * 0.75, y - 1.26, x + side * 1.55, y + 1.25)
 
-        # drop each upper emitter onto the lower collector, and the lower emitter to gndb
-        box("Metal1", x - 0.965, low + 1.01, x + 0.965, low + 1.71)
-        stack("Metal1", "Metal2", x, low + 1.4, 5, 2)
-        box("Metal2", x - 1.0, low + 1.09, x + 1.0, high - 0.6)
-        stack("Metal2", "Metal5", x, low, 3, 3)
-        path(f"stack column {number}", "stack", ("Metal2", (x - 1.05, low + 1.75, x + 1.05, high - 0.9), "y"), [
-            (around(x, high, 0.5, 0.85), ["Via1"]), ((x - 1.1, low + 1.0, x + 1.1, low + 1.8), ["Via1"]),
-            (around(x, low, 0.5, 0.85), ["Via1"]), (around(x, low, 0.7, 0.7), cuts("Metal2", "Metal5"))])
+    # drop the upper emitter onto the lower collector, and the lower emitter to gndb
+    box("Metal1", x - 0.965, low + 1.01, x + 0.965, low + 1.71)
+    stack("Metal1", "Metal2", x, low + 1.4, 5, 2)
+    box("Metal2", x - 1.0, low + 1.09, x + 1.0, high - 0.6)
+    stack("Metal2", "Metal5", x, low, 3, 3)
+    path("stack column", "stack_bottom", ("Metal2", (x - 1.05, low + 1.75, x + 1.05, high - 0.9), "y"), [
+        (around(x, high, 0.5, 0.85), ["Via1"]), ((x - 1.1, low + 1.0, x + 1.1, low + 1.8), ["Via1"]),
+        (around(x, low, 0.5, 0.85), ["Via1"]), (around(x, low, 0.7, 0.7), cuts("Metal2", "Metal5"))])
 
-    # join the two middle nodes across the lower collectors
-    box("Metal1", columns[0], low + 1.01, columns[1], low + 1.71)
+    # tap vcb2 off the stack top, with the drop resistor back to the middle node
+    drop = resistor(156.45, 4.8, 1, 6.91)
+    box("Metal1", 153.9, 3.9, 156.5, 4.65)
+    tap = resistor(158.1, 13.2, 2, 0.84)
+    box("Metal1", 156.4, 11.84, 161.5, 12.47)
+    box("Metal1", 158.05, 12.47, 160.15, 13.07)
+    path("stack tap", "stack_tap", ("Metal1", (158.1, 12.47, 160.1, 12.8), "y"),
+         [(tap[0], ["Cont"]), (tap[1], ["Cont"])])
+    path("stack drop", "stack_drop", ("Metal1", (153.95, 3.9, 156.45, 4.65), "x"),
+         [(drop[0], ["Cont"]), (drop[1], ["Cont"])])
 
     # run vcb2 up the right side and over to the stage 2 cascode base lines
-    stack("Metal1", "Metal3", 155.75, high + 2.2)
-    vline("Metal3", 155.75, high + 1.8, 65.5, 1.0)
-    hline("Metal3", 120.3, 156.25, 65.0, 1.0)
+    stack("Metal1", "Metal3", 160.9, 12.15)
+    vline("Metal3", 160.9, 11.75, 65.5, 1.0)
+    hline("Metal3", 120.3, 161.4, 65.0, 1.0)
 
     # tie the substrate under the collector MIM
     place(kit("ptap1", w="36u", l="0.78u"), 126.0, 35.1)

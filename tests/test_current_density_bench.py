@@ -19,7 +19,7 @@ from measure.testbench import AmplifierBench  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 
 # four stage 1 cells, ten stage 2 cells, the replica under iref, the follower and a stack of two
-# diode levels of two devices
+# diode levels, with the drop resistor back to its middle node
 CELLS = "\n".join(
     [f"Xs1c{n} b1 c1 vcb1 gnd1 cell" for n in range(4)]
     + [f"Xs2c{n} b2 c2 vcb2 gnd2 cell" for n in range(10)])
@@ -33,11 +33,9 @@ XQcb c vcb mid gnd npn13G2 Nx=1
 {CELLS}
 Xreplica rbase iref vcb gndb cell
 XQfollow fcoll iref follow gndb npn13G2 Nx=1
-XQtop1 vcb2 vcb2 stack gndb npn13G2 Nx=1
-XQtop2 vcb2 vcb2 stack gndb npn13G2 Nx=1
-XQbottom1 stack stack gndb gndb npn13G2 Nx=1
-XQbottom2 stack stack gndb gndb npn13G2 Nx=1
-.ends epicascode_core
+XQtop stack_top stack_top stack gndb npn13G2 Nx=1
+XQbottom stack stack gndb gndb npn13G2 Nx=1
+{{extra}}.ends epicascode_core
 """
 
 TOP = """\
@@ -48,10 +46,15 @@ Xcore rf_in c1 b2 c2 iref vcc gnd1 gnd2 gndb epicascode_core
 """
 
 
+def make_bench(tmp_path, monkeypatch, extra=""):
+    netlist = NETLIST.replace("{extra}", extra)
+    top = standin.install(tmp_path, monkeypatch, "#!/bin/false\n", netlist, TOP)
+    return AmplifierBench("current_density", top=top)
+
+
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
-    top = standin.install(tmp_path, monkeypatch, "#!/bin/false\n", NETLIST, TOP)
-    return AmplifierBench("current_density", top=top)
+    return make_bench(tmp_path, monkeypatch)
 
 
 def table_for(bench, hot="xs2c7", supply_ma=30.0):
@@ -65,7 +68,7 @@ def table_for(bench, hot="xs2c7", supply_ma=30.0):
         if device.role == "other":
             current = 0.5e-3
         elif device.role == "diode":
-            current = 0.7e-3
+            current = 1.0e-3 if ".xqbottom" in device.name else 0.7e-3
         table[collector] = current * (1 + ripple)
         table[base] = 0.01 * current + 0 * time
     return table
@@ -80,12 +83,17 @@ def test_currents_are_cycle_averages(bench):
     assert currents["stage1"] == pytest.approx(4 * 1.5 * 1.01, rel=1e-3)
     assert currents["iref"] == pytest.approx(1.5, rel=1e-3)
     assert currents["follower"] == pytest.approx(0.5 * 1.01, rel=1e-3)
-    assert currents["stack"] == pytest.approx(2 * 0.7 * 1.01, rel=1e-3)
+    assert currents["stack"] == pytest.approx(0.7 * 1.01, rel=1e-3)
+
+    # the drop is the lower diode less the upper one, and the tap adds the stage 2 CB bases
+    assert currents["stack_drop"] == pytest.approx(0.3 * 1.01, rel=1e-3)
+    assert currents["stack_tap"] == pytest.approx(0.303 + 0.01 * (9 * 1.5 + 1.9), rel=1e-3)
+    assert currents["stack_feed"] == pytest.approx(0.707 + 0.457, rel=1e-3)
 
     # vbias is the supply less every CB collector current of the stages and the replica
     collectors = 4 * 1.5 + 9 * 1.5 + 1.9 + 1.5
     assert currents["vbias"] == pytest.approx(30.0 - collectors, rel=1e-3)
-    assert currents["divider"] == pytest.approx(currents["vbias"] - 0.505 - 1.414, rel=1e-3)
+    assert currents["divider"] == pytest.approx(currents["vbias"] - 0.505 - 1.164, rel=1e-3)
 
 
 @pytest.mark.parametrize("hot", ["xs2c0", "xs2c9"])
@@ -106,3 +114,9 @@ def test_missing_device_current_fails(bench):
 def test_supply_below_the_collectors_fails(bench):
     with pytest.raises(MeasurementError, match="not positive"):
         bench_script.path_currents(table_for(bench, supply_ma=20.0), bench)
+
+
+def test_second_diode_on_a_level_fails(tmp_path, monkeypatch):
+    bench = make_bench(tmp_path, monkeypatch, "XQtop2 stack_top stack_top stack gndb npn13G2 Nx=1\n")
+    with pytest.raises(MeasurementError, match="not one a level"):
+        bench_script.path_currents(table_for(bench), bench)
