@@ -76,7 +76,7 @@ TEMP_hbt_fast_passive_slow_cold := -40
 build/ruggedness/%.txt:
 	@mkdir -p $(dir $@)
 	-signoff sim benches/crossings.toml ruggedness --corner $* --at temp=$(TEMP_$*) --samples 0 -j 1 \
-		--out build/ruggedness/$* -v > $@ 2>&1
+		--out build/ruggedness/$* > $@ 2>&1
 	-grep -hE "worst|output into" build/ruggedness/$*/spec/ruggedness/*/command.log >> $@
 
 # Stage and substrate returns at twice their drawn estimates, outside CI, on a copy of the project
