@@ -46,8 +46,9 @@ def path_currents(table, bench):
     # The vbias current is taken as the supply current less every collector current of the
     # stages and the replica, so it also holds bias_ctrl's own draw and reads high. The drop
     # resistor returns to the stack's middle node, so its current is the lower diode's less the
-    # upper one's, and the tap carries it with the stage 2 CB base currents. The divider gets the
-    # rest of vbias after the follower and the stack feed.
+    # upper one's. The tap carries the drop and the stage 2 CB base currents, which reverse at ff
+    # and 125 C, so the tap is booked by its size. The divider gets the rest of vbias after the
+    # follower and the stack feed.
     currents["follower"] = emitter(follower)
     collectors = {device.collector for device in diodes}
     upper = [device for device in diodes if device.emitter in collectors]
@@ -58,8 +59,9 @@ def path_currents(table, bench):
     currents["stack_bottom"] = emitter(lower[0])
     currents["stack_drop"] = currents["stack_bottom"] - currents["stack"]
     cb_bases = sum(mean(current_vectors(cb)[1]) for _, cb in groups["stage2"])
-    currents["stack_tap"] = currents["stack_drop"] + cb_bases
-    currents["stack_feed"] = currents["stack"] + currents["stack_tap"]
+    tap = currents["stack_drop"] + cb_bases
+    currents["stack_tap"] = abs(tap)
+    currents["stack_feed"] = currents["stack"] + tap
     supply = -mean("i(vsupply)")
     currents["vbias"] = supply - sum(collector(cb) for pairs in groups.values() for _, cb in pairs)
     currents["divider"] = currents["vbias"] - currents["follower"] - currents["stack_feed"]

@@ -120,3 +120,15 @@ def test_second_diode_on_a_level_fails(tmp_path, monkeypatch):
     bench = make_bench(tmp_path, monkeypatch, "XQtop2 stack_top stack_top stack gndb npn13G2 Nx=1\n")
     with pytest.raises(MeasurementError, match="not one a level"):
         bench_script.path_currents(table_for(bench), bench)
+
+
+def test_reversed_cb_bases_book_the_tap_by_its_size(bench):
+    table = table_for(bench)
+    for device in bench.devices:
+        if device.role == "cb" and ".xs2c" in device.name:
+            base = bench_script.current_vectors(device)[1]
+            table[base] = -0.05e-3 + 0 * table["time"]
+    currents = bench_script.path_currents(table, bench)
+    print(currents["stack_drop"], currents["stack_tap"], currents["stack_feed"])
+    assert currents["stack_tap"] == pytest.approx(abs(0.303 - 0.5), rel=1e-3)
+    assert currents["stack_feed"] == pytest.approx(0.707 + 0.303 - 0.5, rel=1e-3)
