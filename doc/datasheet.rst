@@ -65,6 +65,85 @@ Operating conditions
 The corners are tt (27 C, 2.5 V), slow_hot (ss, 125 C, 2.375 V), slow_cold (ss, -40 C, 2.375 V) and
 fast_cold (ff, -40 C, 2.625 V). The resistor, capacitor and HBT corners follow the process corner.
 
+Absolute maximum ratings
+------------------------
+
+These are survival ratings. You must not operate the amplifier there, and the electrical
+characteristics hold only under the operating conditions above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 48
+
+   * - parameter
+     - maximum
+     - condition
+   * - RF input
+     - 0 dBm available from 50 ohm
+     - into 50 ohm or any load of VSWR 2 or less at any phase, vcc up to 2.625 V, -40 to 125 C,
+       held through power-down, wake-up and any trim code
+   * - supply vcc
+     - 2.625 V
+     - ramped in 1 ns or slower
+
+At the rated input every junction stays inside the npn13G2's breakdown voltages. The ruggedness
+bench drives 0 dBm for 15 ns into 50 ohm, then holds each of 50 ohm and the 2:1 load at eight phases
+for 5 ns, and takes the peaks over every HBT (extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - junction
+     - limit
+     - worst
+     - where
+   * - VCE of every CE device and the follower
+     - 1.4 V
+     - 1.263 V
+     - stage 1 CE, ff, 125 C, 2.625 V, 2:1 at 135 degrees
+   * - VCB of every CB device
+     - 3.8 V
+     - 3.122 V
+     - stage 2 CB, ff, 125 C, 2.625 V, 2:1 at 315 degrees
+   * - reverse VEB of every HBT
+     - 1.0 V
+     - none
+     - VE - VB stays at -0.421 V or below
+
+The two worst corners are rows of ``make check`` (ruggedness at fast_cold, at -40 C and 125 C). A
+5 ns dwell is about one thermal time constant. Holding the two worst loads for 15 ns read the same
+CE peak and a CB peak 10 mV lower (hand run, fast_cold at 125 C, on the earlier stack of two diodes
+a level). With 0 dBm applied through power-down, wake-up and trim codes 0 and 15 (``drive_cycle``,
+extracted, hand runs), the peaks are 1.31 V VCE (trim code 15) and 3.28 V VCB (stage 1 CB while
+waking), at fast_cold and at ff, 125 C, 2.625 V.
+
+Saturated output power, the output into 50 ohm at 0 dBm available (``make ruggedness``, extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - corner
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - output power
+     - 10.5 dBm
+     - 8.7 dBm
+     - 9.3 dBm
+     - 11.3 dBm
+
+Life is rated at the operating point, 5 dBm out. Every DC path of the drawn core carries at most
+0.70 of the PDK's current density limit for 11 years at 105 C at slow_hot, with the currents
+averaged over whole cycles (``current_density``). The PDK gives no limit at 125 C. At ff, 125 C and
+2.625 V the highest ratio to the 105 C limit is 0.89, on the contacts of the stack feed resistor
+(hand run, ``signoff sim signoff/epicascode.toml current_density --corner fast_cold --at temp=125``).
+At 0 dBm in, class A rectification raises the stage 2 cells to 2.0 mA on average at ff, 125 C and
+2.625 V, and the highest ratio to 0.89 (hand run with the drive fixed at 0 dBm). That is a
+survival figure and not a life rating.
+
 Ports
 -----
 
@@ -77,7 +156,7 @@ Ports
      - function
    * - rf_in
      - input
-     - 50 ohm RF input, DC grounded through the pad inductor
+     - 50 ohm RF input behind a 6 dB attenuator, DC grounded through it
    * - rf_out
      - output
      - 50 ohm RF output, AC coupled

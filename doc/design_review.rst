@@ -476,8 +476,10 @@ Crossings
 ---------
 
 ``make crossings`` runs each block's benches once at the crossings that the ranges allow, on the
-extracted core. Every row is met at every crossing. The stage 2 CB first reached -0.32 V at X1 (see
-the failure log), and the project row stage2_cb_headroom_hot_low now holds that case.
+extracted core with bias_ctrl at the table's trim code, and ``make ruggedness`` runs the rated input
+there. The figures below are from those runs of the present design. The stage 2 CB first reached
+-0.32 V at X1 (see the failure log), and the project row stage2_cb_headroom_hot_low now holds that
+case.
 
 .. list-table::
    :header-rows: 1
@@ -488,70 +490,97 @@ the failure log), and the project row stage2_cb_headroom_hot_low now holds that 
      - X2: HBT wcs, passives bcs, 125 C, 2.375 V
      - X3: HBT bcs, passives wcs, -40 C, 2.625 V
    * - S21 at 24.125 GHz (sparam)
-     - 25.9 dB
-     - 25.8 dB
-     - 23.4 dB
-     - 26.5 dB
+     - 19.0 dB
+     - 19.0 dB
+     - 15.3 dB
+     - 17.6 dB
    * - lowest S21, 22 to 26 GHz (sparam)
-     - 21.6 dB
-     - 21.6 dB
-     - 19.6 dB
-     - 24.5 dB
+     - 15.5 dB
+     - 15.5 dB
+     - 11.4 dB
+     - 15.0 dB
    * - S11 at 24.125 GHz (sparam)
-     - -31.4 dB
-     - -32.1 dB
-     - -22.1 dB
-     - -25.2 dB
+     - -22.9 dB
+     - -23.0 dB
+     - -22.0 dB
+     - -21.8 dB
    * - mu_min, 1 to 60 GHz (sparam) and to 300 GHz (wideband)
-     - 1.077
-     - 1.077
-     - 1.077
-     - 1.064
+     - 1.077, 1.059
+     - 1.077, 1.058
+     - 1.077, 1.075
+     - 1.064, 1.048
    * - DC power (dcpower)
-     - 49.1 mW
-     - 54.8 mW
-     - 49.3 mW
-     - 53.9 mW
+     - 60.0 mW
+     - 68.2 mW
+     - 59.4 mW
+     - 48.2 mW
    * - stage 1 and stage 2 current (dcpower)
-     - 5.03, 12.45 mA
-     - 5.04, 12.48 mA
-     - 5.01, 12.43 mA
-     - 5.03, 12.46 mA
+     - 6.01, 14.59 mA
+     - 6.11, 14.64 mA
+     - 5.90, 14.47 mA
+     - 4.23, 10.31 mA
+   * - vcb2, DC (dcpower)
+     - 1.550 V
+     - 1.591 V
+     - 1.593 V
+     - 1.781 V
    * - follower VCE, DC (dcpower)
-     - 0.95 V
-     - 1.21 V
-     - 0.81 V
-     - 1.00 V
+     - 0.88 V
+     - 1.13 V
+     - 0.70 V
+     - 1.02 V
    * - lowest DC CE VCB of stage 2 (dcpower)
-     - +0.13 V
-     - +0.32 V
-     - +0.03 V
-     - +0.06 V
+     - -0.12 V
+     - -0.08 V
+     - -0.16 V
+     - -0.10 V
    * - compression at 5 dBm out (compression)
-     - 0.32 dB
-     - 0.33 dB
-     - 0.41 dB
-     - 0.26 dB
+     - 0.30 dB
+     - 0.28 dB
+     - 0.49 dB
+     - 0.48 dB
    * - lowest stage 2 CB and CE VCB at 5 dBm out (compression)
-     - -0.25, -0.07 V
-     - -0.20, +0.12 V
-     - -0.20, -0.21 V
-     - -0.16, -0.12 V
+     - -0.04, -0.31 V
+     - +0.16, -0.26 V
+     - -0.08, -0.38 V
+     - -0.02, -0.30 V
    * - peak VCE of unheld HBTs and VCB of CBs at 5 dBm out (compression)
-     - 1.07, 1.33 V
-     - 1.26, 1.39 V
-     - 1.03, 1.35 V
-     - 1.12, 1.34 V
+     - 0.95, 1.56 V
+     - 1.14, 1.76 V
+     - 0.91, 1.53 V
+     - 1.06, 1.55 V
    * - bias loop phase margin (biasloop)
-     - 57.8 degrees
-     - 57.9 degrees
-     - 59.3 degrees
-     - 62.6 degrees
+     - 65.7 degrees
+     - 64.9 degrees
+     - 69.0 degrees
+     - 69.5 degrees
    * - peak VCE and VCB through a 1 ns supply ramp (powerup)
-     - 0.95, 1.81 V
-     - 1.20, 2.00 V
-     - 0.88, 1.81 V
-     - 0.99, 2.22 V
+     - 0.89, 2.27 V
+     - 1.13, 2.50 V
+     - 0.85, 2.30 V
+     - 1.02, 2.60 V
+   * - vbias switch drop (biasctrl)
+     - no operating point
+     - 27.4 mV
+     - 34.9 mV
+     - 14.6 mV
+   * - peak VCE and VCB at 0 dBm in, 50 ohm and 2:1 (make ruggedness)
+     - 1.06, 2.77 V
+     - 1.26, 3.12 V
+     - 1.00, 2.43 V
+     - 1.25, 2.88 V
+
+Three figures pass a row's limit at a crossing, where the rows do not bind:
+
+- DC power is 68.2 mW at X4 and 60.0 mW at X1, against 60 mW. The specification sets DC power at the
+  typical corner, and the trim raises the current at 125 C.
+- The vbias switch drops 34.9 mV at X2, against the 30 mV of vbias_switch_drop, which binds at
+  slow_cold (16.2 mV). The tapped stack draws about 0.45 mA more from vbias than the plain one.
+- At X1 the biasctrl bench found no operating point: ngspice's gmin and source stepping failed. The
+  same circuit with the stack's feed resistor drawn 2 um wide, at the same resistance, converged
+  there and gave 25.2 mV (hand run).
+
+The last two stand in ``signoff/pending``.
 
 Review of the changed plan for bias_ctrl
 ----------------------------------------
@@ -649,3 +678,245 @@ each, and each figure meets the limit of its row:
      - -22.7%, +28.8%
      - -24.7%, +24.6%
      - -22.4%, +29.1%
+
+Review of the drawn core for ratings and life
+---------------------------------------------
+
+A reader with no part in the drawn core ran the landed design where a radar chip uses it: into
+saturation, into a mismatched load and over life. It found D1 to D5. A second reader then took the
+plan made for D1, D2 and D5 and found Q1 to Q4. D3, D4 and Q4 belong to the controller and the model,
+and are not part of this work. Figures marked (review) are the reader's own. The others are from the
+whole sign-off run of ``make check`` on the extracted core, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - covering test or run
+   * - D1
+     - high
+     - Overdrive took the CE devices over BVCEO (1.4 V). Extracted, fast_cold, into 50 ohm: 1.37 V
+       at -13 dBm available, 1.61 V on every stage 2 CE at -10 dBm, and 1.89 V on the stage 1 CE
+       at 0 dBm; into 2:1 at 270 degrees 1.50 V at -15 dBm (review). When the CB saturated, its base
+       followed the collector behind its 150 ohm resistor, and the CE collector rode up with it. The
+       datasheet gave no maximum input.
+     - An absolute maximum rating of 0 dBm available into 50 ohm and into 2:1 at eight phases. Each
+       CB base goes straight to its bypass plate, a 6 dB T attenuator stands ahead of stage 1, and two
+       diode levels hold the stage 2 cascode base apart from the supply.
+     - The ``ruggedness`` bench and the rows rated_input_ce_vce, rated_input_cb_vcb and
+       rated_input_veb at fast_cold and at ff, 125 C, 2.625 V: 1.263 V, 3.122 V and -0.421 V at
+       worst. ``make ruggedness`` at the four corners and four crossings (below).
+   * - Q1
+     - high
+     - Holding the CB base alone does not reach the rating. With 10 ohm in the CB base and the
+       divider, the stage 2 CE read 1.30 V and the stage 1 CB 3.52 V at 0 dBm at fast_cold, and
+       1.30 V and 3.61 V at ff, 125 C, 2.625 V (schematic, a 2 ns heat and 2 ns a load, our hand
+       runs). With the CE cut off, its VCE and its CB's VCB add to about V(c1) less VBE, so a lower
+       cascode base only moves margin from one to the other; a divider that follows the supply also
+       costs slow_cold's CE headroom.
+     - The input pad takes 6 dB off the drive into both stages, and the stack sets vcb2 by two VBEs,
+       which fall at 125 C where the peaks rise. An ideal vcb2 of 1.60 V in place of 1.80 V at
+       ff, 125 C, 2.625 V lowered both peaks, from 1.37 to 1.30 V and from 3.76 to 3.60 V (schematic,
+       hand runs). The bench heats for 15 ns before it measures.
+     - As D1. stage2_ce_headroom reads -0.430 V at worst (slow_hot, limit -0.45 V) and
+       stage2_cb_headroom -0.276 V (slow_cold, limit -0.3 V), after the fix of H1 below.
+   * - D2
+     - high
+     - DC current in the drawn metal exceeded the kit's limits for 11 years at 105 C: the cascode
+       strap 3.5 to 4.1 times, the CB collector riser 1.8 to 2.1, the c2 bus 5 to 6, the c1 bus 2.1 to
+       2.5 and the vbias entry about 4.5 times (review, by hand from the layout script and dcpower at
+       slow_hot).
+     - The cascode strap is Metal2 1.2 um wide, the CB collector riser Metal1 2.49 um, the c1 and c2
+       buses TopMetal1 2.25 um and TopMetal2 2.0 um, and the vbias entry Metal3 3.4 um, each via stack
+       with enough cuts for its current. The kit's rppd heads have one contact bar, so each head is
+       drawn with square contacts.
+     - ``current_density`` (measure/current_density.py with its tests) and the row current_density at
+       slow_hot: 0.699, set by the four head contacts of the stage 1 divider. The planted fault
+       vbias_entry_narrow (the vbias entry 0.4 um wide) reads 3.03 there (hand run of the patched
+       copy). ``wirecap`` reads 22.4% with the wider straps (limit 25%).
+   * - Q3
+     - high
+     - Life was checked on quiescent currents while the rating is 0 dBm, and a held base rectifies
+       under drive.
+     - Life is rated at 5 dBm out on currents averaged over whole cycles, at slow_hot; 0 dBm is a
+       survival rating, and the datasheet says so with the kit's 105 C basis.
+     - The current_density row: stage 2 takes 15.16 mA at 5 dBm out at slow_hot, 1.52 mA a cell,
+       against 14.65 mA quiescent. At ff, 125 C, 2.625 V the worst ratio is 0.888, on the contacts of
+       the stack feed resistor at 2.13 mA (hand run, ``signoff sim signoff/epicascode.toml
+       current_density --corner fast_cold --at temp=125``). At 0 dBm the stage 2 cells average
+       2.0 mA there (hand run with the drive fixed at 0 dBm).
+   * - D5
+     - low
+     - The output damping resistor's comment named a reason, margin in mu for a longer substrate
+       return, that no row showed, and its fault was a listed miss.
+     - None needed. With the stage and substrate returns at twice their estimates and a 1 nH supply
+       lead, mu_min from 1 to 300 GHz reads 1.052 with the damping and 1.050 without at fast_cold, and
+       1.048 and 1.046 at X3 (``make damping``, extracted, wideband). The resistor sets only S22 (-4.7
+       dB with it, -2.9 dB without at fast_cold) and S21 (0.7 dB lower with it). The comment says so.
+     - ``make damping``. output_damping_decade stays a listed miss in ``signoff/pending``.
+
+The pad, the held base and the stack changed the bias topology, so a third reader with no part in
+them got the specification and the changed plan and ran copies of the schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - covering test or run
+   * - G1
+     - high
+     - The full ruggedness transient (60 ns) stopped at signoff's 30 minute limit on the schematic,
+       at 53 ns.
+     - The bench allows 60 minutes (``minutes = 60``). On the extracted core one run takes about 10
+       minutes.
+     - The ruggedness rows in ``make check``; the CI time in the README.
+   * - G2
+     - medium
+     - The ruggedness rows were missing from the configuration.
+     - Added at fast_cold, at -40 C and 125 C.
+     - ``signoff run signoff/epicascode.toml``.
+   * - G3
+     - medium
+     - With the stack added to the divider, DC power over 20 seeds reached 59.5 to 60.0 mW at tt,
+       against 60 mW.
+     - The stage 1 divider runs at 0.64 mA in place of 1.3 mA.
+     - dc_power 53.38 mW at tt and dc_power_mismatch 57.93 mW at worst over 20 seeds (dcpower), with
+       the tapped stack of H1.
+   * - G4
+     - medium
+     - The stack's current moves with the corner, from 0.92 mA at slow_cold to 2.06 mA at ff, 125 C,
+       2.625 V, and the rating at slow_cold was not shown.
+     - The stack feed carries 0.96 mA at slow_cold, 1.45 mA at tt, 1.32 mA at slow_hot and 2.13 mA
+       at ff, 125 C, 2.625 V (current_density at 5 dBm out, hand runs, and the row at slow_hot). Its
+       resistor has eight contacts a head, rated 2.4 mA.
+     - ``make ruggedness`` at slow_cold: 1.092 V, 2.194 V and -0.548 V.
+   * - G5
+     - medium
+     - The transient stopped with a time step too small at the end of the 0.2 ns cross-fade into the
+       load at 90 degrees.
+     - The loads cross-fade over 0.5 ns along a smootherstep, whose first two derivatives are zero at
+       both ends.
+     - Every ruggedness run since, in ``make check`` and ``make ruggedness``.
+   * - G6
+     - low
+     - 5 ns a load is one thermal time constant, so a load's peak is read before the devices settle.
+     - A hand run held 50 ohm for 30 ns and then each of the two worst loads for 15 ns, reading the
+       last 4 ns of each: 1.263 V on the stage 1 CE at 135 degrees, as with 5 ns, and 3.145 V on the
+       stage 2 CB at 315 degrees against 3.155 V with 5 ns (fast_cold at 125 C, extracted, on the
+       earlier stack of two diodes a level).
+     - The hand run, a copy of the bench with DWELL = 15 ns and the window's first 11 ns skipped.
+   * - G7
+     - low
+     - The recovery bench's step to -20 dBm now lands about 6 dB lighter, behind the pad.
+     - The step runs from -24 to -14 dBm, near 5 dBm out at tt.
+     - bias_recovery (recovery).
+
+The first whole sign-off run of the stacked design found one more case:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - covering test or run
+   * - H1
+     - high
+     - Two plain diode levels fell by 250 mV from -40 C to 125 C, while the trim raised the cells'
+       current at 125 C. stage2_ce_headroom read -0.456 V at slow_hot against -0.45 V, with
+       stage2_cb_headroom 13 mV from its limit at slow_cold (``make check``, extracted). A series
+       resistor in the stack would lift both corners alike.
+     - One diode a level, denser, rises more at 125 C, and vcb2 is tapped off the stack top through
+       144 ohm with 1.9 kohm back to the middle node, which takes 7% of the upper VBE off, more at
+       -40 C.
+     - stage2_ce_headroom -0.430 V (slow_hot) and stage2_cb_headroom -0.276 V (slow_cold).
+
+The tapped stack changed the bias topology again. A reader with no part in it first ran a variant
+with the drop resistor to ground on copies of the schematic (R1 to R6). The built variant returns the
+drop to the middle node, so that the current_density bench can read its current, and a second
+reader ran that one on the extracted core (S cases).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - covering test or run
+   * - R1
+     - high
+     - The drop resistor, 0.5 um wide with one contact a head (0.3 mA), carried 0.33 to 0.40 mA at
+       every corner but slow_hot (the reader's DC decks, schematic).
+     - The drop is 1 um wide with three contacts a head (0.9 mA), and has its own path.
+     - current_density: the drop carries 0.42 to 0.44 mA, 0.49 of its rating at tt (hand runs).
+   * - R2
+     - high
+     - At ff, 125 C, 2.625 V the stack feed carried 2.16 mA into six contacts a head (1.8 mA), and
+       the bench booked only the diode's 1.85 mA.
+     - The feed resistor is 3 um wide with eight contacts a head (2.4 mA), and the bench books the
+       diode and the tap together.
+     - current_density at ff, 125 C, 2.625 V: 0.888 on the feed contacts (hand run).
+   * - R3
+     - medium
+     - The bench booked the tap's current to the stage 1 divider, which then read 0.993 at slow_hot.
+     - The drop returns to the middle node, so the bench reads it as the lower diode's current less
+       the upper one's, and the tap as the drop plus the stage 2 CB base currents.
+     - tests/test_current_density_bench.py; the row reads 0.699 at slow_hot.
+   * - R4
+     - medium
+     - rated_input_cb_vcb read 3.764 V at 125 C on the schematic, 36 mV under 3.8 V, because vcb2
+       sits 49 mV higher at ff, 125 C, 2.625 V than with the plain stack.
+     - None in the circuit. On the extracted core, which the row judges, the row reads 3.122 V
+       (3.154 V with the plain stack).
+     - rated_input_cb_vcb in ``make check``.
+   * - R5
+     - medium
+     - Single diodes double vcb2's spread over mismatch (7.6 mV sigma at tt against 3.7 mV). Over 20
+       seeds at slow_hot the stage 2 CE's lowest VCB spans -0.488 to -0.423 V on the extracted core
+       (``signoff sim signoff/epicascode.toml compression --corner slow_hot --samples 20``), so some
+       seeds fall below -0.45 V. No row gates the headroom over mismatch.
+     - Open. Two diodes a level would restore the matching at the same density only at twice the
+       current, about 3 mW, and DC power over mismatch has 2.1 mW to spare.
+     - Listed in ``signoff/pending`` as stage2_ce_headroom_mismatch.
+   * - R6
+     - low
+     - The comment above the stack still described two devices a level and the 690 ohm feed.
+     - Rewritten for the tapped stack.
+     - circuits/bias.spice.
+   * - S1
+     - low
+     - The current_density row binds at slow_hot, where the stage 1 divider sets 0.699, but the
+       stack feed is at its worst at ff, 125 C, 2.625 V: 2.13 mA on eight contacts a head, 0.888.
+     - A second row, current_density_hot, at fast_cold at 125 C.
+     - current_density_hot in ``make check``.
+   * - S2
+     - low
+     - At ff and 125 C the stage 2 CB bases push 0.055 mA back into vcb2, so the tap carries less
+       than the drop. The bench stopped on any tap current that was not positive.
+     - The bench books the tap by its size and the feed by the signed sum.
+     - tests/test_current_density_bench.py (reversed CB base currents).
+   * - S3
+     - medium
+     - R5 again: stage2_ce_headroom is -0.430 V at slow_hot, 20 mV from its limit, small against the
+       spread over mismatch.
+     - Open, as R5.
+     - ``signoff/pending``.
+
+The second reader found the rest sound on the extracted core: the diode and drop currents stay
+positive at every corner and at 0 dBm into 50 ohm (at slow_cold the upper diode's current dips to
+0.23 mA), the headroom rows at the four corners and four crossings, power-up and wake-up at fast_cold
+and slow_cold (about 5 mV of overshoot on vcb2), and the layout paths of the stack, each of which
+names the metal and contacts that carry its current. It did not finish a ruggedness run; the
+ruggedness rows of ``make check`` cover that.

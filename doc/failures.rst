@@ -242,3 +242,77 @@ before it compresses, and the polynomial never reaches 1 dB of compression. The 
 stopped without figures, which signoff does not count as a catch. P1dB has no row, so the bench now
 logs that it has none and still prints OIP3 (0.03 dBm at tt in a hand run on a patched copy) and
 the gain error.
+
+Overdrive past BVCEO
+--------------------
+
+At 0 dBm available the landed core took the stage 1 CE to 1.77 V VCE and the stage 2 CB to 3.22 V at
+fast_cold into 50 ohm (``ruggedness`` with a 2 ns heat, extracted, hand run). When a CB saturated, its
+base followed the collector behind its 150 ohm damping resistor, and the CE collector rode up with
+it. A CB base held through 10 ohm still gave 1.30 V on the stage 2 CE and 3.52 V on the stage 1 CB
+(schematic), because a cut-off CE and its CB share about V(c1) less VBE. Each CB base now goes
+straight to its bypass plate, a 6 dB T attenuator takes the overdrive ahead of stage 1, and two diode
+levels hold the stage 2 cascode base apart from the supply. The ruggedness rows now read 1.26 V and
+3.12 V at worst (fast_cold at 125 C).
+
+Drawn metal over its current limit
+----------------------------------
+
+The first drawn core ran the cascode straps, the CB collector risers, the collector buses and the
+vbias entry on narrow Metal1 and Metal3, 1.8 to 6 times over the PDK's current density for 11 years
+at 105 C at the slow_hot currents. The straps moved to Metal2 1.2 um wide, the buses to TopMetal1 and
+TopMetal2, and every via stack got the cuts for its current. The kit's rppd head is one contact bar,
+which counts as one cut, so the layout draws square contacts in each head. The current_density row
+reads 0.70 at slow_hot.
+
+Stage 1 divider contacts at half the width
+------------------------------------------
+
+To cut DC power, the stage 1 divider was first halved in width (1 um, three contacts a head). The
+``current_density`` bench books it 0.90 mA at slow_hot (it takes bias_ctrl's own draw into the
+divider, so it reads high), against 0.90 mA for three contacts, a ratio of 1.005. The divider is now
+1.5 um wide with four contacts a head, and reads 0.75.
+
+DC power over mismatch with the stack
+-------------------------------------
+
+The diode stack for the stage 2 cascode base added about 3 mW to the 1.3 mA divider, and 20 seeds
+at tt reached 59.5 mW against 60 mW (schematic, the reviewer's runs). The stage 1 divider now runs
+at 0.64 mA on its own, and DC power reads 52.5 mW at tt and 56.2 mW at worst over 20 seeds (dcpower,
+extracted, before the stack was redrawn).
+
+Stage 2 CE headroom at slow_hot with the stack
+----------------------------------------------
+
+Two plain diode levels at vcb2 fell by 250 mV from -40 C to 125 C, while the trim raised the cells'
+current at 125 C. The stage 2 CE then read -0.456 V at 5 dBm out at slow_hot against -0.45 V
+(``make check``, extracted), while the stage 2 CB had only 13 mV to spare at slow_cold. A resistor in
+series with the stack lifts both corners alike, so it cannot serve both. The stack now runs one
+device a level, whose VT ln of the density rises more at 125 C, and vcb2 is tapped 7% of the upper
+VBE below the stack top, which takes more off at -40 C.
+
+Ruggedness transient stopped on its time step
+---------------------------------------------
+
+The first ruggedness bench switched the loads with a raised cosine over 0.2 ns, and ngspice stopped
+with a time step too small just after the fade into the 90 degree load (the reviewer's run on the
+schematic). The second derivative of a raised cosine jumps at its ends. The loads now cross-fade over
+0.5 ns along a smootherstep, whose first two derivatives vanish at both ends. A stop time on the
+output grid also ended one run with a time step too small at the stop itself, so the transient runs
+half a step past its last window.
+
+Ruggedness run over signoff's time limit
+----------------------------------------
+
+On the schematic the 60 ns ruggedness transient took more than 30 minutes, signoff's default limit
+for a run, and stopped at 53 ns (the reviewer's run). The bench now allows 60 minutes. On the
+extracted core one run takes about 10 minutes.
+
+Tapped stack over its current limits
+------------------------------------
+
+The first drawing of the tapped stack joined the drop resistor to the middle node with a Metal1 strap
+0.26 um wide, which the current_density row read at 1.002 at slow_hot (``make check``). At ff, 125 C
+and 2.625 V the stack feed, 2 um wide with six contacts a head, read 1.18 (hand run). The strap is
+now 0.75 um wide, and the feed 3 um wide with eight contacts a head, at the same resistance. The
+strap reads 0.59 at tt and the feed 0.89 at ff, 125 C and 2.625 V (current_density, hand runs).

@@ -2,8 +2,9 @@
 
 epicascode is a 24 GHz two-stage, class-A cascode driver amplifier for the transmit chain of a
 short-range automotive radar on IHP SG13G2. Each stage is a row of npn13G2 cascode cells, and lumped
-L-sections match the input and the output to 50 ohm. The interstage network gives stage 1 a load line
-and stage 2 a conjugate match. A current mirror with a replica cell and one emitter follower sets both
+L-sections match the input and the output to 50 ohm, with a 6 dB attenuator ahead of the input
+match that rates the amplifier for 0 dBm of overdrive into a 2:1 load. The interstage network gives
+stage 1 a load line and stage 2 a conjugate match. A current mirror with a replica cell and one emitter follower sets both
 stages from a 1.25 mA reference. bias_ctrl makes that reference from a 62.5 uA bench reference with a
 4-bit trim against temperature, and cuts the bias in power-down. A small controller in SystemVerilog
 sequences the wake-up and sets the trim from the chip's temperature code. The user's document is the
@@ -125,7 +126,30 @@ The figures at every corner, from the same runs:
 
 S22 is close to that of a power match, so the gain moves with the load. From S22 alone, with S12
 neglected, a 2:1 load at the output moves the gain by -2.4 to +1.9 dB at fast_cold and by -2.3 to
-+1.7 dB at slow_hot. No bench runs the amplifier into a 2:1 load yet.
++1.7 dB at slow_hot.
+
+### Rated input
+
+The amplifier is rated to survive 0 dBm available into 50 ohm and into a 2:1 load at any phase (see
+the datasheet's absolute maximum ratings). The `ruggedness` bench drives 0 dBm for 15 ns into 50 ohm,
+then steps the load through 50 ohm and the 2:1 load at 0 to 315 degrees, 5 ns each, and prints the
+worst junction voltages over every HBT and the output into 50 ohm. Its rows run at fast_cold, at
+-40 C and 125 C. `make ruggedness` runs it at the four corners and four crossings, each at its own
+temperature, outside CI:
+
+| corner | output into 50 ohm | CE VCE (1.4 V) | CB VCB (3.8 V) | VE - VB, most positive |
+|---|---|---|---|---|
+| tt | 10.5 dBm | 1.128 V | 2.670 V | -0.461 V |
+| slow_hot | 8.7 dBm | 1.048 V | 2.380 V | -0.540 V |
+| slow_cold | 9.3 dBm | 1.092 V | 2.194 V | -0.548 V |
+| fast_cold | 11.3 dBm | 1.219 V | 2.922 V | -0.431 V |
+| fast_hot_high (ff, 125 C, 2.625 V) | 11.2 dBm | 1.263 V | 3.122 V | -0.421 V |
+| fast_hot_low (ff, 125 C, 2.375 V) | 10.5 dBm | 1.063 V | 2.772 V | -0.437 V |
+| hbt_slow_passive_fast_hot (125 C) | 8.9 dBm | 1.004 V | 2.428 V | -0.547 V |
+| hbt_fast_passive_slow_cold (-40 C) | 11.5 dBm | 1.248 V | 2.878 V | -0.380 V |
+
+The CE peak is mostly set by the stage 1 CE at 135 or 270 degrees, and the CB peak by a stage 2 CB at
+315 degrees. No HBT's emitter-base junction is reverse biased at any load.
 
 ![S21 and S11 at the four corners](doc/sparam.png)
 
@@ -136,7 +160,7 @@ from the runs of `make check`. The committed ones are from the clean-clone run b
 
 | port | direction | function |
 |---|---|---|
-| rf_in | input | 50 ohm RF input, DC grounded through the pad inductor |
+| rf_in | input | 50 ohm RF input behind a 6 dB attenuator, DC grounded through it |
 | rf_out | output | 50 ohm RF output, AC coupled |
 | iref_in | input | 62.5 uA reference current, sunk from the supply side |
 | vcc | supply | 2.5 V plus or minus 5% |
@@ -240,13 +264,18 @@ and the model 19.5 dBm.
 `layout/core.py` draws the core with klayout.db from the PDK's npn13G2 cell and PCells, and `make
 layout` writes `build/gds/epicascode_core.gds`. The core is 164.2 x 130.2 um (21,384 um2), against a
 plan of 150 x 150 um (22,500 um2). Stage 1 and the replica fill the bottom row, and stage 2 fills the
-two rows above. In each cell the CB sits directly above its CE, turned 90 degrees, so the cascode node
-is one Metal1 strap 0.26 um wide and about 4.6 um long. Its extracted capacitance is 1.32 to 1.38 fF,
-and the area and perimeter estimate reads 18.7 to 22.1% below that (`wirecap`). The estimate counts
-only capacitance to substrate, and the coupling inside the npn13G2 cell accounts for most of the rest.
-Each CB base reaches its 10 x 10 um bypass plate through its 150 ohm rppd, each emitter drops through
-its 50 ohm rppd and three via stacks to the stage's TopMetal1 return strap, and a TopMetal2 mesh over
-the straps carries `sub`.
+two rows above. In each cell the CB sits directly above its CE, turned 90 degrees, and the cascode
+node is a Metal2 strap 1.2 um wide and about 6 um long from a pad on the CE collector. Its extracted
+capacitance is 1.64 to 1.68 fF, and the area and perimeter estimate reads 20.5 to 22.4% below that
+(`wirecap`). The estimate counts only capacitance to substrate, and the coupling inside the npn13G2
+cell accounts for most of the rest. Each CB base goes straight to its 10 x 10 um bypass plate, each
+emitter drops through its 50 ohm rppd and three via stacks to the stage's TopMetal1 return strap, and
+a TopMetal2 mesh over the straps carries `sub`. The collector buses run on TopMetal1 and TopMetal2.
+
+Every DC path is drawn for the PDK's current density for 11 years at 105 C, with square contacts in
+each rppd head in place of the kit's single bar. `make layout` also writes
+`build/gds/epicascode_core.paths.json`, which names each path's narrowest section and via stacks,
+and the `current_density` bench measures them in the GDS against the currents at 5 dBm out.
 
 The top models the drawn returns with the estimates of `layout/returns.py` (5 pH a via stack, 0.4 pH/um
 of strap). At twice those estimates mu stays above 1 at fast_cold and at the fast-HBT, slow-passive
@@ -290,7 +319,9 @@ process to SG13G2.
 |---|---|
 | MOS cascodes become npn13G2 cascodes, four cells of Nx = 1 in stage 1 and ten in stage 2, 1.25 mA each | The HBT's speed suits 24 GHz, and the common-base device keeps the common-emitter device below its 1.4 V BVCEO. Repeated Nx = 1 cells average the device mismatch. |
 | Each cell has a 50 ohm emitter resistor and a 300 ohm base ballast | With the plan's cells the matched gain was about 46 dB. Degeneration steadies gain and match over the corners, and the ballasts de-Q each base. |
-| Each CB base has a 150 ohm rppd in series | The bypass plates' own inductance made the output resistance negative near 180 GHz. |
+| Each CB base goes straight to its own bypass plate | A 150 ohm base resistor first damped the plates near 180 GHz, but under overdrive it let the base follow the collector and took the CE past BVCEO. The pad absorbers keep mu above 1 to 300 GHz without it. |
+| A 6 dB T attenuator ahead of stage 1 | It takes 6 dB off any overdrive before the stages, so the amplifier is rated at 0 dBm available into any 2:1 load, and costs gain that slow_hot can spare. |
+| The stage 2 cascode base comes from a two-level diode stack, tapped a little below its top | A divider that followed the supply took the CE past BVCEO under overdrive at 2.625 V. The tap lifts vcb2 at 125 C, where the trim raises the cell current, and lowers it at -40 C. |
 | Transmission lines become lumped inductors with Q = 15 at 24.125 GHz, outside the drawn core | The PDK has no inductor model. The loss of a Q = 15 spiral is in every simulation. |
 | The supply is 2.5 V instead of 1.5 V | Two stacked HBTs need about 1.8 V before the collector swings at 5 dBm out. |
 | A current mirror with a replica cascode cell and one emitter follower sets both stages | The replica runs at the stages' current density, so the ratio is the cell count over temperature and beta, and one follower keeps its own mismatch common to both stages. |
