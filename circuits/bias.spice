@@ -49,7 +49,7 @@ XRvcb1 vcb vcb1 sub rppd w=4u l=0.5u
 * CE 6 mV short of its headroom at slow_hot. One device a level runs denser, so the stack rises by
 * VT ln of the density, more at 125 C than at -40 C, and XRtap with XRdrop takes 7% of the upper
 * VBE back off, more at -40 C. Together they lift vcb2 by about 28 mV at slow_hot and lower it by
-* about 12 mV at slow_cold, where the stage 2 CB has the thinner headroom.
+* about 12 mV at slow_cold, where the stage 2 CB has the thinner headroom (compression, schematic).
 * XRdrop returns to the middle node, so its current shows in the lower diode.
 * 3 um wide, so each head has eight contacts for the 2.1 mA of ff, 125 C and 2.625 V
 XRstack vcc stack_top sub rppd w=3u l=5.3u

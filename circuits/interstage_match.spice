@@ -4,9 +4,10 @@
 .subckt interstage_match c1 b2 vcc
 
 * collector feed
-* 0.55 nH to the bypassed supply resonates the stage 1 output with its 11 fF of drawn bus, and sets
-* its 200 to 300 ohm load line
-Xfeed vcc c1 inductor l=0.55n
+* 0.45 nH to the bypassed supply resonates the stage 1 output with its drawn bus, and sets its 260 to
+* 300 ohm load line. The held CB bases and the wider cascode straps had pulled the passband about
+* 1 GHz low with 0.55 nH.
+Xfeed vcc c1 inductor l=0.45n
 
 * coupling
 * 6.4 x 6.4 um, 61 fF: the series arm that steps stage 2's 60 ohm base up to the load line

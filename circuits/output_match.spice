@@ -4,9 +4,9 @@
 .subckt output_match c2 rf_out vcc gnd
 
 * collector feed
-* 0.34 nH to the bypassed supply tunes the stage 2 output and its 33 fF of drawn bus, and is the shunt
+* 0.31 nH to the bypassed supply tunes the stage 2 output and its 33 fF of drawn bus, and is the shunt
 * arm of the match
-Xfeed vcc c2 inductor l=0.34n
+Xfeed vcc c2 inductor l=0.31n
 * 1 kohm across the feed de-Qs it. No stability case needs it: with the stage and substrate returns
 * at twice their estimates and a 1 nH supply lead, mu_min from 1 to 300 GHz reads 1.052 with it and
 * 1.050 without at fast_cold, 1.048 and 1.046 at the fast-HBT, slow-passive crossing (make damping,
