@@ -7,6 +7,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
+from .gds import open_cell
 from .waveform import MeasurementError
 
 
@@ -220,18 +221,7 @@ def check_currents(paths, currents):
 
 def read_layout(path, cell_name, layers):
     """Flattened, merged regions of the named layers in one cell, and the database unit in um."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasurementError(f"{path}: unreadable layout ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise MeasurementError(f"{path}: no cell {cell_name}")
-
+    layout, cell = open_cell(pathlib.Path(path), cell_name)
     regions = {}
     for name in layers:
         index = layout.find_layer(*LIMITS[name].layer)

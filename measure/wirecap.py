@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .gds import open_cell
 from .waveform import MeasurementError
 
 TECH_FILE = Path("ihp-sg13g2") / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
@@ -137,18 +138,7 @@ def read_seeds(records):
 
 def read_layout(path, cell_name):
     """Flattened, merged conductor regions of one cell by layer name, and the database unit in um."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no layout")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise MeasurementError(f"{path}: unreadable layout ({error})") from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise MeasurementError(f"{path}: no cell {cell_name}")
-
+    layout, cell = open_cell(Path(path), cell_name)
     regions = {}
     numbers = {name: numbers for name, (numbers, _) in METALS.items()}
     numbers |= {name: numbers for name, (numbers, *_) in VIAS.items()}

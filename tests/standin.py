@@ -46,3 +46,23 @@ CELL_TOP = """\
 Xcore rf_in c1 c1 c2 vcb gnd epicascode_core
 .ends epicascode
 """
+
+
+def core_netlist(extra=""):
+    """The core's devices as drawn: four stage 1 cells, ten stage 2 cells, the replica under iref,
+    the follower and any extra lines."""
+    cells = "\n".join(
+        [f"Xs1c{n} b1 c1 vcb1 gnd1 cell" for n in range(4)]
+        + [f"Xs2c{n} b2 c2 vcb2 gnd2 cell" for n in range(10)])
+    return f"""\
+* epicascode_core
+.subckt cell b c vcb gnd
+XQce mid b emit gnd npn13G2 Nx=1
+XQcb c vcb mid gnd npn13G2 Nx=1
+.ends cell
+.subckt epicascode_core b1 c1 b2 c2 iref vbias gnd1 gnd2 gndb
+{cells}
+Xreplica rbase iref vcb gndb cell
+XQfollow fcoll iref follow gndb npn13G2 Nx=1
+{extra}.ends epicascode_core
+"""

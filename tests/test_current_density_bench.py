@@ -18,24 +18,10 @@ from compression import CYCLES, FREQUENCY, SETTLE_TIME  # noqa: E402
 from measure.testbench import AmplifierBench  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 
-# four stage 1 cells, ten stage 2 cells, the replica under iref, the follower and a stack of two
-# diode levels, with the drop resistor back to its middle node
-CELLS = "\n".join(
-    [f"Xs1c{n} b1 c1 vcb1 gnd1 cell" for n in range(4)]
-    + [f"Xs2c{n} b2 c2 vcb2 gnd2 cell" for n in range(10)])
-NETLIST = f"""\
-* epicascode_core
-.subckt cell b c vcb gnd
-XQce mid b emit gnd npn13G2 Nx=1
-XQcb c vcb mid gnd npn13G2 Nx=1
-.ends cell
-.subckt epicascode_core b1 c1 b2 c2 iref vbias gnd1 gnd2 gndb
-{CELLS}
-Xreplica rbase iref vcb gndb cell
-XQfollow fcoll iref follow gndb npn13G2 Nx=1
+# the core with a stack of two diode levels, the drop resistor back to its middle node
+STACK = """\
 XQtop stack_top stack_top stack gndb npn13G2 Nx=1
 XQbottom stack stack gndb gndb npn13G2 Nx=1
-{{extra}}.ends epicascode_core
 """
 
 TOP = """\
@@ -47,7 +33,7 @@ Xcore rf_in c1 b2 c2 iref vcc gnd1 gnd2 gndb epicascode_core
 
 
 def make_bench(tmp_path, monkeypatch, extra=""):
-    netlist = NETLIST.replace("{extra}", extra)
+    netlist = standin.core_netlist(STACK + extra)
     top = standin.install(tmp_path, monkeypatch, "#!/bin/false\n", netlist, TOP)
     return AmplifierBench("current_density", top=top)
 

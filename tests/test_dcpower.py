@@ -15,22 +15,7 @@ import standin  # noqa: E402
 from measure.testbench import AmplifierBench  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 
-# four stage 1 cells, ten stage 2 cells, the replica under iref and the follower
-CELLS = "\n".join(
-    [f"Xs1c{n} b1 c1 vcb1 gnd1 cell" for n in range(4)]
-    + [f"Xs2c{n} b2 c2 vcb2 gnd2 cell" for n in range(10)])
-NETLIST = f"""\
-* epicascode_core
-.subckt cell b c vcb gnd
-XQce mid b emit gnd npn13G2 Nx=1
-XQcb c vcb mid gnd npn13G2 Nx=1
-.ends cell
-.subckt epicascode_core b1 c1 b2 c2 iref vbias gnd1 gnd2 gndb
-{CELLS}
-Xreplica rbase iref vcb gndb cell
-XQfollow fcoll iref follow gndb npn13G2 Nx=1
-.ends epicascode_core
-"""
+NETLIST = standin.core_netlist()
 
 TOP = """\
 * top
