@@ -10,7 +10,7 @@ Xfeed vcc c2 inductor l=0.31n
 * 1 kohm across the feed de-Qs it. No stability case needs it: with the stage and substrate returns
 * at twice their estimates and a 1 nH supply lead, mu_min from 1 to 300 GHz reads 1.052 with it and
 * 1.050 without at fast_cold, 1.048 and 1.046 at the fast-HBT, slow-passive crossing (make damping,
-* extracted). It stays for the output match: S22 at fast_cold reads -4.7 dB with it, -2.9 dB without.
+* extracted). It stays for the output match: S22 at fast_cold reads -5.0 dB with it, -2.9 dB without.
 XRdamp vcc c2 gnd rppd w=1u l=3.58u
 
 * series arm and DC block

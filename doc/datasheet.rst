@@ -2,9 +2,9 @@ epicascode datasheet
 ====================
 
 epicascode is a 24 GHz two-stage cascode driver amplifier for the transmit chain of a short-range
-radar on IHP SG13G2. It gives 25 dB of gain at 24.125 GHz with a 50 ohm input and output, holds at
-least 19.6 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
-51.9 mW. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
+radar on IHP SG13G2. It gives 17.5 dB of gain at 24.125 GHz with a 50 ohm input and output, holds at
+least 13.2 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
+53.4 mW. A 6 dB attenuator at the input rates it for 0 dBm of overdrive into any 2:1 load. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
 trimmed reference holds the gain over temperature, and a power-down cuts the bias under a small
 controller.
 
@@ -100,23 +100,24 @@ for 5 ns, and takes the peaks over every HBT (extracted):
      - where
    * - VCE of every CE device and the follower
      - 1.4 V
-     - 1.263 V
+     - 1.215 V
      - stage 1 CE, ff, 125 C, 2.625 V, 2:1 at 135 degrees
    * - VCB of every CB device
      - 3.8 V
-     - 3.122 V
+     - 3.197 V
      - stage 2 CB, ff, 125 C, 2.625 V, 2:1 at 315 degrees
    * - reverse VEB of every HBT
      - 1.0 V
      - none
-     - VE - VB stays at -0.421 V or below
+     - VE - VB stays at -0.380 V or below
 
 The two worst corners are rows of ``make check`` (ruggedness at fast_cold, at -40 C and 125 C). A
 5 ns dwell is about one thermal time constant. Holding the two worst loads for 15 ns read the same
 CE peak and a CB peak 10 mV lower (hand run, fast_cold at 125 C, on the earlier stack of two diodes
 a level). With 0 dBm applied through power-down, wake-up and trim codes 0 and 15 (``drive_cycle``,
-extracted, hand runs), the peaks are 1.31 V VCE (trim code 15) and 3.28 V VCB (stage 1 CB while
-waking), at fast_cold and at ff, 125 C, 2.625 V.
+extracted, hand runs at fast_cold and at ff, 125 C, 2.625 V), the peaks are 1.28 V VCE (stage 1 CE
+at trim code 15, 125 C) and 3.14 V VCB (stage 1 CB while waking, 125 C), and the emitter-base
+junctions see at most 0.01 V of reverse bias.
 
 Saturated output power, the output into 50 ohm at 0 dBm available (``make ruggedness``, extracted):
 
@@ -140,9 +141,11 @@ Life is rated at the operating point, 5 dBm out. Every DC path of the drawn core
 averaged over whole cycles (``current_density``). The PDK gives no limit at 125 C. At ff, 125 C and
 2.625 V the highest ratio to the 105 C limit is 0.89, on the contacts of the stack feed resistor
 (hand run, ``signoff sim signoff/epicascode.toml current_density --corner fast_cold --at temp=125``).
-At 0 dBm in, class A rectification raises the stage 2 cells to 2.0 mA on average at ff, 125 C and
-2.625 V, and the highest ratio to 0.89 (hand run with the drive fixed at 0 dBm). That is a
-survival figure and not a life rating.
+At 0 dBm in, class A rectification raises the stage 2 cells to 2.05 mA on average at ff, 125 C and
+2.625 V, where the highest ratio is 0.90. At slow_hot the follower's collector current rises to
+0.93 mA, 1.03 of the limit on the contacts of its collector resistor (hand runs with the drive fixed
+at 0 dBm). These are survival figures, not a life rating, so do not hold the amplifier at 0 dBm in
+for its life.
 
 Ports
 -----
@@ -200,8 +203,8 @@ bias_ctrl then cuts the reference and the bias supply together. In power-down th
 the bench reference and leakage, 0.098 mA or less.
 
 The trim table holds the gain over temperature. It raises the reference from 0.82 of 1.25 mA at
--40 C to 1.18 at 125 C, so the gain at slow_cold and slow_hot lies within 0.46 dB, against
-1.65 dB at the centre code.
+-40 C to 1.18 at 125 C, so the gain at slow_cold and slow_hot lies within 0.44 dB, against
+1.58 dB at the centre code.
 
 Electrical characteristics
 --------------------------
@@ -220,37 +223,37 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - source
      - bench
    * - gain, -45 dBm available
-     - 22.3
-     - 25.2
-     - 27.2
+     - 15.4
+     - 17.5
+     - 18.6
      - dB
      - extracted
      - gain
    * - S21
-     - 22.4
-     - 25.2
-     - 27.2
+     - 15.4
+     - 17.5
+     - 18.5
      - dB
      - extracted
      - sparam
    * - lowest S21, 22 to 26 GHz
-     - 19.6
-     - 23.0
-     - 23.1
+     - 13.2
+     - 14.0
+     - 14.0
      - dB
      - extracted
      - sparam
    * - S11
-     - -46.6
-     - -26.8
-     - -20.0
+     - -25.0
+     - -23.4
+     - -21.7
      - dB
      - extracted
      - sparam
    * - S22
-     - -3.3
-     - -3.0
-     - -2.7
+     - -3.8
+     - -3.6
+     - -3.6
      - dB
      - extracted
      - sparam
@@ -262,57 +265,57 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - sparam
    * - lowest mu, 1 to 300 GHz
-     - 1.063
-     - 1.070
-     - 1.078
+     - 1.051
+     - 1.064
+     - 1.064
      -
      - extracted
      - wideband
    * - gain compression at 5 dBm out
-     - 0.30
-     - 0.30
-     - 0.49
+     - 0.33
+     - 0.33
+     - 0.53
      - dB
      - extracted
      - compression
    * - output P1dB
-     - 6.9
-     - 8.6
-     - 8.6
+     - 6.8
+     - 8.4
+     - 8.4
      - dBm
      - model
      - model
    * - OIP3, tones 100 MHz apart
-     - 17.4
-     - 19.5
-     - 19.5
+     - 17.1
+     - 19.4
+     - 19.4
      - dBm
      - model
      - model
    * - model gain against S21
-     - 0.01
-     - 0.08
-     - 0.08
+     - 0.02
+     - 0.02
+     - 0.09
      - dB
      - model
      - model
    * - PAE at 1 dB compression
      -
-     - 13.0
+     - 12.0
      -
      - %
      - extracted
      - pae
    * - bias settling after a 10 dB input step
      - 0.00
-     - 0.67
-     - 1.21
+     - 0.25
+     - 0.65
      - ns
      - extracted
      - recovery
    * - DC power, no RF
      -
-     - 51.9
+     - 53.4
      -
      - mW
      - extracted
@@ -325,9 +328,9 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - schematic
      - biasctrl
    * - vbias switch drop
-     - 12.1
-     - 15.2
-     - 21.6
+     - 17.4
+     - 21.4
+     - 29.7
      - mV
      - schematic
      - biasctrl
@@ -382,7 +385,7 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - wakeup
    * - supply current in power-down
      - 0.089
-     - 0.093
+     - 0.094
      - 0.098
      - mA
      - extracted
@@ -395,37 +398,37 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - gain
    * - peak VCE, unheld HBTs, at 5 dBm out
-     - 0.93
+     - 0.89
+     - 0.97
      - 1.05
-     - 1.12
      - V
      - extracted
      - compression
    * - peak VCB, CB devices, at 5 dBm out
-     - 1.29
-     - 1.35
-     - 1.40
+     - 1.27
+     - 1.49
+     - 1.57
      - V
      - extracted
      - compression
    * - peak VCE, unheld HBTs, 1 ns supply ramp
-     - 0.77
+     - 0.84
      - 0.91
      - 1.03
      - V
      - extracted
      - powerup
    * - peak VCB, CB devices, 1 ns supply ramp
-     - 2.34
-     - 2.46
-     - 2.58
+     - 2.35
+     - 2.44
+     - 2.55
      - V
      - extracted
      - powerup
    * - peak VCE, unheld HBTs, power-down and wake-up
-     - 0.86
-     - 1.04
-     - 1.11
+     - 0.94
+     - 1.03
+     - 1.10
      - V
      - extracted
      - wakeup
@@ -437,16 +440,16 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - wakeup
    * - S21 over 20 mismatch seeds at tt
-     - 24.5
+     - 16.9
      -
-     - 25.5
+     - 17.9
      - dB
      - extracted
      - sparam
    * - DC power over 20 mismatch seeds at tt
-     - 47.0
+     - 48.0
      -
-     - 53.8
+     - 57.9
      - mW
      - extracted
      - dcpower
@@ -455,8 +458,8 @@ Bias settling reads 0 where a 10 dB step moves the bias by less than 1%, as at s
 current includes the 62.5 uA of the bench reference.
 
 The gain into a 2:1 load (VSWR 2, any phase) follows from S22 with S12 neglected: it moves by
--2.3 to +1.7 dB at slow_hot and by -2.4 to +1.9 dB at fast_cold (extracted S-parameters,
-``sparam``). No transient runs the amplifier into a 2:1 load.
+-2.2 to +1.6 dB at slow_hot and by -2.2 to +1.7 dB at fast_cold (extracted S-parameters,
+``sparam``). The absolute maximum ratings give the junction stress into a 2:1 load at 0 dBm in.
 
 The model's OIP3 was compared once with a two-tone transient of the extracted amplifier at tt
 (``make two-tone``, tones 100 MHz apart, outside CI). The transistors gave 19.8 dBm at -30 dBm a

@@ -451,7 +451,8 @@ uses the estimates.
 
 The longer stage returns cost about 1 dB of S21 at fast_cold (sparam, extracted, before the last retune
 of the output match). ``make returns``
-doubles every estimate on a copy of the project and runs sparam and wideband at fast_cold and at X3:
+doubles every estimate on a copy of the project and runs sparam and wideband at fast_cold and at X3
+(figures of the present design, with the input attenuator):
 
 .. list-table::
    :header-rows: 1
@@ -462,15 +463,15 @@ doubles every estimate on a copy of the project and runs sparam and wideband at 
      - mu_min, 1 to 60 GHz
      - mu_min, 1 to 300 GHz
    * - fast_cold
-     - 25.7 dB
-     - 22.9 dB
+     - 16.9 dB
+     - 13.3 dB
      - 1.078
-     - 1.078
+     - 1.052
    * - X3 (hbt_fast_passive_slow_cold)
-     - 24.5 dB
-     - 22.9 dB
+     - 17.0 dB
+     - 15.6 dB
      - 1.064
-     - 1.064
+     - 1.048
 
 Crossings
 ---------
@@ -490,32 +491,32 @@ case.
      - X2: HBT wcs, passives bcs, 125 C, 2.375 V
      - X3: HBT bcs, passives wcs, -40 C, 2.625 V
    * - S21 at 24.125 GHz (sparam)
-     - 19.0 dB
-     - 19.0 dB
-     - 15.3 dB
-     - 17.6 dB
+     - 17.8 dB
+     - 17.8 dB
+     - 15.1 dB
+     - 18.8 dB
    * - lowest S21, 22 to 26 GHz (sparam)
-     - 15.5 dB
-     - 15.5 dB
-     - 11.4 dB
-     - 15.0 dB
+     - 13.1 dB
+     - 13.0 dB
+     - 10.5 dB
+     - 16.6 dB
    * - S11 at 24.125 GHz (sparam)
-     - -22.9 dB
-     - -23.0 dB
-     - -22.0 dB
-     - -21.8 dB
+     - -23.5 dB
+     - -23.6 dB
+     - -22.5 dB
+     - -21.6 dB
    * - mu_min, 1 to 60 GHz (sparam) and to 300 GHz (wideband)
      - 1.077, 1.059
      - 1.077, 1.058
-     - 1.077, 1.075
-     - 1.064, 1.048
+     - 1.076, 1.076
+     - 1.064, 1.050
    * - DC power (dcpower)
      - 60.0 mW
      - 68.2 mW
      - 59.4 mW
      - 48.2 mW
    * - stage 1 and stage 2 current (dcpower)
-     - 6.01, 14.59 mA
+     - 6.01, 14.60 mA
      - 6.11, 14.64 mA
      - 5.90, 14.47 mA
      - 4.23, 10.31 mA
@@ -537,50 +538,50 @@ case.
    * - compression at 5 dBm out (compression)
      - 0.30 dB
      - 0.28 dB
-     - 0.49 dB
-     - 0.48 dB
+     - 0.41 dB
+     - 0.44 dB
    * - lowest stage 2 CB and CE VCB at 5 dBm out (compression)
-     - -0.04, -0.31 V
-     - +0.16, -0.26 V
-     - -0.08, -0.38 V
-     - -0.02, -0.30 V
+     - -0.03, -0.30 V
+     - +0.17, -0.26 V
+     - -0.05, -0.37 V
+     - +0.04, -0.29 V
    * - peak VCE of unheld HBTs and VCB of CBs at 5 dBm out (compression)
      - 0.95, 1.56 V
      - 1.14, 1.76 V
-     - 0.91, 1.53 V
-     - 1.06, 1.55 V
+     - 0.90, 1.51 V
+     - 1.05, 1.52 V
    * - bias loop phase margin (biasloop)
      - 65.7 degrees
      - 64.9 degrees
      - 69.0 degrees
      - 69.5 degrees
    * - peak VCE and VCB through a 1 ns supply ramp (powerup)
-     - 0.89, 2.27 V
+     - 0.89, 2.26 V
      - 1.13, 2.50 V
      - 0.85, 2.30 V
      - 1.02, 2.60 V
    * - vbias switch drop (biasctrl)
-     - no operating point
+     - 25.2 mV
      - 27.4 mV
      - 34.9 mV
      - 14.6 mV
    * - peak VCE and VCB at 0 dBm in, 50 ohm and 2:1 (make ruggedness)
-     - 1.06, 2.77 V
-     - 1.26, 3.12 V
-     - 1.00, 2.43 V
-     - 1.25, 2.88 V
+     - RX1
+     - RX4
+     - RX2
+     - RX3
 
-Three figures pass a row's limit at a crossing, where the rows do not bind:
+Two figures pass a row's limit at a crossing, where the rows do not bind:
 
 - DC power is 68.2 mW at X4 and 60.0 mW at X1, against 60 mW. The specification sets DC power at the
   typical corner, and the trim raises the current at 125 C.
 - The vbias switch drops 34.9 mV at X2, against the 30 mV of vbias_switch_drop, which binds at
-  slow_cold (16.2 mV). The tapped stack draws about 0.45 mA more from vbias than the plain one.
-- At X1 the biasctrl bench found no operating point: ngspice's gmin and source stepping failed. The
-  same circuit with the stack's feed resistor drawn 2 um wide, at the same resistance, converged
-  there and gave 25.2 mV (hand run).
+  slow_cold (18.3 mV). The tapped stack draws about 0.45 mA more from vbias than the plain one.
+  This one stands in ``signoff/pending``.
 
-The last two stand in ``signoff/pending``.
+Before the retune of the collector feeds, the biasctrl bench found no operating point at X1, where
+ngspice's gmin and source stepping failed, while the same circuit with the stack feed drawn 2 um wide
+converged there. After the retune it converged at X1 (25.2 mV). The cause was not found.
 
 Review of the changed plan for bias_ctrl
 ----------------------------------------
@@ -708,7 +709,7 @@ whole sign-off run of ``make check`` on the extracted core, unless the row names
        CB base goes straight to its bypass plate, a 6 dB T attenuator stands ahead of stage 1, and two
        diode levels hold the stage 2 cascode base apart from the supply.
      - The ``ruggedness`` bench and the rows rated_input_ce_vce, rated_input_cb_vcb and
-       rated_input_veb at fast_cold and at ff, 125 C, 2.625 V: 1.263 V, 3.122 V and -0.421 V at
+       rated_input_veb at fast_cold and at ff, 125 C, 2.625 V: 1.215 V, 3.197 V and -0.380 V at
        worst. ``make ruggedness`` at the four corners and four crossings (below).
    * - Q1
      - high
@@ -722,8 +723,9 @@ whole sign-off run of ``make check`` on the extracted core, unless the row names
        which fall at 125 C where the peaks rise. An ideal vcb2 of 1.60 V in place of 1.80 V at
        ff, 125 C, 2.625 V lowered both peaks, from 1.37 to 1.30 V and from 3.76 to 3.60 V (schematic,
        hand runs). The bench heats for 15 ns before it measures.
-     - As D1. stage2_ce_headroom reads -0.430 V at worst (slow_hot, limit -0.45 V) and
-       stage2_cb_headroom -0.276 V (slow_cold, limit -0.3 V), after the fix of H1 below.
+     - As D1. stage2_ce_headroom reads -0.409 V at worst (slow_hot, limit -0.45 V) and
+       stage2_cb_headroom -0.203 V (slow_cold, limit -0.3 V), after the fix of H1 below and the
+       retune of the collector feeds.
    * - D2
      - high
      - DC current in the drawn metal exceeded the kit's limits for 11 years at 105 C: the cascode
@@ -744,19 +746,21 @@ whole sign-off run of ``make check`` on the extracted core, unless the row names
        under drive.
      - Life is rated at 5 dBm out on currents averaged over whole cycles, at slow_hot; 0 dBm is a
        survival rating, and the datasheet says so with the kit's 105 C basis.
-     - The current_density row: stage 2 takes 15.16 mA at 5 dBm out at slow_hot, 1.52 mA a cell,
+     - The current_density row: stage 2 takes 15.14 mA at 5 dBm out at slow_hot, 1.51 mA a cell,
        against 14.65 mA quiescent. At ff, 125 C, 2.625 V the worst ratio is 0.888, on the contacts of
        the stack feed resistor at 2.13 mA (hand run, ``signoff sim signoff/epicascode.toml
        current_density --corner fast_cold --at temp=125``). At 0 dBm the stage 2 cells average
-       2.0 mA there (hand run with the drive fixed at 0 dBm).
+       2.05 mA there, and the worst ratio is 0.90 (hand run with the drive fixed at 0 dBm). At 0 dBm
+       at slow_hot the follower's collector resistor reads 1.03 on its head contacts at 0.93 mA, which
+       stands in ``signoff/pending``, since 0 dBm is a survival rating.
    * - D5
      - low
      - The output damping resistor's comment named a reason, margin in mu for a longer substrate
        return, that no row showed, and its fault was a listed miss.
      - None needed. With the stage and substrate returns at twice their estimates and a 1 nH supply
        lead, mu_min from 1 to 300 GHz reads 1.052 with the damping and 1.050 without at fast_cold, and
-       1.048 and 1.046 at X3 (``make damping``, extracted, wideband). The resistor sets only S22 (-4.7
-       dB with it, -2.9 dB without at fast_cold) and S21 (0.7 dB lower with it). The comment says so.
+       1.048 and 1.046 at X3 (``make damping``, extracted, wideband). The resistor sets only S22 (-5.0
+       dB with it, -2.9 dB without at fast_cold) and S21 (0.8 dB lower with it). The comment says so.
      - ``make damping``. output_damping_decade stays a listed miss in ``signoff/pending``.
 
 The pad, the held base and the stack changed the bias topology, so a third reader with no part in
@@ -839,7 +843,8 @@ The first whole sign-off run of the stacked design found one more case:
      - One diode a level, denser, rises more at 125 C, and vcb2 is tapped off the stack top through
        144 ohm with 1.9 kohm back to the middle node, which takes 7% of the upper VBE off, more at
        -40 C.
-     - stage2_ce_headroom -0.430 V (slow_hot) and stage2_cb_headroom -0.276 V (slow_cold).
+     - stage2_ce_headroom -0.430 V (slow_hot) and stage2_cb_headroom -0.276 V (slow_cold), and
+       -0.409 V and -0.203 V after the retune of the collector feeds.
 
 The tapped stack changed the bias topology again. A reader with no part in it first ran a variant
 with the drop resistor to ground on copies of the schematic (R1 to R6). The built variant returns the
@@ -878,15 +883,16 @@ reader ran that one on the extracted core (S cases).
      - medium
      - rated_input_cb_vcb read 3.764 V at 125 C on the schematic, 36 mV under 3.8 V, because vcb2
        sits 49 mV higher at ff, 125 C, 2.625 V than with the plain stack.
-     - None in the circuit. On the extracted core, which the row judges, the row reads 3.122 V
-       (3.154 V with the plain stack).
+     - None in the circuit. On the extracted core, which the row judges, the row reads 3.197 V
+       after the retune of the collector feeds (3.122 V before it, 3.154 V with the plain stack).
      - rated_input_cb_vcb in ``make check``.
    * - R5
      - medium
      - Single diodes double vcb2's spread over mismatch (7.6 mV sigma at tt against 3.7 mV). Over 20
        seeds at slow_hot the stage 2 CE's lowest VCB spans -0.488 to -0.423 V on the extracted core
        (``signoff sim signoff/epicascode.toml compression --corner slow_hot --samples 20``), so some
-       seeds fall below -0.45 V. No row gates the headroom over mismatch.
+       seeds fall below -0.45 V. After the retune of the collector feeds it spans -0.468 to -0.400 V
+       (the same run). No row gates the headroom over mismatch.
      - Open. Two diodes a level would restore the matching at the same density only at twice the
        current, about 3 mW, and DC power over mismatch has 2.1 mW to spare.
      - Listed in ``signoff/pending`` as stage2_ce_headroom_mismatch.
@@ -909,8 +915,8 @@ reader ran that one on the extracted core (S cases).
      - tests/test_current_density_bench.py (reversed CB base currents).
    * - S3
      - medium
-     - R5 again: stage2_ce_headroom is -0.430 V at slow_hot, 20 mV from its limit, small against the
-       spread over mismatch.
+     - R5 again: stage2_ce_headroom was -0.430 V at slow_hot, 20 mV from its limit, small against
+       the spread over mismatch. After the retune of the collector feeds it reads -0.409 V.
      - Open, as R5.
      - ``signoff/pending``.
 

@@ -252,8 +252,8 @@ base followed the collector behind its 150 ohm damping resistor, and the CE coll
 it. A CB base held through 10 ohm still gave 1.30 V on the stage 2 CE and 3.52 V on the stage 1 CB
 (schematic), because a cut-off CE and its CB share about V(c1) less VBE. Each CB base now goes
 straight to its bypass plate, a 6 dB T attenuator takes the overdrive ahead of stage 1, and two diode
-levels hold the stage 2 cascode base apart from the supply. The ruggedness rows now read 1.26 V and
-3.12 V at worst (fast_cold at 125 C).
+levels hold the stage 2 cascode base apart from the supply. The ruggedness rows now read 1.22 V and
+3.20 V at worst (fast_cold at 125 C).
 
 Drawn metal over its current limit
 ----------------------------------
@@ -279,7 +279,8 @@ DC power over mismatch with the stack
 The diode stack for the stage 2 cascode base added about 3 mW to the 1.3 mA divider, and 20 seeds
 at tt reached 59.5 mW against 60 mW (schematic, the reviewer's runs). The stage 1 divider now runs
 at 0.64 mA on its own, and DC power reads 52.5 mW at tt and 56.2 mW at worst over 20 seeds (dcpower,
-extracted, before the stack was redrawn).
+extracted, before the stack was redrawn). With the tapped stack it reads 53.4 mW and 57.9 mW
+(``make check``).
 
 Stage 2 CE headroom at slow_hot with the stack
 ----------------------------------------------
@@ -316,3 +317,23 @@ The first drawing of the tapped stack joined the drop resistor to the middle nod
 and 2.625 V the stack feed, 2 um wide with six contacts a head, read 1.18 (hand run). The strap is
 now 0.75 um wide, and the feed 3 um wide with eight contacts a head, at the same resistance. The
 strap reads 0.59 at tt and the feed 0.89 at ff, 125 C and 2.625 V (current_density, hand runs).
+
+Output damping with no case to serve
+------------------------------------
+
+The 1 kohm across the stage 2 collector feed was added for margin in mu should the substrate return
+be longer than drawn, and its planted fault (10 kohm) was never caught. With the stage and
+substrate returns at twice their estimates and a 1 nH supply lead, mu_min from 1 to 300 GHz reads
+1.052 with it and 1.050 without at fast_cold, and 1.048 and 1.046 at the fast-HBT, slow-passive
+crossing (``make damping``, extracted). No stability case needs it. It sets S22 (-5.0 dB with it,
+-2.9 dB without, at fast_cold), and it stays for that. The fault stays a listed miss in
+``signoff/pending``.
+
+Passband low after the ratings work
+-----------------------------------
+
+With the CB bases held and the cascode straps widened, S21 peaked near 22.8 GHz instead of 24 GHz, and
+the lowest S21 from 22 to 26 GHz fell to 10.2 dB at slow_hot, at 26 GHz (``make check``). The stage 1
+and stage 2 collector feeds now have 0.45 nH and 0.31 nH in place of 0.55 nH and 0.34 nH. The
+lowest S21 in the band reads 13.2 dB at slow_hot, and the stage 2 headroom at 5 dBm out reads
+-0.41 V (CE, slow_hot) and -0.20 V (CB, slow_cold) with the new feeds (``make check``).

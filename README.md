@@ -44,11 +44,12 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 | fault | slip | caught by |
 |---|---|---|
-| decoupling_tenth | the supply decoupling MIMs drawn at a tenth of their side | stability: mu_min 0.19 at slow_hot, below 1 at every corner |
+| decoupling_tenth | the supply decoupling MIMs drawn at a tenth of their side | stability: mu_min 0.13 to 0.23 at the four corners |
 | plate_return_left_out | the via stacks from the bypass plates' bottom plates to the ground strap left out of the layout | LVS of `signoff/core.toml` |
-| output_mirror_tenth | bias_ctrl's output mirror drawn at 40 um for 400 um, a tenth of the reference | oip3 (model): -1.2 to 2.1 dBm at the four corners |
+| output_mirror_tenth | bias_ctrl's output mirror drawn at 40 um for 400 um, a tenth of the reference | oip3 (model): -4.9 to -2.4 dBm at the four corners |
 | ready_one_cycle_early | the controller's settle count ends one value early | logic_bench: 200 failures |
-| output_damping_decade | the output damping resistor drawn at 10 kohm | nothing: a listed miss in `signoff/pending`, because mu no longer depends on it |
+| vbias_entry_narrow | the vbias entry drawn 0.4 um wide on Metal3 for 3.4 um | current_density: 3.36 at slow_hot |
+| output_damping_decade | the output damping resistor drawn at 10 kohm | nothing: a listed miss in `signoff/pending`, because no stability case needs the resistor (`make damping`) |
 
 ## Results
 
@@ -61,72 +62,77 @@ temperature. The model rows are from the Python model fitted at each corner.
 
 | row | limit | tt | worst | bench | status |
 |---|---|---|---|---|---|
-| function_typical, function | gain at least 12 dB | 25.2 dB | 22.3 dB, slow_hot | gain | met |
-| s21_center | at least 12 dB | 25.2 dB | 22.4 dB, slow_hot | sparam | met |
-| s21_band | at least 9 dB, 22 to 26 GHz | 23.0 dB | 19.6 dB, slow_hot | sparam | met |
-| s11_center | at most -10 dB | -26.8 dB | -20.0 dB, slow_hot | sparam | met |
+| function_typical, function | gain at least 12 dB | 17.5 dB | 15.4 dB, slow_hot | gain | met |
+| s21_center | at least 12 dB | 17.5 dB | 15.4 dB, slow_hot | sparam | met |
+| s21_band | at least 9 dB, 22 to 26 GHz | 14.0 dB | 13.2 dB, slow_hot | sparam | met |
+| s11_center | at most -10 dB | -23.4 dB | -21.7 dB, slow_cold | sparam | met |
 | stability | mu above 1, 1 to 60 GHz | 1.070 | 1.063, slow_hot | sparam | met |
-| s21_mismatch | at least 12 dB, 20 seeds at tt | | 24.5 dB | sparam | met |
-| compression | at most 1 dB at 5 dBm out | 0.30 dB | 0.49 dB, slow_cold | compression | met |
-| dc_power | at most 60 mW at tt | 51.9 mW | | dcpower | met |
-| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 53.8 mW | dcpower | met |
+| s21_mismatch | at least 12 dB, 20 seeds at tt | | 16.9 dB | sparam | met |
+| compression | at most 1 dB at 5 dBm out | 0.33 dB | 0.53 dB, slow_cold | compression | met |
+| dc_power | at most 60 mW at tt | 53.4 mW | | dcpower | met |
+| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 57.9 mW | dcpower | met |
 | bias_loop_stability | at least 45 degrees | 68.0 degrees | 68.0 degrees, tt | biasloop | met |
-| oip3 (model) | at least 12 dBm | 19.5 dBm | 17.4 dBm, slow_hot | model | met |
-| model_agreement (model) | at most 0.5 dB | 0.08 dB | 0.08 dB, slow_hot | model | met |
-| wiring_estimate | at most 25% | 22.1% | | wirecap | met |
+| oip3 (model) | at least 12 dBm | 19.4 dBm | 17.1 dBm, slow_hot | model | met |
+| model_agreement (model) | at most 0.5 dB | 0.02 dB | 0.09 dB, fast_cold | model | met |
+| wiring_estimate | at most 25% | 22.4% | | wirecap | met |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | logic | met |
 | flow_routing | no route violation | 0 | | flow | met |
 | flow setup and hold slack | not negative, slow and fast, 5% derate | | 0.114 ns, hold at fast | flow | met |
-| pae (stretch) | at least 12% at tt | 13.0% | | pae | met |
-| bias_recovery (stretch) | at most 4 ns | 0.67 ns | 1.21 ns, fast_cold | recovery | met |
+| pae (stretch) | at least 12% at tt | 12.0% | | pae | met |
+| bias_recovery (stretch) | at most 4 ns | 0.25 ns | 0.65 ns, fast_cold | recovery | met |
 
 The project adds rows of its own, from the same runs:
 
 | row | limit | worst | bench | status |
 |---|---|---|---|---|
-| wide_stability | mu above 1, 1 to 300 GHz | 1.063, slow_hot (at 1 GHz) | wideband | met |
-| short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | -46.2 dB, slow_hot | kick | met |
-| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -54.8 dB, slow_hot | kick | met |
-| output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -49.4 dB, slow_hot | kick | met |
-| gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.0 dBc | gain | met |
-| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.39 dB | compression | met |
-| ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.12 V, fast_cold | compression | met |
-| cb_vcb_stress | at most 3.8 V (BVCBO) at 5 dBm out | 1.40 V, fast_cold | compression | met |
+| wide_stability | mu above 1, 1 to 300 GHz | 1.051, fast_cold (at 270 GHz) | wideband | met |
+| short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | -46.7 dB, slow_hot | kick | met |
+| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -55.9 dB, slow_hot | kick | met |
+| output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -49.0 dB, slow_hot | kick | met |
+| gain_spur | at most -40 dBc, 0.25 to 60 GHz | -92.9 dBc | gain | met |
+| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.44 dB | compression | met |
+| ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.05 V, fast_cold | compression | met |
+| cb_vcb_stress | at most 3.8 V (BVCBO) at 5 dBm out | 1.57 V, fast_cold | compression | met |
 | stage2_cb_headroom | at least -0.3 V at 5 dBm out | -0.20 V, slow_cold | compression | met |
-| stage2_cb_headroom_hot_low | at least -0.3 V at 5 dBm out, fast devices at 125 C and 2.375 V | -0.24 V | compression | met |
-| stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.42 V, slow_cold | compression | met |
+| stage2_cb_headroom_hot_low | at least -0.3 V at 5 dBm out, fast devices at 125 C and 2.375 V | -0.03 V | compression | met |
+| stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.41 V, slow_hot | compression | met |
 | powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp, enable high | 1.03 V, fast_cold | powerup | met |
-| powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp, enable high | 2.58 V, fast_cold | powerup | met |
+| powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp, enable high | 2.55 V, fast_cold | powerup | met |
 | bias_ctrl_power | at most 1 mW of bias_ctrl's own draw at tt | 0.63 mW | biasctrl | met |
-| vbias_switch_drop | at most 30 mV at slow_cold | 15.1 mV | biasctrl | met |
+| vbias_switch_drop | at most 30 mV at slow_cold | 18.3 mV | biasctrl | met |
 | iref_headroom | at least 0.35 V between vcc and iref at slow_cold | 0.46 V | biasctrl | met |
 | trim_range_low, trim_range_high | code 0 at least 20% under 1.25 mA, code 15 at least 20% over | -22.7%, +22.9% | biasctrl | met |
-| wakeup_ready | ready no earlier than the stage currents settle within 2% | 91.0 ns to spare, slow_hot | wakeup | met |
+| wakeup_ready | ready no earlier than the stage currents settle within 2% | 90.9 ns to spare, slow_hot | wakeup | met |
 | wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.001 dB, slow_hot | wakeup | met |
-| powerdown_ce_vce_stress | at most 1.4 V through wake-up, power-down and wake-up | 1.12 V, fast_cold | wakeup | met |
+| powerdown_ce_vce_stress | at most 1.4 V through wake-up, power-down and wake-up | 1.10 V, fast_cold | wakeup | met |
 | powerdown_cb_vcb_stress | at most 3.8 V through wake-up, power-down and wake-up | 2.63 V, fast_cold | wakeup | met |
-| stage2_current (core.toml) | 11.25 to 13.75 mA, the drawn core alone | 12.54 to 12.58 mA | corebias | met |
+| rated_input_ce_vce | at most 1.4 V at 0 dBm in, 50 ohm and 2:1 at eight phases, fast_cold at -40 C and 125 C | 1.22 V, 125 C | ruggedness | met |
+| rated_input_cb_vcb | at most 3.8 V, the same cases | 3.20 V, 125 C | ruggedness | met |
+| rated_input_veb | at most 1.0 V of reverse VEB, the same cases | none (VE - VB at most -0.38 V) | ruggedness | met |
+| current_density | at most 1 of the PDK's limit for 11 years at 105 C, 5 dBm out, slow_hot | 0.70, stage 1 divider contacts | current_density | met |
+| current_density_hot | the same at ff, 125 C, 2.625 V | 0.89, stack feed contacts | current_density | met |
+| stage2_current (core.toml) | 11.25 to 13.75 mA, the drawn core alone | 12.36 to 12.54 mA | corebias | met |
 
 The figures at every corner, from the same runs:
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | trim code (controller's table) | 7 | 13 | 2 | 2 |
-| S21 at 24.125 GHz (sparam) | 25.2 dB | 22.4 dB | 22.9 dB | 27.2 dB |
-| lowest S21, 22 to 26 GHz (sparam) | 23.0 dB | 19.6 dB | 20.5 dB | 23.1 dB |
-| S11 at 24.125 GHz (sparam) | -26.8 dB | -20.0 dB | -22.6 dB | -46.6 dB |
-| S22 at 24.125 GHz (sparam) | -3.0 dB | -3.3 dB | -3.2 dB | -2.7 dB |
+| S21 at 24.125 GHz (sparam) | 17.5 dB | 15.4 dB | 15.9 dB | 18.5 dB |
+| lowest S21, 22 to 26 GHz (sparam) | 14.0 dB | 13.2 dB | 13.9 dB | 13.9 dB |
+| S11 at 24.125 GHz (sparam) | -23.4 dB | -22.0 dB | -21.7 dB | -25.0 dB |
+| S22 at 24.125 GHz (sparam) | -3.6 dB | -3.8 dB | -3.7 dB | -3.6 dB |
 | mu_min, 1 to 60 GHz (sparam) | 1.070 | 1.063 | 1.064 | 1.078 |
-| mu_min, 1 to 300 GHz (wideband) | 1.070 | 1.063 | 1.064 | 1.078 |
-| compression at 5 dBm out (compression) | 0.30 dB | 0.33 dB | 0.49 dB | 0.40 dB |
-| OIP3 (model) | 19.5 dBm | 17.4 dBm | 17.5 dBm | 18.4 dBm |
-| P1dB at the output (model) | 8.6 dBm | 8.0 dBm | 6.9 dBm | 7.9 dBm |
+| mu_min, 1 to 300 GHz (wideband) | 1.064 | 1.063 | 1.064 | 1.051 |
+| compression at 5 dBm out (compression) | 0.33 dB | 0.43 dB | 0.53 dB | 0.46 dB |
+| OIP3 (model) | 19.4 dBm | 17.1 dBm | 17.4 dBm | 18.1 dBm |
+| P1dB at the output (model) | 8.4 dBm | 6.8 dBm | 6.8 dBm | 7.7 dBm |
 | bias loop phase margin (biasloop) | 68.0 degrees | 70.3 degrees | 70.5 degrees | 68.3 degrees |
 | ready after enable, settled after enable (wakeup) | 136 ns, 43 ns | 136 ns, 45 ns | 136 ns, 42 ns | 136 ns, 41 ns |
 
 S22 is close to that of a power match, so the gain moves with the load. From S22 alone, with S12
-neglected, a 2:1 load at the output moves the gain by -2.4 to +1.9 dB at fast_cold and by -2.3 to
-+1.7 dB at slow_hot.
+neglected, a 2:1 load at the output moves the gain by -2.2 to +1.7 dB at fast_cold and by -2.2 to
++1.6 dB at slow_hot.
 
 ### Rated input
 
@@ -150,6 +156,13 @@ temperature, outside CI:
 
 The CE peak is mostly set by the stage 1 CE at 135 or 270 degrees, and the CB peak by a stage 2 CB at
 315 degrees. No HBT's emitter-base junction is reverse biased at any load.
+
+The `drive_cycle` bench holds 0 dBm into 50 ohm while the amplifier powers down, wakes, and steps to
+trim codes 0 and 15 and back to the table's code. It has no row, and runs by hand with `signoff sim
+signoff/epicascode.toml drive_cycle --corner fast_cold` (add `--at temp=125` for 125 C). At fast_cold
+its peaks are 1.22 V VCE and 3.10 V VCB, and at ff, 125 C, 2.625 V 1.28 V (stage 1 CE at code 15) and
+3.14 V (stage 1 CB while waking). The diode stack's emitter-base junctions see at most 0.01 V of
+reverse bias in power-down.
 
 ![S21 and S11 at the four corners](doc/sparam.png)
 
@@ -221,17 +234,17 @@ it where S21 is lowest.
 
 | temp_code | temperature | trim code | reference by design | reason |
 |---|---|---|---|---|
-| 0 | -40 to -19.4 C | 2 | 1.021 mA (0.82) | the cold end: S21 at slow_cold is 22.9 dB at code 2 against 23.5 dB at code 8, and stage2_ce_headroom -0.42 V against -0.435 V with the fixed 1.25 mA reference of the drawn-core sign-off |
+| 0 | -40 to -19.4 C | 2 | 1.021 mA (0.82) | the cold end: S21 at slow_cold is 15.9 dB at code 2 against 16.5 dB at code 8, and the table was set where stage2_ce_headroom read -0.42 V against -0.435 V with the fixed 1.25 mA reference of the drawn-core sign-off |
 | 1 | -19.4 to 1.3 C | 4 | 1.104 mA (0.88) | 2.5% of 1.25 mA for every 10 C between the ends |
 | 2 | 1.3 to 21.9 C | 5 | 1.146 mA (0.92) | as for 1 |
 | 3 | 21.9 to 42.5 C | 7 | 1.229 mA (0.98) | holds 27 C: bias_ctrl gives 1.249 mA at tt, the design's 1.25 mA |
 | 4 | 42.5 to 63.1 C | 8 | 1.271 mA (1.02) | as for 1 |
 | 5 | 63.1 to 83.8 C | 10 | 1.354 mA (1.08) | as for 1 |
 | 6 | 83.8 to 104.4 C | 11 | 1.396 mA (1.12) | as for 1 |
-| 7 | 104.4 to 125 C | 13 | 1.479 mA (1.18) | the hot end: S21 at slow_hot is 22.4 dB at code 13 against 21.8 dB at code 8 |
+| 7 | 104.4 to 125 C | 13 | 1.479 mA (1.18) | the hot end: S21 at slow_hot is 15.4 dB at code 13 against 14.9 dB at code 8 |
 
-With the table, S21 at 24.125 GHz lies 0.46 dB apart at slow_cold and slow_hot. At the centre code 8
-at both, it lies 1.65 dB apart. These S21 figures are from the `sparam` bench on the extracted core,
+With the table, S21 at 24.125 GHz lies 0.44 dB apart at slow_cold and slow_hot. At the centre code 8
+at both, it lies 1.58 dB apart. These S21 figures are from the `sparam` bench on the extracted core,
 the table's codes from `make check`, and code 8 from hand runs of `signoff sim
 signoff/epicascode.toml sparam --corner CORNER` on a copy of the project with the bench trim held at
 8. The reference by design is (45 + 2 code)/30 x 62.5 uA x 10.
@@ -284,11 +297,13 @@ built GDS.
 
 ## CI time
 
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 20.6 minutes of wall time and 121 minutes
-of CPU time on 8 cores. Two earlier clean-clone runs of the same benches took 17.9 minutes and 100
-and 104 CPU minutes. On 2 cores it should take about 65 minutes, within CI's 120 minutes. Each
-bench's CPU time was measured once on the extracted core, from its own `signoff sim` run with
-`/usr/bin/time`, before bias_ctrl was added unless the row says otherwise:
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 18.8 minutes of wall time and 63.2 minutes
+of CPU time on 8 cores, as `/usr/bin/time -v` reported it for the whole script (user and system time
+of every process it waited for, 336% of one core on average). The two ruggedness runs, about 10
+minutes each, set the wall time. On 2 cores it should take about 40 minutes, within CI's 120
+minutes. An earlier clean-clone run, before the ratings work, took 20.6 minutes and 121 CPU minutes
+by a different count. Each bench's CPU time was measured once on the extracted core, from its own
+`signoff sim` run with `/usr/bin/time`, before bias_ctrl was added unless the row says otherwise:
 
 | bench | transient steps or points, one run | CPU per run | runs in CI |
 |---|---|---|---|
@@ -308,6 +323,8 @@ bench's CPU time was measured once on the extracted core, from its own `signoff 
 | wakeup | 1.3 us, 0.1 ns at most and two bursts of 24 cycles, with bias_ctrl and the RTL | 134 s | 4 corners |
 | logic | Icarus, 5,826 checks and 234 reset samples | under 1 s | once, and once for the logic fault |
 | flow | the stock flow on 2 cores and two timing sessions | 91 to 104 s | once |
+| ruggedness | 60 ns at 0.52 ps a step (115,800 steps), with bias_ctrl | 569 s (fast_cold at 125 C) | fast_cold at -40 C and 125 C |
+| current_density | the compression search, 3 points of 6,600 steps, and the GDS paths | 105 s (slow_hot) | slow_hot, fast_cold at 125 C, and once for the layout fault |
 
 ## Changes from the source design
 
