@@ -100,8 +100,8 @@ for 5 ns, and takes the peaks over every HBT (extracted):
      - where
    * - VCE of every CE device and the follower
      - 1.4 V
-     - 1.215 V
-     - stage 1 CE, ff, 125 C, 2.625 V, 2:1 at 135 degrees
+     - 1.232 V
+     - stage 1 CE, fast HBTs with slow passives, -40 C, 2.625 V, 2:1 at 90 degrees
    * - VCB of every CB device
      - 3.8 V
      - 3.197 V
@@ -109,12 +109,13 @@ for 5 ns, and takes the peaks over every HBT (extracted):
    * - reverse VEB of every HBT
      - 1.0 V
      - none
-     - VE - VB stays at -0.380 V or below
+     - VE - VB stays at -0.343 V or below
 
-The two worst corners are rows of ``make check`` (ruggedness at fast_cold, at -40 C and 125 C). A
-5 ns dwell is about one thermal time constant. Holding the two worst loads for 15 ns read the same
-CE peak and a CB peak 10 mV lower (hand run, fast_cold at 125 C, on the earlier stack of two diodes
-a level). With 0 dBm applied through power-down, wake-up and trim codes 0 and 15 (``drive_cycle``,
+The table gives the worst of ``make ruggedness``, which runs the four corners and four crossings,
+each at its own temperature. The rows of ``make check`` run at fast_cold at -40 C and 125 C, where
+they read 1.215 V, 3.197 V and -0.380 V at worst. A 5 ns dwell is about one thermal time constant.
+Holding the two worst loads for 15 ns read the same CE peak and a CB peak 10 mV lower (hand run,
+fast_cold at 125 C, on an earlier tuning with the plain diode stack). With 0 dBm applied through power-down, wake-up and trim codes 0 and 15 (``drive_cycle``,
 extracted, hand runs at fast_cold and at ff, 125 C, 2.625 V), the peaks are 1.28 V VCE (stage 1 CE
 at trim code 15, 125 C) and 3.14 V VCB (stage 1 CB while waking, 125 C), and the emitter-base
 junctions see at most 0.01 V of reverse bias.
@@ -131,10 +132,10 @@ Saturated output power, the output into 50 ohm at 0 dBm available (``make rugged
      - slow_cold
      - fast_cold
    * - output power
-     - 10.5 dBm
-     - 8.7 dBm
-     - 9.3 dBm
-     - 11.3 dBm
+     - 10.8 dBm
+     - 9.1 dBm
+     - 9.8 dBm
+     - 11.5 dBm
 
 Life is rated at the operating point, 5 dBm out. Every DC path of the drawn core carries at most
 0.70 of the PDK's current density limit for 11 years at 105 C at slow_hot, with the currents

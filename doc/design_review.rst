@@ -566,10 +566,10 @@ case.
      - 34.9 mV
      - 14.6 mV
    * - peak VCE and VCB at 0 dBm in, 50 ohm and 2:1 (make ruggedness)
-     - RX1
-     - RX4
-     - RX2
-     - RX3
+     - 1.02, 2.83 V
+     - 1.22, 3.20 V
+     - 1.00, 2.51 V
+     - 1.23, 2.96 V
 
 Two figures pass a row's limit at a crossing, where the rows do not bind:
 
@@ -801,7 +801,7 @@ them got the specification and the changed plan and ran copies of the schematic:
      - The stack feed carries 0.96 mA at slow_cold, 1.45 mA at tt, 1.32 mA at slow_hot and 2.13 mA
        at ff, 125 C, 2.625 V (current_density at 5 dBm out, hand runs, and the row at slow_hot). Its
        resistor has eight contacts a head, rated 2.4 mA.
-     - ``make ruggedness`` at slow_cold: 1.092 V, 2.194 V and -0.548 V.
+     - ``make ruggedness`` at slow_cold: 1.099 V, 2.281 V and -0.467 V.
    * - G5
      - medium
      - The transient stopped with a time step too small at the end of the 0.2 ns cross-fade into the

@@ -337,3 +337,11 @@ the lowest S21 from 22 to 26 GHz fell to 10.2 dB at slow_hot, at 26 GHz (``make 
 and stage 2 collector feeds now have 0.45 nH and 0.31 nH in place of 0.55 nH and 0.34 nH. The
 lowest S21 in the band reads 13.2 dB at slow_hot, and the stage 2 headroom at 5 dBm out reads
 -0.41 V (CE, slow_hot) and -0.20 V (CB, slow_cold) with the new feeds (``make check``).
+
+Planted fault patch out of date
+-------------------------------
+
+Rewording the comment beside the output damping resistor left the output_damping_decade patch
+without its context, so a clean-clone run reported the fault as an error (the patch failed) rather
+than a miss. The patch is now made against the present file, and every patch in ``tests/faults/`` is
+checked with ``git apply --check`` after an edit to the files it touches.

@@ -145,17 +145,17 @@ temperature, outside CI:
 
 | corner | output into 50 ohm | CE VCE (1.4 V) | CB VCB (3.8 V) | VE - VB, most positive |
 |---|---|---|---|---|
-| tt | 10.5 dBm | 1.128 V | 2.670 V | -0.461 V |
-| slow_hot | 8.7 dBm | 1.048 V | 2.380 V | -0.540 V |
-| slow_cold | 9.3 dBm | 1.092 V | 2.194 V | -0.548 V |
-| fast_cold | 11.3 dBm | 1.219 V | 2.922 V | -0.431 V |
-| fast_hot_high (ff, 125 C, 2.625 V) | 11.2 dBm | 1.263 V | 3.122 V | -0.421 V |
-| fast_hot_low (ff, 125 C, 2.375 V) | 10.5 dBm | 1.063 V | 2.772 V | -0.437 V |
-| hbt_slow_passive_fast_hot (125 C) | 8.9 dBm | 1.004 V | 2.428 V | -0.547 V |
-| hbt_fast_passive_slow_cold (-40 C) | 11.5 dBm | 1.248 V | 2.878 V | -0.380 V |
+| tt | 10.8 dBm | 1.086 V | 2.722 V | -0.412 V |
+| slow_hot | 9.1 dBm | 1.007 V | 2.404 V | -0.429 V |
+| slow_cold | 9.8 dBm | 1.099 V | 2.281 V | -0.467 V |
+| fast_cold | 11.5 dBm | 1.204 V | 2.984 V | -0.431 V |
+| fast_hot_high (ff, 125 C, 2.625 V) | 11.5 dBm | 1.215 V | 3.197 V | -0.380 V |
+| fast_hot_low (ff, 125 C, 2.375 V) | 10.8 dBm | 1.024 V | 2.830 V | -0.396 V |
+| hbt_slow_passive_fast_hot (125 C) | 9.2 dBm | 0.996 V | 2.509 V | -0.496 V |
+| hbt_fast_passive_slow_cold (-40 C) | 11.7 dBm | 1.232 V | 2.958 V | -0.343 V |
 
-The CE peak is mostly set by the stage 1 CE at 135 or 270 degrees, and the CB peak by a stage 2 CB at
-315 degrees. No HBT's emitter-base junction is reverse biased at any load.
+With fast HBTs the CE peak is set by the stage 1 CE at 90 or 135 degrees, and the CB peak at most
+corners by a stage 2 CB at 315 degrees. No HBT's emitter-base junction is reverse biased at any load.
 
 The `drive_cycle` bench holds 0 dBm into 50 ohm while the amplifier powers down, wakes, and steps to
 trim codes 0 and 15 and back to the table's code. It has no row, and runs by hand with `signoff sim
