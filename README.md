@@ -189,7 +189,7 @@ its own return.
 |---|---|
 | b1, c1, b2, c2 | stage bases and collectors |
 | iref | reference input and follower base |
-| vbias | supply of the bias block (the follower collector and the cascode-base divider) |
+| vbias | supply of the bias block (the follower collector, the stage 1 cascode-base divider and the stage 2 cascode-base stack) |
 | gnd1, gnd2 | stage returns, metal only, with no substrate tie (12.5 and 10.3 pH drawn) |
 | gndb | bias return, metal only (17 pH) |
 | sub | every npn13G2 substrate, rppd bulk, cap_rfcmim ring and ptap1 tie (3 pH) |
@@ -297,9 +297,9 @@ built GDS.
 
 ## CI time
 
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 18.8 minutes of wall time and 63.2 minutes
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 18.7 minutes of wall time and 64.9 minutes
 of CPU time on 8 cores, as `/usr/bin/time -v` reported it for the whole script (user and system time
-of every process it waited for, 336% of one core on average). The two ruggedness runs, about 10
+of every process it waited for, 347% of one core on average). The two ruggedness runs, about 10
 minutes each, set the wall time. On 2 cores it should take about 40 minutes, within CI's 120
 minutes. An earlier clean-clone run, before the ratings work, took 20.6 minutes and 121 CPU minutes
 by a different count. Each bench's CPU time was measured once on the extracted core, from its own
