@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import report  # noqa: E402
 from measure.testbench import AmplifierBench, progress  # noqa: E402
-from ruggedness import DRIVE_DBM, FREQUENCY, SOURCE_OHMS, STEPS_PER_CYCLE, TAIL_STEPS, describe, window_stress  # noqa: E402
+from ruggedness import AMPLITUDE, FREQUENCY, SOURCE_OHMS, STEPS_PER_CYCLE, TAIL_STEPS, describe, window_stress  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "drive_cycle.sp.in"
 EDGE = 0.1e-9
@@ -27,9 +27,8 @@ SHOWN = 2e-9
 def measure_drive_cycle(bench):
     step = 1 / FREQUENCY / STEPS_PER_CYCLE
     ends = dict(PHASES)
-    amplitude = math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (DRIVE_DBM / 10))
     _, data = bench.simulate(
-        TEMPLATE, amplitude=f"{amplitude:.6e}", frequency=f"{FREQUENCY:.6e}", source_ohms=f"{SOURCE_OHMS:g}",
+        TEMPLATE, amplitude=f"{AMPLITUDE:.6e}", frequency=f"{FREQUENCY:.6e}", source_ohms=f"{SOURCE_OHMS:g}",
         load_ohms=f"{SOURCE_OHMS:g}", enable_off=f"{HEAT:.4e}", enable_off_end=f"{HEAT + EDGE:.4e}",
         enable_on=f"{ends['powered down']:.4e}", enable_on_end=f"{ends['powered down'] + EDGE:.4e}",
         trim_low=f"{ends['waking']:.4e}", trim_high=f"{ends['trim code 0']:.4e}",

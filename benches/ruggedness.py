@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import report, stress  # noqa: E402
 from measure.testbench import AmplifierBench, progress  # noqa: E402
-from measure.waveform import MeasurementError, dbm, fundamental  # noqa: E402
+from measure.waveform import MeasurementError, dbm, fundamental, watts  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "ruggedness.sp.in"
 FREQUENCY = 24.125e9
@@ -22,6 +22,7 @@ REFERENCE_OHMS = 50.0
 DRIVE_DBM = 0.0
 MISMATCH = 1 / 3
 PHASES = [45 * k for k in range(8)]
+AMPLITUDE = math.sqrt(8 * SOURCE_OHMS * watts(DRIVE_DBM))
 
 # Heat for 15 ns on 50 ohm, three thermal time constants, then hold each load 5 ns. The bench
 # switches cross-fade the loads in 0.5 ns along a smootherstep, whose first and second derivatives
@@ -41,7 +42,7 @@ POWER_CYCLES = 20
 # time step too small at the stop itself.
 TAIL_STEPS = 0.5
 
-FIGURES = {"ce_vce_max_v": "vce_max", "cb_vcb_max_v": "vcb_max", "veb_max_v": "veb_max"}
+FIGURES = ("ce_vce_max_v", "cb_vcb_max_v", "veb_max_v")
 
 
 def loads():
@@ -131,9 +132,8 @@ def measure_ruggedness(bench):
     step = period / STEPS_PER_CYCLE
     table = loads()
     spans = windows(len(table))
-    amplitude = math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (DRIVE_DBM / 10))
     _, data = bench.simulate(
-        TEMPLATE, amplitude=f"{amplitude:.6e}", frequency=f"{FREQUENCY:.6e}", source_ohms=f"{SOURCE_OHMS:g}",
+        TEMPLATE, amplitude=f"{AMPLITUDE:.6e}", frequency=f"{FREQUENCY:.6e}", source_ohms=f"{SOURCE_OHMS:g}",
         loads=load_lines(table, FREQUENCY), step=f"{step:.6e}", stop=f"{spans[-1][1] + TAIL_STEPS * step:.6e}",
         start=f"{HEAT:.6e}")
 

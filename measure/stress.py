@@ -28,14 +28,15 @@ def peak_stress(table, devices):
     stress = {}
     for device in devices:
         collector = node_voltage(table, device.collector)
-        vce = collector - node_voltage(table, device.emitter)
+        emitter = node_voltage(table, device.emitter)
         base = node_voltage(table, device.base)
+        vce = collector - emitter
         vcb = collector - base
         stress[device.name] = {
             "vce_max": float(np.max(vce)),
             "vcb_max": float(np.max(vcb)),
             "vcb_min": float(np.min(vcb)),
-            "veb_max": float(np.max(node_voltage(table, device.emitter) - base)),
+            "veb_max": float(np.max(emitter - base)),
         }
     return stress
 
