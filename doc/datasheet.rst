@@ -141,7 +141,7 @@ Life is rated at the operating point, 5 dBm out. Every DC path of the drawn core
 0.70 of the PDK's current density limit for 11 years at 105 C at slow_hot, with the currents
 averaged over whole cycles (``current_density``). The PDK gives no limit at 125 C. At ff, 125 C and
 2.625 V the highest ratio to the 105 C limit is 0.89, on the contacts of the stack feed resistor
-(hand run, ``signoff sim signoff/epicascode.toml current_density --corner fast_cold --at temp=125``).
+(the row current_density_hot of ``make check``).
 At 0 dBm in, class A rectification raises the stage 2 cells to 2.05 mA on average at ff, 125 C and
 2.625 V, where the highest ratio is 0.90. At slow_hot the follower's collector current rises to
 0.93 mA, 1.03 of the limit on the contacts of its collector resistor (hand runs with the drive fixed

@@ -738,8 +738,8 @@ whole sign-off run of ``make check`` on the extracted core, unless the row names
        drawn with square contacts.
      - ``current_density`` (measure/current_density.py with its tests) and the row current_density at
        slow_hot: 0.699, set by the four head contacts of the stage 1 divider. The planted fault
-       vbias_entry_narrow (the vbias entry 0.4 um wide) reads 3.03 there (hand run of the patched
-       copy). ``wirecap`` reads 22.4% with the wider straps (limit 25%).
+       vbias_entry_narrow (the vbias entry 0.4 um wide) reads 3.36 there (the faults check of
+       ``make check``). ``wirecap`` reads 22.4% with the wider straps (limit 25%).
    * - Q3
      - high
      - Life was checked on quiescent currents while the rating is 0 dBm, and a held base rectifies
@@ -747,9 +747,8 @@ whole sign-off run of ``make check`` on the extracted core, unless the row names
      - Life is rated at 5 dBm out on currents averaged over whole cycles, at slow_hot; 0 dBm is a
        survival rating, and the datasheet says so with the kit's 105 C basis.
      - The current_density row: stage 2 takes 15.14 mA at 5 dBm out at slow_hot, 1.51 mA a cell,
-       against 14.65 mA quiescent. At ff, 125 C, 2.625 V the worst ratio is 0.888, on the contacts of
-       the stack feed resistor at 2.13 mA (hand run, ``signoff sim signoff/epicascode.toml
-       current_density --corner fast_cold --at temp=125``). At 0 dBm the stage 2 cells average
+       against 14.65 mA quiescent. At ff, 125 C, 2.625 V the worst ratio is 0.887, on the contacts of
+       the stack feed resistor at 2.13 mA (the row current_density_hot of ``make check``). At 0 dBm the stage 2 cells average
        2.05 mA there, and the worst ratio is 0.90 (hand run with the drive fixed at 0 dBm). At 0 dBm
        at slow_hot the follower's collector resistor reads 1.03 on its head contacts at 0.93 mA, which
        stands in ``signoff/pending``, since 0 dBm is a survival rating.
@@ -872,7 +871,7 @@ reader ran that one on the extracted core (S cases).
        the bench booked only the diode's 1.85 mA.
      - The feed resistor is 3 um wide with eight contacts a head (2.4 mA), and the bench books the
        diode and the tap together.
-     - current_density at ff, 125 C, 2.625 V: 0.888 on the feed contacts (hand run).
+     - current_density_hot at ff, 125 C, 2.625 V: 0.887 on the feed contacts (``make check``).
    * - R3
      - medium
      - The bench booked the tap's current to the stage 1 divider, which then read 0.993 at slow_hot.
@@ -904,7 +903,8 @@ reader ran that one on the extracted core (S cases).
    * - S1
      - low
      - The current_density row binds at slow_hot, where the stage 1 divider sets 0.699, but the
-       stack feed is at its worst at ff, 125 C, 2.625 V: 2.13 mA on eight contacts a head, 0.888.
+       stack feed is at its worst at ff, 125 C, 2.625 V: 2.13 mA on eight contacts a head, 0.888 (the
+       reader's run).
      - A second row, current_density_hot, at fast_cold at 125 C.
      - current_density_hot in ``make check``.
    * - S2
