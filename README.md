@@ -299,7 +299,7 @@ built GDS.
 
 `HOME=$(mktemp -d) bash .ci/run` on a fresh clone took 20.8 minutes of wall time and 73.9 minutes
 of CPU time on 8 cores, as `/usr/bin/time -v` reported it for the whole script (user and system time
-of every process it waited for, 355% of one core on average). Two runs of the same commit before it
+of every process it waited for, 355% of one core on average). Two earlier runs of the same circuit
 took 18.7 and 18.8 minutes and 64.9 and 63.2 CPU minutes. The two ruggedness runs, about 10 minutes
 each, set the wall time. On 2 cores it should take about 45 minutes, within CI's 120 minutes. An earlier clean-clone run, before the ratings work, took 20.6 minutes and 121 CPU minutes
 by a different count. Each bench's CPU time was measured once on the extracted core, from its own
