@@ -16,9 +16,15 @@ FIGURE_LINE = re.compile(r"^\s*\w+\s*=")
 
 # top, its sources ahead of the RTL, and the figures it must print
 SIMULATIONS = {
-    "ctrl_tb": ([BENCH / "amplifier_model.sv", BENCH / "ctrl_tb.sv"], ("checks", "ready_rises", "failures")),
+    "ctrl_tb": ([BENCH / "amplifier_model.sv", BENCH / "ctrl_tb.sv"],
+                ("checks", "ready_rises", "ready_after_enable_min", "ready_after_enable_max",
+                 "ready_after_reset_max", "failures")),
     "reset_tb": ([BENCH / "reset_tb.sv"], ("samples", "unknown_outputs")),
 }
+
+# figures passed on to signoff, in this order
+REPORTED = ("failures", "unknown_outputs", "ready_after_enable_min", "ready_after_enable_max",
+            "ready_after_reset_max")
 
 
 class BenchError(Exception):
@@ -91,8 +97,8 @@ def main():
         found = simulate(top, sources, names, folder)
         progress(f"{top}: " + ", ".join(f"{name} {value}" for name, value in found.items()))
         results.update(found)
-    print(f"failures = {results['failures']}")
-    print(f"unknown_outputs = {results['unknown_outputs']}")
+    for name in REPORTED:
+        print(f"{name} = {results[name]}")
     return 0
 
 

@@ -16,27 +16,59 @@ module epicascode_ctrl (
     localparam logic [31:0] TRIM_TABLE = {4'd13, 4'd11, 4'd10, 4'd8, 4'd7, 4'd5, 4'd4, 4'd2};
     localparam int WAKE_CYCLES = 6;
 
+    // A new temp_code moves the target on the fourth edge in a row that samples it, so a code that
+    // flips at a bin edge leaves the trim and ready alone.
+    localparam int HOLD_CYCLES = 4;
+
     localparam int SETTLE_BITS = $clog2(WAKE_CYCLES + 1);
     localparam logic [SETTLE_BITS-1:0] SETTLE_LAST = SETTLE_BITS'(WAKE_CYCLES - 1);
 
+    localparam int HOLD_BITS = $clog2(HOLD_CYCLES);
+    localparam logic [HOLD_BITS-1:0] HOLD_LAST = HOLD_BITS'(HOLD_CYCLES - 2);
+    localparam logic [HOLD_BITS-1:0] HOLD_FULL = HOLD_BITS'(HOLD_CYCLES - 1);
+
+    logic [2:0]             code_seen;
+    logic [HOLD_BITS-1:0]   hold_count;
+    logic [2:0]             code_held;
+    logic                   code_steady;
+    logic                   code_taken;
+    logic [2:0]             code_next;
     logic                   enable_last;
     logic [SETTLE_BITS-1:0] settle;
     logic [3:0]             target;
     logic                   at_target;
     logic                   settled;
 
-    assign target    = TRIM_TABLE[4*temp_code +: 4];
+    // The target follows code_held as it stands after this edge, so the trim moves on the same
+    // edge that takes a new code.
+    assign code_steady = (temp_code == code_seen);
+    assign code_taken  = code_steady && (hold_count == HOLD_LAST);
+    assign code_next   = code_taken ? code_seen : code_held;
+
+    assign target    = TRIM_TABLE[4*code_next +: 4];
     assign at_target = (trim == target);
     assign settled   = bias_on && at_target && (settle == SETTLE_LAST);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            code_seen   <= 3'd0;
+            hold_count  <= '0;
+            code_held   <= 3'd0;
             enable_last <= 1'b0;
             bias_on     <= 1'b0;
             trim        <= 4'd0;
             settle      <= '0;
             ready       <= 1'b0;
         end else begin
+            // count the edges that sample the same temp_code
+            if (!code_steady) begin
+                code_seen  <= temp_code;
+                hold_count <= '0;
+            end else if (hold_count != HOLD_FULL) begin
+                hold_count <= hold_count + 1'b1;
+            end
+            code_held <= code_next;
+
             enable_last <= enable;
 
             // hold the bias one cycle past the edge that drops ready

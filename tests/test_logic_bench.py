@@ -15,6 +15,9 @@ BENCH_LOG = """\
 logic bench: WAKE_CYCLES 12, settling 150.0 ns, clock 20.0 ns
 checks = 5826
 ready_rises = 57
+ready_after_enable_min = 5
+ready_after_enable_max = 22
+ready_after_reset_max = 19
 failures = 3
 benches/logic/ctrl_tb.sv:346: $finish called at 33580000 (1ps)
 """
@@ -80,9 +83,22 @@ def test_figures_refuse_a_bench_that_checked_nothing():
         logic_bench.figures("checks = 0\nready_rises = 0\nfailures = 0\n", ("checks", "ready_rises", "failures"))
 
 
-def test_main_prints_both_figures(tools, capsys):
+def test_main_prints_the_figures(tools, capsys):
     assert logic_bench.main() == 0
-    assert capsys.readouterr().out.splitlines() == ["failures = 3", "unknown_outputs = 1"]
+    assert capsys.readouterr().out.splitlines() == [
+        "failures = 3",
+        "unknown_outputs = 1",
+        "ready_after_enable_min = 5",
+        "ready_after_enable_max = 22",
+        "ready_after_reset_max = 19",
+    ]
+
+
+def test_main_fails_without_a_ready_delay(tools, capsys):
+    (tools / "ctrl_tb.txt").write_text(BENCH_LOG.replace("ready_after_reset_max = 19\n", ""))
+    with pytest.raises(logic_bench.BenchError, match="ready_after_reset_max"):
+        logic_bench.main()
+    assert capsys.readouterr().out == ""
 
 
 def test_main_fails_without_a_figure_line(tools, capsys):

@@ -11,6 +11,9 @@ module ctrl_tb;
     localparam int RANDOM_ROUNDS = 40;
     localparam int CYCLE_LIMIT = 20000;
     localparam int REPORT_LIMIT = 20;
+    localparam int HOLD_EDGES = 4;
+    localparam int READY_LIMIT = 64;
+    localparam int TOGGLE_EDGES = 24;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -44,11 +47,23 @@ module ctrl_tb;
     int seed = SEED;
 
     // edge-by-edge state of the expected behaviour
-    logic enable_last = 1'b0;
-    int   held = 0;
-    int   last_step_cycle = 0;
-    int   bias_rise_cycle = 0;
-    int   rise_gap = 0;
+    logic       enable_last = 1'b0;
+    logic       reset_last = 1'b1;
+    logic [2:0] code_last = 3'd0;
+    int         code_run = 0;
+    logic [2:0] code_held = 3'd0;
+    int         at_target_edges = 0;
+    int         last_step_cycle = 0;
+    int         bias_rise_cycle = 0;
+    int         enable_rise_cycle = 0;
+    logic       enable_from_reset = 1'b0;
+    int         rise_gap = 0;
+    int         rise_delay = 0;
+
+    // edges from the first edge that samples enable high to the edge that raises ready
+    int ready_after_enable_min = -1;
+    int ready_after_enable_max = 0;
+    int ready_after_reset_max = 0;
 
     function automatic logic [3:0] table_trim(input logic [2:0] code);
         return dut.TRIM_TABLE[4*code +: 4];
@@ -75,6 +90,7 @@ module ctrl_tb;
     // Check every clock edge against the cycle rules
     always @(posedge clk) begin : edge_check
         logic       was_bias, was_ready, sampled_enable, sampled_reset;
+        logic [2:0] sampled_code;
         logic [3:0] was_trim, want, step;
 
         was_bias = bias_on;
@@ -82,8 +98,21 @@ module ctrl_tb;
         was_trim = trim;
         sampled_enable = enable;
         sampled_reset = rst_n;
-        want = table_trim(temp_code);
+        sampled_code = temp_code;
         cycles++;
+
+        // target: a code counts from the fourth edge in a row that samples it
+        if (sampled_reset === 1'b1) begin
+            if (sampled_code === code_last) begin
+                code_run++;
+            end else begin
+                code_last = sampled_code;
+                code_run = 1;
+            end
+            if (code_run == HOLD_EDGES)
+                code_held = code_last;
+        end
+        want = table_trim(code_held);
         if (cycles > CYCLE_LIMIT) begin
             fail("cycle limit reached");
             $display("failures = %0d", failures);
@@ -96,8 +125,18 @@ module ctrl_tb;
             expect_bit("ready in reset", ready, 1'b0);
             expect_trim("in reset", trim, 4'd0);
             enable_last = 1'b0;
-            held = 0;
+            reset_last = 1'b1;
+            code_last = 3'd0;
+            code_run = 0;
+            code_held = 3'd0;
+            at_target_edges = 0;
         end else begin
+            // enable: note the first edge that samples it high
+            if (sampled_enable && !enable_last) begin
+                enable_rise_cycle = cycles;
+                enable_from_reset = reset_last;
+            end
+
             // bias: on with enable, off one edge after enable
             expect_bit("bias_on", bias_on, sampled_enable || enable_last);
 
@@ -118,10 +157,10 @@ module ctrl_tb;
 
             // ready: full count at target, dropped on the first edge with enable low
             if (sampled_enable && was_bias && was_trim == want)
-                held++;
+                at_target_edges++;
             else
-                held = 0;
-            expect_bit("ready", ready, sampled_enable && (was_ready || held == dut.WAKE_CYCLES));
+                at_target_edges = 0;
+            expect_bit("ready", ready, sampled_enable && (was_ready || at_target_edges == dut.WAKE_CYCLES));
             if (!sampled_enable && was_ready === 1'b1) begin
                 expect_bit("ready at power-down", ready, 1'b0);
                 expect_bit("bias_on at power-down", bias_on, 1'b1);
@@ -130,6 +169,7 @@ module ctrl_tb;
             if (ready === 1'b1 && was_ready !== 1'b1)
                 check_ready_rise(want);
             enable_last = sampled_enable;
+            reset_last = 1'b0;
         end
     end
 
@@ -138,8 +178,16 @@ module ctrl_tb;
         ready_rises++;
         checks += 5;
         rise_gap = cycles - ((last_step_cycle > bias_rise_cycle) ? last_step_cycle : bias_rise_cycle);
-        if (held < dut.WAKE_CYCLES)
-            fail($sformatf("ready after %0d cycles at target, expected %0d", held, dut.WAKE_CYCLES));
+        rise_delay = cycles - enable_rise_cycle;
+        if (ready_after_enable_min < 0 || rise_delay < ready_after_enable_min)
+            ready_after_enable_min = rise_delay;
+        if (rise_delay > ready_after_enable_max)
+            ready_after_enable_max = rise_delay;
+        if (enable_from_reset && rise_delay > ready_after_reset_max)
+            ready_after_reset_max = rise_delay;
+
+        if (at_target_edges < dut.WAKE_CYCLES)
+            fail($sformatf("ready after %0d cycles at target, expected %0d", at_target_edges, dut.WAKE_CYCLES));
         if (trim !== want)
             fail($sformatf("ready with trim %0d, target %0d", trim, want));
         if (rise_gap < dut.WAKE_CYCLES)
@@ -160,16 +208,76 @@ module ctrl_tb;
         repeat (count) next_cycle();
     endtask
 
-    // Count edges after the one that raises bias_on until ready
-    task automatic wake(input logic [2:0] code, output int edges);
+    function automatic int code_distance(input logic [2:0] from, input logic [2:0] to);
+        return (table_trim(to) > table_trim(from)) ? table_trim(to) - table_trim(from)
+                                                   : table_trim(from) - table_trim(to);
+    endfunction
+
+    // Edges from enable to ready when temp_code moves once, first sampled at edge first_edge
+    // (edge 0 samples enable first, a negative edge lies before it). A code taken after ready
+    // has risen leaves it alone.
+    function automatic int expected_delay(input int first_edge, input logic [2:0] from, input logic [2:0] to);
+        int taken_edge;
+
+        taken_edge = first_edge + HOLD_EDGES - 1;
+        if (from == to || taken_edge <= 0 || taken_edge > dut.WAKE_CYCLES)
+            return dut.WAKE_CYCLES;
+        return taken_edge + code_distance(from, to) - 1 + dut.WAKE_CYCLES;
+    endfunction
+
+    // Hold temp_code at a code for some edges with enable steady, and note the edge on which trim moves
+    task automatic hold_code(input logic [2:0] code, input int edges, output int moved);
+        logic [3:0] start;
+        logic       ready_before;
+
+        start = trim;
+        ready_before = ready;
         temp_code = code;
+        moved = 0;
+        for (int edge_index = 1; edge_index <= edges; edge_index++) begin
+            @(posedge clk);
+            #1;
+            expect_bit("ready while temp_code holds", ready, ready_before);
+            if (moved == 0 && trim !== start)
+                moved = edge_index;
+        end
+        next_cycle();
+    endtask
+
+    task automatic expect_moved(input string situation, input int moved, input int want);
+        checks++;
+        if (moved != want)
+            fail($sformatf("trim moved on edge %0d %s, expected %0d", moved, situation, want));
+    endtask
+
+    // Give a new code three edges, one edge of the old code, then four edges, with the bias off
+    task automatic hold_while_off(input logic [2:0] from, input logic [2:0] to);
+        int moved;
+
+        hold_code(from, HOLD_EDGES, moved);
+        expect_trim("with the old code held", trim, table_trim(from));
+        hold_code(to, HOLD_EDGES - 1, moved);
+        expect_moved("with the bias off and a code held three edges", moved, 0);
+        hold_code(from, 1, moved);
+        expect_moved("with the bias off and the old code back for one edge", moved, 0);
+        hold_code(to, HOLD_EDGES, moved);
+        expect_moved("with the bias off and a code held four edges", moved, HOLD_EDGES);
+        expect_trim("loaded on the fourth edge", trim, table_trim(to));
+    endtask
+
+    // Settle temp_code with the bias off, then count edges after the one that raises bias_on until ready
+    task automatic wake(input logic [2:0] code, output int edges);
+        int moved;
+
+        hold_code(code, HOLD_EDGES, moved);
+        expect_trim("held before enable", trim, table_trim(code));
         enable = 1'b1;
         @(posedge clk);
         #1;
         expect_bit("bias_on on the first edge", bias_on, 1'b1);
         expect_trim("on the first edge", trim, table_trim(code));
         edges = 0;
-        while (ready !== 1'b1 && edges < 4 * dut.WAKE_CYCLES) begin
+        while (ready !== 1'b1 && edges < READY_LIMIT) begin
             @(posedge clk);
             #1 edges++;
         end
@@ -190,29 +298,72 @@ module ctrl_tb;
         next_cycle();
     endtask
 
-    // Move temp_code while ready and count single steps to the target
+    // Move temp_code while ready: a false start of three edges, then one code an edge from the fourth
     task automatic sweep(input logic [2:0] code);
-        logic [3:0] start, goal, previous;
-        int         distance, edges;
+        logic [2:0] from;
+        logic [3:0] start, goal, previous, step;
+        int         distance, edges, moved;
+
+        from = code_held;
+        hold_code(code, HOLD_EDGES - 1, moved);
+        expect_moved("with ready and a code held three edges", moved, 0);
+        hold_code(from, 1, moved);
+        expect_moved("with ready and the old code back for one edge", moved, 0);
 
         start = trim;
         goal = table_trim(code);
-        distance = (goal > start) ? goal - start : start - goal;
+        distance = code_distance(from, code);
         temp_code = code;
         edges = 0;
-        while (trim !== goal && edges <= 16) begin
+        while (trim !== goal && edges <= HOLD_EDGES + 16) begin
             previous = trim;
             @(posedge clk);
             #1 edges++;
+            if (edges < HOLD_EDGES)
+                step = previous;
+            else
+                step = (goal > previous) ? previous + 4'd1 : previous - 4'd1;
             checks++;
-            if (trim !== ((goal > previous) ? previous + 4'd1 : previous - 4'd1))
-                fail($sformatf("trim went from %0d to %0d toward %0d", previous, trim, goal));
+            if (trim !== step)
+                fail($sformatf("trim went from %0d to %0d on edge %0d toward %0d", previous, trim, edges, goal));
             expect_bit("ready while trimming", ready, 1'b1);
         end
         checks++;
-        if (edges != distance)
-            fail($sformatf("trim took %0d edges from %0d to %0d", edges, start, goal));
+        if (edges != HOLD_EDGES - 1 + distance)
+            fail($sformatf("trim took %0d edges from %0d to %0d, expected %0d",
+                           edges, start, goal, HOLD_EDGES - 1 + distance));
         next_cycle();
+    endtask
+
+    // Flip temp_code between two codes every period edges, then return to the held code
+    task automatic toggle(input logic [2:0] first, input logic [2:0] second, input int period);
+        logic [2:0] held;
+        logic [3:0] start;
+        logic       ready_before;
+        int         moved;
+
+        held = code_held;
+        start = trim;
+        ready_before = ready;
+        for (int edge_index = 0; edge_index < TOGGLE_EDGES; edge_index++) begin
+            temp_code = ((edge_index / period) % 2 == 0) ? first : second;
+            @(posedge clk);
+            #1;
+            expect_trim($sformatf("with temp_code toggling every %0d edges", period), trim, start);
+            expect_bit("ready while temp_code toggles", ready, ready_before);
+            next_cycle();
+        end
+        hold_code(held, HOLD_EDGES, moved);
+        expect_moved("back at the held code", moved, 0);
+    endtask
+
+    // Toggle at a bin edge and between two other codes, every one, two and three edges
+    task automatic toggles(input logic [2:0] held);
+        for (int period = 1; period < HOLD_EDGES; period++) begin
+            toggle(held + 3'd1, held, period);
+            toggle(held, held - 3'd1, period);
+            toggle(held + 3'd2, held + 3'd4, period);
+        end
     endtask
 
     // Move temp_code on every cycle of the wake-up window, then hold it
@@ -234,7 +385,7 @@ module ctrl_tb;
     // Wait for ready and check the count behind it
     task automatic expect_ready(input string situation);
         int edges = 0;
-        while (ready !== 1'b1 && edges < 4 * dut.WAKE_CYCLES) begin
+        while (ready !== 1'b1 && edges < READY_LIMIT) begin
             next_cycle();
             edges++;
         end
@@ -255,12 +406,54 @@ module ctrl_tb;
         power_down();
     endtask
 
+    // Wake up with temp_code moving from one code to another, first sampled at edge first_edge
+    task automatic wake_across_change(input logic [2:0] from, input logic [2:0] to, input int first_edge);
+        int moved, rises;
+
+        hold_code(from, HOLD_EDGES, moved);
+        rises = ready_rises;
+        if (first_edge < 0) begin
+            temp_code = to;
+            wait_cycles(-first_edge);
+            enable = 1'b1;
+        end else begin
+            enable = 1'b1;
+            wait_cycles(first_edge);
+            temp_code = to;
+        end
+        expect_ready($sformatf("with temp_code from %0d to %0d at edge %0d of enable", from, to, first_edge));
+        checks++;
+        if (ready_rises != rises + 1)
+            fail($sformatf("ready rose %0d times in one wake-up", ready_rises - rises));
+        else if (rise_delay != expected_delay(first_edge, from, to))
+            fail($sformatf("ready %0d edges after enable with temp_code from %0d to %0d at edge %0d, expected %0d",
+                           rise_delay, from, to, first_edge, expected_delay(first_edge, from, to)));
+        power_down();
+    endtask
+
+    // Release reset with enable already high
+    task automatic wake_from_reset(input logic [2:0] code);
+        rst_n = 1'b0;
+        temp_code = code;
+        enable = 1'b1;
+        wait_cycles(2);
+        rst_n = 1'b1;
+        expect_ready($sformatf("with enable high from reset release at temp_code %0d", code));
+        checks++;
+        if (!enable_from_reset)
+            fail("the wake-up after reset was not counted from reset release");
+        else if (rise_delay != expected_delay(0, 3'd0, code))
+            fail($sformatf("ready %0d edges after reset release at temp_code %0d, expected %0d",
+                           rise_delay, code, expected_delay(0, 3'd0, code)));
+        power_down();
+    endtask
+
     initial begin : stimulus
         int edges;
         int expected_rises;
 
-        $display("logic bench: WAKE_CYCLES %0d, settling %0.1f ns, clock %0.1f ns",
-                 dut.WAKE_CYCLES, BIAS_SETTLE_NS, CLOCK_NS);
+        $display("logic bench: WAKE_CYCLES %0d, HOLD_EDGES %0d, settling %0.1f ns, clock %0.1f ns",
+                 dut.WAKE_CYCLES, HOLD_EDGES, BIAS_SETTLE_NS, CLOCK_NS);
 
         // hold reset, then release between edges
         wait_cycles(3);
@@ -280,6 +473,16 @@ module ctrl_tb;
             wait_cycles(2);
         end
 
+        // hold a new temp_code with the bias off
+        hold_while_off(3'd3, 3'd4);
+        hold_while_off(3'd4, 3'd3);
+        hold_while_off(3'd0, 3'd7);
+        hold_while_off(3'd7, 3'd0);
+        hold_while_off(3'd2, 3'd5);
+
+        // toggle temp_code with the bias off
+        toggles(3'd5);
+
         // track temp_code while ready
         wake(3'd0, edges);
         expected_rises++;
@@ -287,6 +490,10 @@ module ctrl_tb;
         sweep(3'd0);
         sweep(3'd5);
         sweep(3'd4);
+        sweep(3'd3);
+
+        // toggle temp_code while ready
+        toggles(3'd3);
 
         // drop enable for one edge, which restarts ready and keeps the bias on
         enable = 1'b0;
@@ -321,6 +528,20 @@ module ctrl_tb;
             wait_cycles(1);
         end
 
+        // move temp_code across the whole table just before and just after enable
+        for (int first_edge = -HOLD_EDGES - 1; first_edge <= dut.WAKE_CYCLES + 1; first_edge++) begin
+            wake_across_change(3'd0, 3'd7, first_edge);
+            wake_across_change(3'd7, 3'd0, first_edge);
+            wake_across_change(3'd3, 3'd4, first_edge);
+            expected_rises += 3;
+        end
+
+        // keep enable high through reset release
+        for (int code = 0; code < 8; code++) begin
+            wake_from_reset(code);
+            expected_rises++;
+        end
+
         // scramble temp_code through the wake-up window
         for (int round = 0; round < RANDOM_ROUNDS; round++) begin
             scrambled_wake(dut.WAKE_CYCLES + round % 7, round % 5 == 4);
@@ -334,6 +555,9 @@ module ctrl_tb;
             fail($sformatf("ready rose %0d times, expected at least %0d", ready_rises, expected_rises));
         $display("checks = %0d", checks);
         $display("ready_rises = %0d", ready_rises);
+        $display("ready_after_enable_min = %0d", (ready_after_enable_min < 0) ? 0 : ready_after_enable_min);
+        $display("ready_after_enable_max = %0d", ready_after_enable_max);
+        $display("ready_after_reset_max = %0d", ready_after_reset_max);
         $display("failures = %0d", failures);
         $finish;
     end
