@@ -26,12 +26,12 @@ GRID_START = 18e9
 GRID_STOP = 30e9
 GRID_POINTS = 13
 
-# Drive levels, as the output in dBm that the small-signal S21 at 24.125 GHz would give. Compression
+# Drive levels, as the output in dBm that the band-pass fit's gain at 24.125 GHz would give. Compression
 # follows the output level more than the drive, so the levels reach a similar depth at every corner.
-# At tt (S21 25.3 dB) the top level is -12.3 dBm available, 2.6 dB of compression.
+# At tt (S21 17.5 dB) the top level is -4.5 dBm available, 2.8 dB of compression.
 LINEAR_OUTPUT_DBM = (-15.0, -1.0, 3.0, 6.0, 8.0, 9.5, 11.0, 12.0, 13.0)
 
-# Shift the levels down together so the top drive stays at or under 0 dBm available, 12 dB above
+# Shift the levels down together so the top drive stays at or under 0 dBm available, 4.5 dB above
 # the tt top. A broken circuit with little gain would otherwise ask for volts at the input.
 MAX_DRIVE_DBM = 0.0
 
@@ -129,25 +129,36 @@ class ModelBench(AmplifierBench):
                 path.unlink()
         return name, deck, paths
 
-    def small_signal(self):
-        """S21 on the grid and at the centre frequency."""
+    def sparameters(self, frequencies):
+        """S21 at evenly spaced frequencies, from an ngspice run of its own."""
         name, deck, paths = self.write_deck(
-            SPARAM_TEMPLATE, ("grid", "center"),
+            SPARAM_TEMPLATE, ("s21",),
             source_ohms=f"{SOURCE_OHMS:g}",
             load_ohms=f"{LOAD_OHMS:g}",
-            grid_points=GRID_POINTS,
-            grid_start=f"{GRID_START:.6e}",
-            grid_stop=f"{GRID_STOP:.6e}",
-            center=f"{FREQUENCY:.6e}")
+            points=len(frequencies),
+            start=f"{frequencies[0]:.6e}",
+            stop=f"{frequencies[-1]:.6e}")
         spice.run(deck, self.environment)
+        return name, read_sparameters(paths["s21"], frequencies)
 
+    def grid(self):
+        """S21 on the grid that the band-pass pair is fitted to."""
         frequencies = np.linspace(GRID_START, GRID_STOP, GRID_POINTS)
-        grid = read_sparameters(paths["grid"], frequencies)
-        center = read_sparameters(paths["center"], [FREQUENCY])[0]
-        progress(f"{name}: S21 {20 * math.log10(abs(center)):.3f} dB at {FREQUENCY / 1e9:.3f} GHz, "
-                 f"{20 * np.log10(np.abs(grid)).min():.2f} to {20 * np.log10(np.abs(grid)).max():.2f} dB "
-                 f"from {GRID_START / 1e9:g} to {GRID_STOP / 1e9:g} GHz")
-        return frequencies, grid, center
+        name, grid = self.sparameters(frequencies)
+        progress(f"{name}: S21 {20 * np.log10(np.abs(grid)).min():.2f} to "
+                 f"{20 * np.log10(np.abs(grid)).max():.2f} dB from {GRID_START / 1e9:g} to "
+                 f"{GRID_STOP / 1e9:g} GHz")
+        return frequencies, grid
+
+    def reference(self):
+        """S21 at 24.125 GHz for the agreement check.
+
+        It comes from a separate ngspice run whose result no fit sees, so that the check
+        compares the transient's c1 with an AC figure the model was not built from.
+        """
+        name, s21 = self.sparameters([FREQUENCY])
+        progress(f"{name}: S21 {20 * math.log10(abs(s21[0])):.3f} dB at {FREQUENCY / 1e9:.3f} GHz")
+        return s21[0]
 
     def stepped(self, drives_dbm):
         """The complex output wave of every drive level, referred to the source's phase."""
@@ -240,40 +251,54 @@ def write_points(path, steps):
                header="incident_real,incident_imag,output_real,output_imag", comments="")
 
 
-def fit_model(frequencies, grid, steps):
-    """Fit the band-pass pair to the S21 grid and the polynomial to the steps."""
+def fit_band(frequencies, grid):
+    """Fit the band-pass pair to the S21 grid."""
     try:
-        band, band_error_db = amplifier.fit_band_pass(frequencies, grid)
-        envelope, envelope_error_db, envelope_error_degrees = amplifier.fit_polynomial(
+        band, error_db = amplifier.fit_band_pass(frequencies, grid)
+    except amplifier.FitError as error:
+        raise MeasurementError(f"band-pass fit: {error}") from None
+    progress(f"band-pass fit: {band.describe()}, RMS error {error_db:.4f} dB")
+    return band
+
+
+def fit_envelope(steps):
+    """Fit the polynomial to the steps."""
+    try:
+        envelope, error_db, error_degrees = amplifier.fit_polynomial(
             [step.incident for step in steps], [step.output for step in steps], ORDER)
     except amplifier.FitError as error:
-        raise MeasurementError(f"fit: {error}") from None
-    progress(f"band-pass fit: {band.describe()}, RMS error {band_error_db:.4f} dB")
+        raise MeasurementError(f"polynomial fit: {error}") from None
     progress(f"polynomial fit: {envelope.describe()} (sqrt(W) units), "
-             f"worst error {envelope_error_db:.4f} dB, {envelope_error_degrees:.3f} deg")
-    return amplifier.Amplifier(band, envelope)
+             f"worst error {error_db:.4f} dB, {error_degrees:.3f} deg")
+    return envelope
 
 
 def measure_model(bench):
-    # small-signal S21
-    frequencies, grid, center = bench.small_signal()
+    # fit the band-pass pair
+    band = fit_band(*bench.grid())
 
-    # stepped drive
-    steps = usable_steps(bench.stepped(drive_levels(20 * math.log10(abs(center)))))
+    # step the drive and fit the polynomial
+    steps = usable_steps(bench.stepped(drive_levels(float(band.gain_db(FREQUENCY)))))
     top = steps[-1]
     progress(f"fit uses {len(steps)} steps up to {top.drive_dbm:g} dBm, "
              f"{top.compression_db:.3f} dB compression")
-
-    # fit and figures
-    model = fit_model(frequencies, grid, steps)
+    model = amplifier.Amplifier(band, fit_envelope(steps))
     write_points(bench.folder / "model_points.csv", steps)
+
+    # check the model against S21 from its own AC run
+    reference = bench.reference()
     try:
         figures = {
             "oip3_dbm": model.oip3_dbm(),
-            "gain_error_db": amplifier.gain_error_db(model.band.response(FREQUENCY), center),
+            "gain_error_db": model.gain_error_db(reference),
         }
+        interpolation_db = amplifier.gain_error_db(band.response(FREQUENCY), reference)
     except amplifier.FitError as error:
         raise MeasurementError(f"model: {error}") from None
+    progress(f"c1 {model.gain_db():.3f} dB, S21 {20 * math.log10(abs(reference)):.3f} dB at "
+             f"{FREQUENCY / 1e9:.3f} GHz, {figures['gain_error_db']:.3f} dB apart")
+    progress(f"band-pass fit {float(band.gain_db(FREQUENCY)):.3f} dB at {FREQUENCY / 1e9:.3f} GHz, "
+             f"{interpolation_db:.3f} dB of interpolation error")
 
     # P1dB has no row, so a polynomial that expands instead is logged and leaves it out
     try:
@@ -283,8 +308,6 @@ def measure_model(bench):
     if "p1db_dbm" in figures and top.compression_db < 1.0:
         progress(f"P1dB lies above the top step ({top.compression_db:.2f} dB compression), "
                  "so the polynomial extrapolates it")
-    progress(f"model gain {model.gain_db():.3f} dB, S21 {20 * math.log10(abs(center)):.3f} dB, "
-             f"c1 {20 * math.log10(abs(model.envelope.c1)):.3f} dB at {FREQUENCY / 1e9:.3f} GHz")
     return figures
 
 

@@ -125,18 +125,25 @@ class Amplifier:
 
     y = (c1 + c3 |x|^2 + c5 |x|^4) x G(f) / G(f0), for an envelope x at the
     frequency f. The polynomial comes from the transient and G(f) from AC runs,
-    so the small-signal gain at f0 is c1, not G(f0). The model bench logs both.
+    so the small-signal gain at f0 is c1, not G(f0).
     """
 
     band: BandPass
     envelope: Polynomial
 
     def __call__(self, x, frequency=CENTER_FREQUENCY):
-        shape = self.band.response(frequency) / self.band.response(CENTER_FREQUENCY)
-        return self.envelope(x) * shape
+        return self.envelope(x) * self.shape(frequency)
+
+    def shape(self, frequency):
+        return self.band.response(frequency) / self.band.response(CENTER_FREQUENCY)
 
     def gain_db(self, frequency=CENTER_FREQUENCY):
-        return float(self.band.gain_db(frequency))
+        """Small-signal gain 20 log |c1 G(f) / G(f0)|, so 20 log |c1| at f0."""
+        return float(20 * np.log10(np.abs(self.envelope.c1 * self.shape(frequency))))
+
+    def gain_error_db(self, transistor_s21, frequency=CENTER_FREQUENCY):
+        """Distance in dB of the small-signal gain from S21 of the transistors at one frequency."""
+        return gain_error_db(self.envelope.c1 * self.shape(frequency), transistor_s21)
 
     def p1db_dbm(self):
         return p1db_dbm(self.envelope)
@@ -405,7 +412,10 @@ def _real_array(values, name):
 
 
 def _magnitude(value, name):
-    magnitude = abs(complex(value))
+    try:
+        magnitude = abs(complex(value))
+    except (TypeError, ValueError):
+        raise FitError(f"{name} {value!r} is not a number") from None
     if not (math.isfinite(magnitude) and magnitude > 0):
         raise FitError(f"{name} {value} has no gain in dB")
     return magnitude

@@ -4,6 +4,7 @@ import cmath
 import importlib.util
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +25,16 @@ model_bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(model_bench)
 
 GRID = np.arange(18e9, 30.5e9, 1e9)
+CENTER = 24.125e9
 KNOWN = BandPass(10 ** (25 / 20) * cmath.exp(1j * math.radians(30)), (22.5e9, 26.0e9), (4.0, 2.0), 12e-12)
+
+
+def row_limit(name):
+    limits = tomllib.loads((ROOT / "signoff" / "epicascode.limits.toml").read_text())
+    return next(spec["max"] for spec in limits["spec"] if spec["name"] == name)
+
+
+AGREEMENT_DB = row_limit("model_agreement")
 
 # A pure cubic, y = c1 x + c3 x |x|^2, with c1 = 20 dB and c3 = -|c3| real.
 C1 = 10.0
@@ -163,6 +173,34 @@ def test_gain_error_refuses_bad_gain(model, transistors):
         amplifier.gain_error_db(model, transistors)
 
 
+def offset_model(offset_db):
+    """The band-pass pair KNOWN with c1 set offset_db away from its S21 at the centre."""
+    c1 = KNOWN.response(CENTER) * 10 ** (offset_db / 20) * cmath.exp(0.7j)
+    return amplifier.Amplifier(KNOWN, Polynomial(complex(c1), C3))
+
+
+def test_model_gain_is_c1_at_the_centre_and_shaped_off_it():
+    model = offset_model(1.0)
+    assert model.gain_db() == pytest.approx(20 * math.log10(abs(model.envelope.c1)), abs=1e-9)
+    assert model.gain_db(26e9) - model.gain_db() == pytest.approx(
+        float(KNOWN.gain_db(26e9) - KNOWN.gain_db(CENTER)), abs=1e-9)
+
+
+@pytest.mark.parametrize("offset_db, expected_db, fails", [
+    (1.0, 1.0, True), (-1.0, 1.0, True), (0.3, 0.3, False), (-0.3, 0.3, False)])
+def test_model_gain_error_measures_c1_against_s21(offset_db, expected_db, fails):
+    # the band-pass pair matches S21 exactly, so only c1 can make the error
+    figure = offset_model(offset_db).gain_error_db(KNOWN.response(CENTER))
+    assert figure == pytest.approx(expected_db, abs=1e-9)
+    assert (figure > AGREEMENT_DB) is fails
+
+
+@pytest.mark.parametrize("s21", [float("nan"), 0j, None, "garbled", complex("inf")])
+def test_model_gain_error_refuses_bad_s21(s21):
+    with pytest.raises(FitError):
+        offset_model(0.0).gain_error_db(s21)
+
+
 # Bench helpers
 
 def write_table(path, text):
@@ -264,11 +302,13 @@ if "ac lin" in deck:
         value = s21(frequency)
         if int(points) == 1:
             value = value * 10 ** (offset / 20)
+        if int(points) == 1 and mode == "missing_reference":
+            continue
         with open(name, "w") as stream:
             stream.write(" frequency s21_real s21_imag\\n")
             for f, v in zip(frequency, value):
                 stream.write(f" {f:.10e} {v.real:.10e} {v.imag:.10e}\\n")
-            if mode == "garbled":
+            if mode == "garbled" or (int(points) == 1 and mode == "garbled_reference"):
                 stream.write(" garbled\\n")
     sys.exit(0)
 
@@ -291,12 +331,13 @@ table = np.column_stack([time] + [columns[vector] for vector in vectors])
 np.savetxt(data, table, header=" ".join(["time"] + vectors), comments="")
 """
 
-STAND_IN_C1 = 10 ** (25 / 20) * cmath.exp(0.3j)
+# c1 equals the stand-in's S21 at the centre, 23.45 dB, turned by 0.3 rad
+STAND_IN_C1 = complex(abs(KNOWN.response(CENTER))) * cmath.exp(0.3j)
 
 
-def stand_in_c3(iip3_dbm):
+def stand_in_c3(iip3_dbm, c1=STAND_IN_C1):
     # |c1/c3| is the square of the input amplitude at the intercept
-    return -STAND_IN_C1 / amplifier.amplitude(iip3_dbm) ** 2
+    return -c1 / amplifier.amplitude(iip3_dbm) ** 2
 
 
 @pytest.fixture
@@ -318,11 +359,31 @@ def test_bench_recovers_the_stand_in(bench):
     assert figures["gain_error_db"] < 0.01
 
 
+@pytest.mark.parametrize("offset_db, expected_db, fails", [
+    (1.0, 1.0, True), (-1.0, 1.0, True), (0.3, 0.3, False), (-0.3, 0.3, False)])
+def test_bench_catches_c1_off_s21(bench, monkeypatch, capsys, offset_db, expected_db, fails):
+    # The AC runs still give S21 of KNOWN, so the fitted band-pass pair agrees with them
+    # and only the transient's c1 is off.
+    c1 = STAND_IN_C1 * 10 ** (offset_db / 20)
+    monkeypatch.setenv("STAND_IN_C1", repr(c1))
+    monkeypatch.setenv("STAND_IN_C3", repr(stand_in_c3(-3.0, c1)))
+    figures = model_bench.measure_model(bench())
+    log = capsys.readouterr().err
+    assert figures["gain_error_db"] == pytest.approx(expected_db, abs=0.01)
+    assert (figures["gain_error_db"] > AGREEMENT_DB) is fails
+    assert "0.000 dB of interpolation error" in log
+
+
 @pytest.mark.parametrize("offset_db", [0.8, -0.8])
-def test_bench_reads_gain_error_either_way(bench, monkeypatch, offset_db):
+def test_bench_reads_reference_offset_either_way(bench, monkeypatch, capsys, offset_db):
     monkeypatch.setenv("STAND_IN_OFFSET_DB", str(offset_db))
     figures = model_bench.measure_model(bench())
+    log = capsys.readouterr().err
     assert figures["gain_error_db"] == pytest.approx(0.8, abs=0.01)
+
+    # the offset reference moves neither the drive levels nor the band-pass fit
+    assert "model2: -38.45 dBm available" in log
+    assert "band-pass fit 23.448 dB at 24.125 GHz, 0.800 dB of interpolation error" in log
 
 
 def test_bench_drops_steps_past_3_db(bench, monkeypatch, capsys):
@@ -339,4 +400,11 @@ def test_bench_drops_steps_past_3_db(bench, monkeypatch, capsys):
 def test_bench_fails_on_bad_simulation(bench, monkeypatch, mode):
     monkeypatch.setenv("STAND_IN_MODE", mode)
     with pytest.raises(MeasurementError):
+        model_bench.measure_model(bench())
+
+
+@pytest.mark.parametrize("mode", ["missing_reference", "garbled_reference"])
+def test_bench_fails_without_reference_s21(bench, monkeypatch, mode):
+    monkeypatch.setenv("STAND_IN_MODE", mode)
+    with pytest.raises(MeasurementError, match="model3_s21.txt"):
         model_bench.measure_model(bench())
