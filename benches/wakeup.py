@@ -2,10 +2,6 @@
 # Wake-up and power-down under the controller
 
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,24 +11,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import report, stress  # noqa: E402
-from measure.testbench import AmplifierBench, progress  # noqa: E402
+from measure.controller import (  # noqa: E402
+    CLOCK_PERIOD, OUTPUT_DELAY, compile_controller, crossing, logic_supply, parameter, stdcells)
+from measure.testbench import STAGE_FEEDS, AmplifierBench, progress  # noqa: E402
 from measure.waveform import MeasurementError, fundamental, watts  # noqa: E402
 
-RTL = ROOT / "rtl" / "epicascode_ctrl.sv"
-WRAPPER = ROOT / "benches" / "wakeup_top.sv"
 TEMPLATE = ROOT / "benches" / "wakeup.sp.in"
-STDCELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
-CLOCK_PERIOD = 20e-9
 FREQUENCY = 24.125e9
 DRIVE_DBM = -30.0
 SOURCE_OHMS = 50.0
 
-# Change enable between clock edges, which rise on multiples of 20 ns. The controller's outputs
-# follow an edge by d_cosim's default delay of 1 ns.
-OUTPUT_DELAY = 1e-9
+# Change enable between clock edges, which rise on multiples of 20 ns. Enable comes after the
+# controller has held the temperature code from reset, so the bias wakes at the table's code.
 RESET_RELEASE = 15e-9
-ENABLE_ON = 45e-9
+ENABLE_ON = 105e-9
 FINAL_DELAY = 300e-9
 OFF_TIME = 400e-9
 SECOND_WAKE = 400e-9
@@ -47,39 +40,7 @@ RING_DOWN = 10e-9
 # S21 by 1.0 dB for 20% of current at slow_hot, the steepest corner.
 CURRENT_TOLERANCE = 0.02
 VBIAS = "xdut.xamplifier.vbias"
-FEEDS = {
-    "stage1": "i(l.xdut.xamplifier.xinterstage.xfeed.lcoil)",
-    "stage2": "i(l.xdut.xamplifier.xoutput.xfeed.lcoil)",
-}
-
-
-def wake_cycles():
-    match = re.search(r"localparam\s+int\s+WAKE_CYCLES\s*=\s*(\d+)\s*;", RTL.read_text())
-    if not match:
-        raise MeasurementError(f"no WAKE_CYCLES in {RTL}")
-    return int(match.group(1))
-
-
-def compile_controller(folder):
-    """Compile the controller for d_cosim and return the image's name in the run folder."""
-    if shutil.which("iverilog") is None:
-        raise MeasurementError("iverilog is not on PATH")
-    image = folder / "controller.vvp"
-    result = subprocess.run(
-        ["iverilog", "-g2012", "-s", "epicascode_ctrl_cosim", "-o", str(image), str(WRAPPER), str(RTL)],
-        capture_output=True, text=True)
-    if result.returncode != 0:
-        raise MeasurementError(f"iverilog exited with {result.returncode}: {result.stderr.strip()}")
-    return image.name
-
-
-def crossing(time, values, level, start):
-    """First time at or after start that values rise through level."""
-    above = (values >= level) & (time >= start)
-    index = np.argmax(above)
-    if not above[index]:
-        raise MeasurementError(f"no rise through {level:g} after {start * 1e9:.1f} ns")
-    return float(time[index])
+FEEDS = STAGE_FEEDS
 
 
 def settling_time(time, currents, start, final, quiet):
@@ -107,13 +68,8 @@ def burst_gain_db(table, start, amplitude):
 
 def measure_wakeup(bench):
     folder = bench.folder
-    cycles = wake_cycles()
-    vdig = float(os.environ.get("SIGNOFF_VDIG", "nan"))
-    if not math.isfinite(vdig):
-        raise MeasurementError("SIGNOFF_VDIG is not set")
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk or not (Path(pdk) / STDCELLS).is_file():
-        raise MeasurementError(f"no standard cells at $PDK_ROOT/{STDCELLS}")
+    cycles = parameter("WAKE_CYCLES")
+    vdig = logic_supply()
     image = compile_controller(folder)
     progress(f"controller compiled, WAKE_CYCLES {cycles}")
 
@@ -134,7 +90,7 @@ def measure_wakeup(bench):
     amplitude = math.sqrt(8 * SOURCE_OHMS * watts(DRIVE_DBM))
 
     _, table = bench.simulate(
-        TEMPLATE, image=image, stdcells=Path(pdk) / STDCELLS,
+        TEMPLATE, image=image, stdcells=stdcells(),
         reset_release=f"{RESET_RELEASE:.4e}", reset_rise=f"{RESET_RELEASE + edge:.4e}",
         enable_wave=enable_wave, windows=windows, amplitude=f"{amplitude:.6e}",
         frequency=f"{FREQUENCY:.6e}", step=f"{STEP:.3e}", stop=f"{stop:.4e}")

@@ -8,15 +8,18 @@ XMn out in gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 .ends bias_inverter
 
 * trim branch
-* A bit joins its mirror gate to the reference gate through a transmission gate, or grounds it.
-* The gates stay below 1.1 V, so the 1.2 V devices serve.
-.subckt trim_branch bit gate_ref x vdig gnd width=1u fingers=1
-Xinvert bit bit_b vdig gnd bias_inverter
-XMpass_n gate_ref bit gate gnd sg13_lv_nmos w=2u l=0.13u
-XMpass_p gate_ref bit_b gate vdig sg13_lv_pmos w=2u l=0.13u
-XMground gate bit_b gnd gnd sg13_lv_nmos w=0.5u l=0.13u
-XMmirror x gate gnd gnd sg13_hv_nmos w={width} l=2u ng={fingers}
-XCwire gate gnd cparasitic c=2f
+* The mirror gate stays on the reference, and the bit steers the drain current between the output
+* and vcc, so no gate charge moves when a bit switches. Both switches run at the mirror's current
+* density with their gates at vdig, so the drain sits at one voltage in either state.
+.subckt trim_branch bit gate_ref x vcc vdig gnd width=1u fingers=1
+* 4 um and 2 um swing the spill gate within about 0.1 ns of the bit, so the branch's current is
+* neither lost nor split for long while the pair crosses over
+XMinvert_p bit_b bit vdig vdig sg13_lv_pmos w=4u l=0.13u
+XMinvert_n bit_b bit gnd gnd sg13_lv_nmos w=2u l=0.13u
+XMmirror drain gate_ref gnd gnd sg13_hv_nmos w={width} l=2u ng={fingers}
+XMsteer x bit drain gnd sg13_hv_nmos w={2*width} l=0.45u ng={fingers}
+XMspill vcc bit_b drain gnd sg13_hv_nmos w={2*width} l=0.45u ng={fingers}
+XCwire drain gnd cparasitic c=2f
 .ends trim_branch
 
 .subckt bias_ctrl iref_in iref vbias enable trim3 trim2 trim1 trim0 vcc vdig gnd
@@ -40,32 +43,42 @@ XCdisable_wire enable_b gnd cparasitic c=5f
 
 * reference input
 * 62.5 uA from the bench into 30 unit fingers of 1 x 2 um
-XMreference iref_in iref_in gnd gnd sg13_hv_nmos w=30u l=2u ng=30
+* Every mirror drain sits under a cascode whose gate is at vdig, the reference's too, so all of
+* them work at one drain voltage and the ratios hold at every corner.
+XMreference reference iref_in gnd gnd sg13_hv_nmos w=30u l=2u ng=30
+XMreference_cascode iref_in vdig reference gnd sg13_hv_nmos w=60u l=0.45u ng=30
 * 2 um holds iref_in within a few millivolts of ground with the 62.5 uA in it
 XMcut iref_in enable_b gnd gnd sg13_lv_nmos w=2u l=0.13u
 XCref_wire iref_in gnd cparasitic c=5f
+XCreference_wire reference gnd cparasitic c=2f
 
 * trim mirror
-* 45 fingers always on and 2, 4, 8 and 16 switched sink (45 + 2 code) / 30 of the reference
-XMbase x iref_in gnd gnd sg13_hv_nmos w=45u l=2u ng=45
-Xtrim0 trim0 iref_in x vdig gnd trim_branch width=2u fingers=2
-Xtrim1 trim1 iref_in x vdig gnd trim_branch width=4u fingers=4
-Xtrim2 trim2 iref_in x vdig gnd trim_branch width=8u fingers=8
-Xtrim3 trim3 iref_in x vdig gnd trim_branch width=16u fingers=16
+* 46 fingers always on and 2, 4, 8 and 16 steered sink (46 + 2 code) / 30 of the reference, so code
+* 7 gives 1.25 mA at iref
+XMbase base iref_in gnd gnd sg13_hv_nmos w=46u l=2u ng=46
+XMbase_cascode x vdig base gnd sg13_hv_nmos w=92u l=0.45u ng=46
+Xtrim0 trim0 iref_in x vcc vdig gnd trim_branch width=2u fingers=2
+Xtrim1 trim1 iref_in x vcc vdig gnd trim_branch width=4u fingers=4
+Xtrim2 trim2 iref_in x vcc vdig gnd trim_branch width=8u fingers=8
+Xtrim3 trim3 iref_in x vcc vdig gnd trim_branch width=16u fingers=16
 XCx_wire x gnd cparasitic c=10f
+XCbase_wire base gnd cparasitic c=2f
 
 * output mirror
 * ratio 10 to iref; 400 um keeps the output within about 2% of saturation with the 0.44 V that
 * lies between vcc and iref at slow_cold
 XMdiode x x vcc vcc sg13_hv_pmos w=40u l=1u ng=8
-XMoutput iref x vcc vcc sg13_hv_pmos w=400u l=1u ng=80
+* 5 kohm and the output gates filter x over about 10 ns. Trim bits that switch a few tens of
+* picoseconds apart on a carry otherwise dip the stage currents by more than 1%.
+XRfilter x filtered gnd rppd w=0.5u l=9.6u
+XMoutput iref filtered vcc vcc sg13_hv_pmos w=400u l=1u ng=80
 XCiref_wire iref gnd cparasitic c=10f
 * 100 kohm gives iref a path to ground in power-down and in the operating-point search
 XRbleed iref gnd gnd rppd w=0.5u l=192u
 
 * reference sense
 * a quarter of the diode current into 50 kohm, about 1.2 V at code 0
-XMsense sense x vcc vcc sg13_hv_pmos w=10u l=1u ng=2
+XMsense sense filtered vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 XRsense sense gnd gnd rppd w=0.5u l=96u
 XCsense_wire sense gnd cparasitic c=5f
 

@@ -15,6 +15,12 @@ TOP_PORTS = ["rf_in", "rf_out", "iref_in", "vcc", "vdig", "enable", "trim3", "tr
 CORE = "epicascode_core"
 CELL_COUNTS = {"stage1": 4, "stage2": 10, "replica": 1}
 
+# stage currents in the collector feed inductors
+STAGE_FEEDS = {
+    "stage1": "i(l.xdut.xamplifier.xinterstage.xfeed.lcoil)",
+    "stage2": "i(l.xdut.xamplifier.xoutput.xfeed.lcoil)",
+}
+
 
 def progress(message):
     print(message, file=sys.stderr, flush=True)

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import wakeup  # noqa: E402
+from measure import controller  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 
 TIME = np.arange(0, 400e-9, 0.1e-9)
@@ -67,4 +68,9 @@ def test_burst_gain_of_a_known_sine():
 
 
 def test_wake_count_is_read_from_the_rtl():
-    assert wakeup.wake_cycles() == 6
+    assert controller.parameter("WAKE_CYCLES") == 6
+
+
+def test_a_missing_parameter_fails():
+    with pytest.raises(MeasurementError):
+        controller.parameter("NO_SUCH_COUNT")
