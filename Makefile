@@ -9,7 +9,7 @@ CROSSINGS := fast_hot_low fast_hot_high hbt_slow_passive_fast_hot hbt_fast_passi
 CROSSING_BENCHES := sparam wideband dcpower compression biasloop powerup biasctrl
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all deps layout picture typical test check signoff crossings ruggedness match-loss returns damping controls logic flow two-tone plots clean
+.PHONY: all deps layout picture typical test check signoff crossings ruggedness match-loss returns damping controls logic flow two-tone trim-step-gain plots clean
 
 all: deps layout typical
 
@@ -137,6 +137,10 @@ flow:
 # Two-tone OIP3 of the extracted amplifier at tt beside the model's, outside CI
 two-tone:
 	signoff sim $(CONFIG) two_tone --corner tt --samples 0
+
+# Gain through the trim step from 7 to 8 and back with a carrier at tt, outside CI
+trim-step-gain:
+	signoff sim benches/crossings.toml trimstep_gain --corner tt --samples 0
 
 clean:
 	rm -rf build

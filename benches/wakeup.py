@@ -14,7 +14,7 @@ from measure import report, stress  # noqa: E402
 from measure.controller import (  # noqa: E402
     CLOCK_PERIOD, OUTPUT_DELAY, compile_controller, crossing, logic_supply, parameter, stdcells)
 from measure.testbench import STAGE_FEEDS, AmplifierBench, progress  # noqa: E402
-from measure.waveform import MeasurementError, fundamental, watts  # noqa: E402
+from measure.waveform import MeasurementError, fundamental, watts, window_means  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "wakeup.sp.in"
 
@@ -115,10 +115,14 @@ def measure_wakeup(bench):
     progress(f"gain {ready_gain:.3f} dB at ready, {final_gain:.3f} dB {FINAL_DELAY * 1e9:g} ns later")
 
     # trace for the datasheet, every 0.5 ns
-    sample = np.searchsorted(time, np.arange(0.0, time[-1], 0.5e-9))
-    columns = [1e9 * time[sample], table["v(bias_on_level)"][sample], table["v(ready_level)"][sample],
-               1e3 * table[FEEDS["stage1"]][sample], 1e3 * table[FEEDS["stage2"]][sample],
-               table[f"v({VBIAS})"][sample]]
+    # The stage currents are means over 12 carrier cycles, because the bursts' RF current in the
+    # feed inductors would read as a bias step at single samples.
+    average = 12 / FREQUENCY
+    starts = np.arange(0.0, time[-1] - average, 0.5e-9)
+    sample = np.searchsorted(time, starts)
+    stage_means = [1e3 * window_means(time, table[FEEDS[stage]], starts, average) for stage in ("stage1", "stage2")]
+    columns = [1e9 * starts, table["v(bias_on_level)"][sample], table["v(ready_level)"][sample],
+               *stage_means, table[f"v({VBIAS})"][sample]]
     np.savetxt(folder / "wakeup_trace.csv", np.column_stack(columns), delimiter=",", fmt="%.6g",
                header="time_ns,bias_on_v,ready_v,stage1_ma,stage2_ma,vbias_v", comments="")
 

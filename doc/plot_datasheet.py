@@ -61,28 +61,32 @@ def plot_compression(runs):
     output = table[:, 2] + 1j * table[:, 3]
     envelope, _, _ = amplifier.fit_polynomial(incident.real, output, 5)
 
-    # sweep the model over the fitted range and a little past it
-    drives = np.linspace(amplifier.power_dbm(abs(incident[0])) - 5, amplifier.power_dbm(abs(incident[-1])) + 2, 200)
+    # sweep the model over the fitted drives only
+    # Past the top step the polynomial turns down and the output falls, which the transistors do not.
+    points_in = [amplifier.power_dbm(abs(wave)) for wave in incident]
+    drives = np.linspace(min(points_in), max(points_in), 200)
     waves = amplifier.amplitude(drives)
     model_out = envelope(waves)
-    points_in = [amplifier.power_dbm(abs(wave)) for wave in incident]
-    small = envelope.gain(waves[0])
+    small = envelope.c1
 
     figure, (power, phase) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
-    power.plot(drives, [amplifier.power_dbm(abs(wave)) for wave in model_out], label="model output")
-    power.plot(points_in, [amplifier.power_dbm(abs(wave)) for wave in output], "o", label="transistors")
+    power.plot(drives, [amplifier.power_dbm(abs(wave)) for wave in model_out],
+               label="model output, fitted range")
+    power.plot(points_in, [amplifier.power_dbm(abs(wave)) for wave in output], "o", label="transistor output")
     gain = power.twinx()
-    gain.plot(drives, 20 * np.log10(abs(model_out / waves)), color="C2", label="model gain")
-    gain.plot(points_in, 20 * np.log10(abs(output / incident)), "s", color="C2", markersize=4)
+    gain.plot(drives, 20 * np.log10(abs(model_out / waves)), color="C2", label="model gain, fitted range")
+    gain.plot(points_in, 20 * np.log10(abs(output / incident)), "s", color="C2", markersize=4,
+              label="transistor gain")
     gain.set_ylabel("gain (dB)")
-    phase.plot(drives, np.degrees(np.angle(model_out / waves / small)), label="model")
+    phase.plot(drives, np.degrees(np.angle(model_out / waves / small)), label="model, fitted range")
     phase.plot(points_in, np.degrees(np.angle(output / incident / small)), "o", label="transistors")
     power.set_ylabel("output power (dBm)")
     phase.set_ylabel("AM-PM (degrees)")
     phase.set_xlabel("available input power (dBm)")
     for axis in (power, phase):
         axis.grid(True, linewidth=0.4)
-    power.legend(fontsize=8, loc="upper left")
+    lines = power.get_legend_handles_labels()[0] + gain.get_legend_handles_labels()[0]
+    power.legend(lines, [line.get_label() for line in lines], fontsize=8, loc="lower center")
     phase.legend(fontsize=8)
     power.set_title("24.125 GHz, tt, extracted core and model")
     figure.tight_layout()
@@ -92,7 +96,8 @@ def plot_compression(runs):
 def plot_wakeup(runs):
     table = np.loadtxt(need(runs / "wakeup" / "tt" / "wakeup_trace.csv"), delimiter=",", skiprows=1)
     time = table[:, 0]
-    shown = time <= 260
+    shown = time <= 400
+    ready = time[np.argmax(table[:, 2] > table[:, 2].max() / 2)]
 
     figure, (logic, current) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True)
     logic.plot(time[shown], table[shown, 1], label="bias_on")
@@ -100,12 +105,15 @@ def plot_wakeup(runs):
     logic.plot(time[shown], table[shown, 5], label="vbias")
     current.plot(time[shown], table[shown, 3], label="stage 1")
     current.plot(time[shown], table[shown, 4], label="stage 2")
-    logic.set_ylabel("voltage (V)")
-    current.set_ylabel("collector current (mA)")
-    current.set_xlabel("time (ns)")
+
+    # mark the -30 dBm burst that reads the gain at ready
     for axis in (logic, current):
+        axis.axvspan(ready, ready + 2, color="0.85", label="RF burst" if axis is current else None)
         axis.grid(True, linewidth=0.4)
         axis.legend(fontsize=8, loc="center right")
+    logic.set_ylabel("voltage (V)")
+    current.set_ylabel("collector current (mA),\nmean over 12 carrier cycles")
+    current.set_xlabel("time (ns)")
     logic.set_title("wake-up under the controller, tt, extracted core")
     figure.tight_layout()
     figure.savefig(DOC / "wakeup.png", dpi=90)

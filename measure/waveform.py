@@ -100,6 +100,21 @@ def cycle_mean(time, values, frequency, start, cycles):
     return harmonics(time, values, frequency, start, cycles)[0].real
 
 
+def window_means(time, values, starts, width):
+    """Time-weighted means of values over [start, start + width) for each start, on uneven steps."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if time.shape != values.shape or time.ndim != 1 or time.size < 2:
+        raise MeasurementError("time and values differ in shape")
+    if not width > 0:
+        raise MeasurementError(f"window of {width} s")
+    if starts.size and (starts.min() < time[0] or starts.max() + width > time[-1]):
+        raise MeasurementError("windows reach past the waveform")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)))
+    return (np.interp(starts + width, time, integral) - np.interp(starts, time, integral)) / width
+
+
 def dbm(watts):
     if not watts > 0:
         raise MeasurementError(f"power {watts} W has no dBm value")

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import spice  # noqa: E402
 from measure.waveform import (  # noqa: E402
-    MeasurementError, cycle_mean, fundamental, harmonics, read_table)
+    MeasurementError, cycle_mean, fundamental, harmonics, read_table, window_means)
 
 FREQUENCY = 24.125e9
 PERIOD = 1 / FREQUENCY
@@ -121,3 +121,23 @@ def test_failed_ngspice_log_fails(line):
 def test_clean_ngspice_log_passes():
     spice.check_log("Note: Starting dynamic gmin stepping\n"
                     "Note: Dynamic gmin stepping completed\nNo. of Data Rows : 15435\n")
+
+
+def test_window_means_remove_a_carrier_on_uneven_steps():
+    # 3 mA of DC under 5 mA of 24 GHz carrier, on steps that double halfway
+    time = np.concatenate((np.arange(0, 2e-9, 0.5e-12), np.arange(2e-9, 4e-9, 1e-12)))
+    values = 3e-3 + 5e-3 * np.sin(2 * np.pi * 24e9 * time)
+    means = window_means(time, values, [0.1e-9, 1.9e-9, 3.0e-9], 12 / 24e9)
+    assert means == pytest.approx([3e-3] * 3, abs=2e-6)
+
+
+def test_window_means_of_a_ramp_are_its_midpoints():
+    time = np.linspace(0, 10e-9, 101)
+    means = window_means(time, time * 1e6, [1e-9, 5e-9], 2e-9)
+    assert means == pytest.approx([2e-3, 6e-3], rel=1e-9)
+
+
+def test_window_means_past_the_end_fail():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        window_means(time, time, [9e-9], 2e-9)
