@@ -220,16 +220,15 @@ def measure_trimstep(bench, carrier):
         raise MeasurementError(f"ready at {ready * 1e9:.2f} ns, too late for the first change")
     check_steps(table, sweep, vdig)
 
-    # steps
+    # steps, on the gain under a carrier, whose RF current fills the feeds, else on the currents
+    if carrier:
+        return judge_gain(table, sweep, amplitude, folder)
     worst, settle = judge_steps(table, sweep, vdig)
-    figures = {
+    return {
         "stage2_excursion_pct": worst["stage2"],
         "stage1_excursion_pct": worst["stage1"],
         "stage2_settle_ns": settle,
     }
-    if carrier:
-        figures.update(judge_gain(table, sweep, amplitude, folder))
-    return figures
 
 
 class TrimStepBench(AmplifierBench):
