@@ -345,3 +345,37 @@ Rewording the comment beside the output damping resistor left the output_damping
 without its context, so a clean-clone run reported the fault as an error (the patch failed) rather
 than a miss. The patch is now made against the present file, and every patch in ``tests/faults/`` is
 checked with ``git apply --check`` after an edit to the files it touches.
+
+Trim step through the mirror gates
+----------------------------------
+
+Each trim branch switched its mirror gate between the reference gate and ground. A step from 7 to 8
+while the amplifier ran took the stage 2 current from 12.23 mA down to 10.22 mA before it rose to
+12.65 mA, and the step back dipped it as far (scratch deck with ideal trim edges, extracted core,
+tt). The grounded gates shared their charge with the reference gate, which fell from 0.88 to
+0.81 V. Every branch now stays on, and a pair of switches steers its drain into the PMOS diode or
+into vcc.
+
+Trim step at a carry
+--------------------
+
+With the drains steered, the step from 7 to 8 still dipped the stage 2 current by 1.22% in the
+``trimstep`` bench at tt, against the 1% of the trim_step row. The other steps read 0.3% or less. A
+carry switches four bits, and while the falling bits have left the diode and the rising one has not
+yet arrived, the diode loses up to a quarter of its current. The scratch deck read 1.38% with
+``trim3`` 100 ps late and 3.26% with it 300 ps late, and a weak inverter on the spill switch
+(1 um and 0.5 um) added its own delay. The spill inverter is now 4 um and 2 um, and the output
+mirror's gate is filtered from the diode through 5 kohm. The step reads 0.24% at tt and 0.41% at
+worst (slow_cold) over the four corners, and 0.49% at the slow-HBT, fast-passive, 125 C crossing
+(``signoff sim`` of ``trimstep``, hand runs). The filter slows the wake-up: the stage currents now
+settle within 2% 78 ns after ``enable`` at tt against 43 ns before (``wakeup``).
+
+Controller unknown under co-simulation
+--------------------------------------
+
+With the temperature-code hold, the ``trimstep`` and ``wakeup`` benches read ``ready`` at half of
+vdig and the trim stuck at 0. The benches held ``rst_n`` low from time zero and released it before
+the first clock edge, so the asynchronous reset never saw a falling edge and no register was
+cleared. The earlier controller recovered within two edges because each register took a known
+input, but ``code_seen`` loads only when it differs from ``temp_code``, and an unknown never
+differs. Both benches now pulse the reset low from 2 ns, as a power-on reset does.

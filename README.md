@@ -199,18 +199,25 @@ its own return.
 
 bias_ctrl (`circuits/bias_ctrl.spice`) lies outside the drawn core and is simulated as a schematic
 with the PDK's MOS devices, their junction areas and estimated wire loads. A diode of 30 sg13_hv_nmos
-fingers takes the 62.5 uA bench reference. A mirror of 45 fingers, plus 2, 4, 8 and 16 fingers
-switched at their gates by `trim0` to `trim3`, sinks (45 + 2 code)/30 of it from a PMOS mirror of
-ratio 10, whose output is the core's `iref`. Code 0 gives 0.95 mA and code 15 gives 1.58 mA at tt,
-and the step is 3.3% of 1.25 mA. An 800 um PMOS switches `vbias`. It is pulled on only while `enable`
-is high and a sense leg of the output mirror carries the reference, so vbias never comes up ahead of
-the reference, not even when the supply ramps with `enable` already high. When `enable` falls, the
-reference diode is shorted and a 20 um PMOS releases the switch within a nanosecond, so both go off
-together.
+fingers takes the 62.5 uA bench reference. A mirror of 46 fingers, plus branches of 2, 4, 8 and 16
+fingers selected by `trim0` to `trim3`, sinks (46 + 2 code)/30 of it from a PMOS mirror of ratio 10,
+whose output is the core's `iref`. Code 7 gives 1.25 mA by design, code 0 0.96 mA and code 15
+1.58 mA, and the step is 3.3% of 1.25 mA. Every trim branch stays on, and a pair of switches steers
+its drain current into the PMOS diode or into vcc, so no mirror gate moves when a bit changes. Each
+mirror drain, the reference diode's too, sits under a cascode whose gate is at vdig, so all of them
+share one drain voltage. The output mirror's gate is filtered from the diode through 5 kohm, because
+the bits of a carry (7 to 8) switch a few tens of picoseconds apart. An 800 um PMOS switches `vbias`.
+It is pulled on only while `enable` is high and a sense leg of the output mirror carries the
+reference, so vbias never comes up ahead of the reference, not even when the supply ramps with
+`enable` already high. When `enable` falls, the reference diode is shorted and a 20 um PMOS releases
+the switch within a nanosecond, so both go off together.
 
-The controller (`rtl/epicascode_ctrl.sv`) runs on vdig at 50 MHz and has 11 flip-flops with an
+The controller (`rtl/epicascode_ctrl.sv`) runs on vdig at 50 MHz and has 18 flip-flops with an
 asynchronous reset. `enable` and `temp_code` come from the radar's sequencer in the same clock
-domain, so they are not synchronised. Inputs are sampled on the rising edge of `clk`:
+domain, so they are not synchronised. A new `temp_code` becomes the held code on the fourth edge in
+a row that samples it, so a code that flips at a bin edge leaves the trim still. The table code in
+the table below is that of the held code, which is 0 after reset. Inputs are sampled on the rising
+edge of `clk`:
 
 | at the edge | bias_on | trim | settle count | ready |
 |---|---|---|---|---|
@@ -221,33 +228,39 @@ domain, so they are not synchronised. Inputs are sampled on the rising edge of `
 | `enable` high, `bias_on` high, trim at its table code | 1 | unchanged | plus 1, up to WAKE_CYCLES - 1 | 1 once the count is full |
 
 So `ready` rises WAKE_CYCLES = 6 edges (120 ns) after `bias_on`, or after the last trim step. When
-`enable` falls, `ready` drops on the first edge that sees it, and `bias_on` one edge later. The count
-is four times the slowest settling of the stage currents after `bias_on`, 29.0 ns at slow_hot
-(`wakeup` bench, 2% band).
+`enable` falls, `ready` drops on the first edge that sees it, and `bias_on` one edge later. With a
+held code, `ready` rises 6 edges after the first edge that samples `enable`. A `temp_code` that
+changes just before or after `enable` delays it to at most 22 edges, for a change from 0 to 7, and
+`enable` held high from reset with `temp_code` at 7 gives 19 (`make logic`, which checks each case
+with its exact count). The count was set at four times the stage currents' settling after `bias_on`
+(29.0 ns at slow_hot) before the output mirror's gate was filtered. The `wakeup` bench now reads that
+settling at SETTLE_FIGURE, which leaves `ready` a margin of MARGIN_FIGURE.
 
 `temp_code` is the sensor's 20.6 C bin above -40 C (0 for -40 to -19.4 C, 7 from 104.4 C). The
 table aims to hold the gain over temperature. The HBTs lose gain as they heat, so the table raises
-the reference by about 2.5% for every 10 C, from 0.82 of 1.25 mA in the coldest bin to 1.18 in the
+the reference by about 2.5% for every 10 C, from 0.83 of 1.25 mA in the coldest bin to 1.20 in the
 hottest. The middle bin that holds 27 C gets code 7, the design's 1.25 mA. The cold end also lowers
 the stage 2 collector current where stage2_ce_headroom has the least margin, and the hot end raises
 it where S21 is lowest.
 
 | temp_code | temperature | trim code | reference by design | reason |
 |---|---|---|---|---|
-| 0 | -40 to -19.4 C | 2 | 1.021 mA (0.82) | the cold end: S21 at slow_cold is 15.9 dB at code 2 against 16.5 dB at code 8, and the table was set where stage2_ce_headroom read -0.42 V against -0.435 V with the fixed 1.25 mA reference of the drawn-core sign-off |
-| 1 | -19.4 to 1.3 C | 4 | 1.104 mA (0.88) | 2.5% of 1.25 mA for every 10 C between the ends |
-| 2 | 1.3 to 21.9 C | 5 | 1.146 mA (0.92) | as for 1 |
-| 3 | 21.9 to 42.5 C | 7 | 1.229 mA (0.98) | holds 27 C: bias_ctrl gives 1.249 mA at tt, the design's 1.25 mA |
-| 4 | 42.5 to 63.1 C | 8 | 1.271 mA (1.02) | as for 1 |
-| 5 | 63.1 to 83.8 C | 10 | 1.354 mA (1.08) | as for 1 |
-| 6 | 83.8 to 104.4 C | 11 | 1.396 mA (1.12) | as for 1 |
-| 7 | 104.4 to 125 C | 13 | 1.479 mA (1.18) | the hot end: S21 at slow_hot is 15.4 dB at code 13 against 14.9 dB at code 8 |
+| 0 | -40 to -19.4 C | 2 | 1.042 mA (0.83) | the cold end: S21 at slow_cold is 15.9 dB at code 2 against 16.5 dB at code 8, and the table was set where stage2_ce_headroom read -0.42 V against -0.435 V with the fixed 1.25 mA reference of the drawn-core sign-off |
+| 1 | -19.4 to 1.3 C | 4 | 1.125 mA (0.90) | 2.5% of 1.25 mA for every 10 C between the ends |
+| 2 | 1.3 to 21.9 C | 5 | 1.167 mA (0.93) | as for 1 |
+| 3 | 21.9 to 42.5 C | 7 | 1.250 mA (1.00) | holds 27 C, the design's 1.25 mA |
+| 4 | 42.5 to 63.1 C | 8 | 1.292 mA (1.03) | as for 1 |
+| 5 | 63.1 to 83.8 C | 10 | 1.375 mA (1.10) | as for 1 |
+| 6 | 83.8 to 104.4 C | 11 | 1.417 mA (1.13) | as for 1 |
+| 7 | 104.4 to 125 C | 13 | 1.500 mA (1.20) | the hot end: S21 at slow_hot is 15.4 dB at code 13 against 14.9 dB at code 8 |
 
 With the table, S21 at 24.125 GHz lies 0.44 dB apart at slow_cold and slow_hot. At the centre code 8
 at both, it lies 1.58 dB apart. These S21 figures are from the `sparam` bench on the extracted core,
 the table's codes from `make check`, and code 8 from hand runs of `signoff sim
 signoff/epicascode.toml sparam --corner CORNER` on a copy of the project with the bench trim held at
-8. The reference by design is (45 + 2 code)/30 x 62.5 uA x 10.
+8. The reference by design is (46 + 2 code)/30 x 62.5 uA x 10. The figures in the reason column
+were taken with the earlier bias_ctrl, whose 45 fingers and unmatched drain voltages gave 1.248 mA at
+code 7 and tt, against 1.241 mA now (`biasctrl` at tt).
 
 `make controls` rewrites `benches/controls.spice` from the table in the RTL, and every bench drives
 the trim through it at the code for its corner's temperature. `make logic` and `make flow` run the
@@ -265,8 +278,9 @@ where c5 moves the result by less than 0.01 dB.
 The `model` bench fits the model at each corner in CI. The band-pass pair is fitted to the extracted
 amplifier's S21 on a 1 GHz grid from 18 to 30 GHz that leaves 24.125 GHz out, and the polynomial to
 one stepped transient at 24.125 GHz of 9 drive levels, 1 ns each, below 3 dB of compression. The
-bench prints the model's OIP3, P1dB, and the gain error against S21 at 24.125 GHz. `make two-tone`
-compares the model with a two-tone transient of the extracted amplifier at tt, outside CI. The
+model's own gain at 24.125 GHz is 20 log abs(c1). After both fits the bench runs a separate AC
+analysis at 24.125 GHz, whose S21 enters no fit, and model_agreement compares the model's gain with
+it. The bench prints the model's OIP3, P1dB and that gain error. `make two-tone` compares the model with a two-tone transient of the extracted amplifier at tt, outside CI. The
 transistors gave 19.8 dBm at -30 dBm a tone and 19.5 dBm at -26 dBm a tone (IM3 slope 3.08 dB/dB),
 and the model 19.5 dBm.
 
@@ -321,6 +335,7 @@ by a different count. Each bench's CPU time was measured once on the extracted c
 | biasctrl | 1,800 steps (900 ns at 0.5 ns), two copies, with bias_ctrl | 30 s | 4 corners |
 | model | 13 AC points and 9 steps of 24 cycles at 80 steps a cycle, with bias_ctrl | 127 to 134 s | 4 corners, and 4 for the model fault |
 | wakeup | 1.3 us, 0.1 ns at most and two bursts of 24 cycles, with bias_ctrl and the RTL | 134 s | 4 corners |
+| trimstep | 2.51 us at 0.1 ns at most (25,100 steps or more), no carrier, with bias_ctrl and the RTL | 34 to 55 s | 4 corners |
 | logic | Icarus, 5,826 checks and 234 reset samples | under 1 s | once, and once for the logic fault |
 | flow | the stock flow on 2 cores and two timing sessions | 91 to 104 s | once |
 | ruggedness | 60 ns at 0.52 ps a step (115,800 steps), with bias_ctrl | 569 s (fast_cold at 125 C) | fast_cold at -40 C and 125 C |
