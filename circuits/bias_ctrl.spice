@@ -41,12 +41,20 @@ Xbuffer2 enable_b enable_on vdig gnd bias_inverter
 XCenable_wire enable_on gnd cparasitic c=5f
 XCdisable_wire enable_b gnd cparasitic c=5f
 
+* cascode bias
+* A long diode fed from vcc holds the cascode gates at 1.17 to 1.25 V over the corners, about
+* vdig. They must not hang on vdig, because the reference diode then lets iref_in float up to vcc
+* whenever vdig is down with vcc up, and iref and vbias run on without it.
+XRcascode vcc cascode gnd rppd w=0.5u l=270u
+XMcascode_bias cascode cascode gnd gnd sg13_hv_nmos w=1u l=2u
+XCcascode_wire cascode gnd cparasitic c=5f
+
 * reference input
 * 62.5 uA from the bench into 30 unit fingers of 1 x 2 um
-* Every mirror drain sits under a cascode whose gate is at vdig, the reference's too, so all of
-* them work at one drain voltage and the ratios hold at every corner.
+* Every mirror drain sits under a cascode, the reference's too, so all of them work at about one
+* drain voltage and the ratios hold at every corner.
 XMreference reference iref_in gnd gnd sg13_hv_nmos w=30u l=2u ng=30
-XMreference_cascode iref_in vdig reference gnd sg13_hv_nmos w=60u l=0.45u ng=30
+XMreference_cascode iref_in cascode reference gnd sg13_hv_nmos w=60u l=0.45u ng=30
 * 2 um holds iref_in within a few millivolts of ground with the 62.5 uA in it
 XMcut iref_in enable_b gnd gnd sg13_lv_nmos w=2u l=0.13u
 XCref_wire iref_in gnd cparasitic c=5f
@@ -56,7 +64,7 @@ XCreference_wire reference gnd cparasitic c=2f
 * 46 fingers always on and 2, 4, 8 and 16 steered sink (46 + 2 code) / 30 of the reference, so code
 * 7 gives 1.25 mA at iref
 XMbase base iref_in gnd gnd sg13_hv_nmos w=46u l=2u ng=46
-XMbase_cascode x vdig base gnd sg13_hv_nmos w=92u l=0.45u ng=46
+XMbase_cascode x cascode base gnd sg13_hv_nmos w=92u l=0.45u ng=46
 Xtrim0 trim0 iref_in x vcc vdig gnd trim_branch width=2u fingers=2
 Xtrim1 trim1 iref_in x vcc vdig gnd trim_branch width=4u fingers=4
 Xtrim2 trim2 iref_in x vcc vdig gnd trim_branch width=8u fingers=8
