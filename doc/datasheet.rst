@@ -4,7 +4,7 @@ epicascode datasheet
 epicascode is a 24 GHz two-stage cascode driver amplifier for the transmit chain of a short-range
 radar on IHP SG13G2. It gives 17.5 dB of gain at 24.125 GHz with a 50 ohm input and output, holds at
 least 13.2 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
-53.4 mW. A 6 dB attenuator at the input rates it for 0 dBm of overdrive into any 2:1 load. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
+53.3 mW. A 6 dB attenuator at the input rates it for 0 dBm of overdrive into any 2:1 load. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
 trimmed reference holds the gain over temperature, and a power-down cuts the bias under a small
 controller.
 
@@ -116,8 +116,8 @@ each at its own temperature. The rows of ``make check`` run at fast_cold at -40 
 they read 1.215 V, 3.197 V and -0.380 V at worst. A 5 ns dwell is about one thermal time constant.
 Holding the two worst loads for 15 ns read the same CE peak and a CB peak 10 mV lower (hand run,
 fast_cold at 125 C, on an earlier tuning with the plain diode stack). With 0 dBm applied through power-down, wake-up and trim codes 0 and 15 (``drive_cycle``,
-extracted, hand runs at fast_cold and at ff, 125 C, 2.625 V), the peaks are 1.28 V VCE (stage 1 CE
-at trim code 15, 125 C) and 3.14 V VCB (stage 1 CB while waking, 125 C), and the emitter-base
+extracted, hand runs at fast_cold and at ff, 125 C, 2.625 V), the peaks are 1.26 V VCE (stage 1 CE
+at trim code 15, 125 C) and 3.22 V VCB (stage 1 CB in power-down, -40 C), and the emitter-base
 junctions see at most 0.01 V of reverse bias.
 
 Saturated output power, the output into 50 ohm at 0 dBm available (``make ruggedness``, extracted):
@@ -191,17 +191,30 @@ Operation
 ---------
 
 Raise ``enable`` at the controller to wake the amplifier. On the next clock edge the controller
-raises ``bias_on`` and sets the trim from its table for the present ``temp_code``. bias_ctrl then
+raises ``bias_on`` and sets the trim from its table for the held ``temp_code``. bias_ctrl then
 turns on the reference, and turns on the bias supply of the core once the reference has arrived.
 ``ready`` rises 6 clock cycles (120 ns) later, when the gain has settled. The gain at ``ready`` is
 within 0.001 dB of its value 300 ns later at every corner (extracted).
 
-While the bias is on, a new ``temp_code`` moves the trim one step per clock cycle. Before ``ready``,
-every step restarts the count, so ``ready`` always follows a full count at the final code.
+The controller holds a new ``temp_code`` only once it has sampled it on four edges in a row, so a
+code that flips at a bin edge leaves the trim still. After reset the held code is 0. Apply reset
+with ``enable`` low, and raise ``enable`` at least four cycles after reset with a steady
+``temp_code``, so the bias wakes at the right code. While the bias is on, a newly held code moves
+the trim one step per clock cycle. Before ``ready``, every step restarts the count, so ``ready``
+always follows a full count at the final code. ``ready`` therefore rises 6 to 22 cycles after the
+first edge that samples ``enable``, 6 when ``temp_code`` is steady and up to 22 when it changes as
+the amplifier wakes. With ``enable`` high from reset and ``temp_code`` at 7, it takes 19 cycles
+(``make logic``).
+
+While ``ready`` is high, each trim step moves the stage currents to their new value with no dip or
+overshoot beyond 0.40% of them (``trimstep``), and settles them within 1% in about 37 ns.
+A step of one code moves the gain by about 0.12 dB at tt, and the gain stays within 0.005 dB of the
+span of its values before and after the step (``make trim-step-gain``, a carrier across the step
+from 7 to 8 and back, extracted, tt).
 
 Drop ``enable`` to power down. ``ready`` falls on the next clock edge and ``bias_on`` one cycle later.
 bias_ctrl then cuts the reference and the bias supply together. In power-down the amplifier draws
-the bench reference and leakage, 0.098 mA or less.
+the bench reference, 9 uA of bias_ctrl's cascode bias and leakage, 0.111 mA or less.
 
 The trim table holds the gain over temperature. It raises the reference from 0.82 of 1.25 mA at
 -40 C to 1.18 at 125 C, so the gain at slow_cold and slow_hot lies within 0.44 dB, against
@@ -226,14 +239,14 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
    * - gain, -45 dBm available
      - 15.4
      - 17.5
-     - 18.6
+     - 18.5
      - dB
      - extracted
      - gain
    * - S21
      - 15.4
      - 17.5
-     - 18.5
+     - 18.4
      - dB
      - extracted
      - sparam
@@ -273,9 +286,9 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - wideband
    * - gain compression at 5 dBm out
-     - 0.33
-     - 0.33
-     - 0.53
+     - 0.34
+     - 0.34
+     - 0.52
      - dB
      - extracted
      - compression
@@ -293,16 +306,16 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - dBm
      - model
      - model
-   * - model gain against S21
-     - 0.02
-     - 0.02
-     - 0.09
+   * - model gain 20 log abs(c1) against S21 of a separate AC run
+     - 0.00
+     - 0.03
+     - 0.07
      - dB
      - model
      - model
    * - PAE at 1 dB compression
      -
-     - 12.0
+     - 11.99
      -
      - %
      - extracted
@@ -316,15 +329,15 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - recovery
    * - DC power, no RF
      -
-     - 53.4
+     - 53.3
      -
      - mW
      - extracted
      - dcpower
    * - bias_ctrl's own draw
-     - 0.53
-     - 0.63
-     - 0.66
+     - 0.68
+     - 0.74
+     - 0.79
      - mW
      - schematic
      - biasctrl
@@ -343,23 +356,23 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - schematic
      - biasctrl
    * - reference at code 0 against 1.25 mA
-     - -25.2
+     - -24.6
+     - -23.9
      - -23.8
-     - -22.7
      - %
      - schematic
      - biasctrl
    * - reference at code 15 against 1.25 mA
-     - 22.9
-     - 26.6
-     - 28.8
+     - 22.5
+     - 25.9
+     - 27.0
      - %
      - schematic
      - biasctrl
    * - reference at the table's code
-     - 1.017
-     - 1.248
-     - 1.481
+     - 1.023
+     - 1.243
+     - 1.473
      - mA
      - schematic
      - biasctrl
@@ -370,10 +383,17 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - ns
      - extracted
      - wakeup
+   * - stage 2 current outside its span through a trim step
+     - 0.17
+     - 0.24
+     - 0.40
+     - %
+     - extracted
+     - trimstep
    * - enable to settled stage currents (2%)
-     - 41
-     - 43
-     - 45
+     - 77
+     - 78
+     - 82
      - ns
      - extracted
      - wakeup
@@ -385,9 +405,9 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - wakeup
    * - supply current in power-down
-     - 0.089
-     - 0.094
      - 0.098
+     - 0.104
+     - 0.111
      - mA
      - extracted
      - wakeup
@@ -422,14 +442,14 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
    * - peak VCB, CB devices, 1 ns supply ramp
      - 2.35
      - 2.44
-     - 2.55
+     - 2.57
      - V
      - extracted
      - powerup
    * - peak VCE, unheld HBTs, power-down and wake-up
-     - 0.94
-     - 1.03
-     - 1.10
+     - 0.85
+     - 0.93
+     - 1.05
      - V
      - extracted
      - wakeup
@@ -448,9 +468,9 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - sparam
    * - DC power over 20 mismatch seeds at tt
-     - 48.0
+     - 48.5
      -
-     - 57.9
+     - 57.1
      - mW
      - extracted
      - dcpower
@@ -476,13 +496,13 @@ Curves
 .. figure:: compression.png
 
    Output power, gain (green, right axis) and AM-PM against available input power at tt (model,
-   with the transistor points of the ``model`` bench).
+   drawn over the drive range of its fit, with the transistor points of the ``model`` bench).
 
 .. figure:: wakeup.png
 
    Wake-up under the controller at tt (extracted, ``wakeup``): ``bias_on``, ``ready``, vbias and
-   the stage currents. vbias follows the reference by about 20 ns, and the spike at ``ready`` is the
-   bench's RF burst that reads the gain there.
+   the stage currents as means over 12 carrier cycles. The grey band at ``ready`` is the bench's
+   -30 dBm burst that reads the gain there.
 
 ``python3 doc/plot_datasheet.py`` redraws the three from the runs of ``make check`` (here, those of
 the clean-clone run recorded in the README).

@@ -926,3 +926,118 @@ positive at every corner and at 0 dBm into 50 ohm (at slow_cold the upper diode'
 and slow_cold (about 5 mV of overshoot on vcb2), and the layout paths of the stack, each of which
 names the metal and contacts that carry its current. It did not finish a ruggedness run; the
 ruggedness rows of ``make check`` cover that.
+
+Review of the trim step, the model row and the plots
+----------------------------------------------------
+
+The reader of the drawn core also found that a trim step while the amplifier runs dips the bias the
+wrong way, that the model's agreement row could not fail, and that two plots misled (D3, D4, D6 and
+D7), and the plan's reader found that the trim-step row first planned did not fit CI (Q2). Figures
+marked (review) are the readers' own. The others are from hand runs of ``signoff sim`` on the
+extracted core, each named with its bench and corner, or from ``make check``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - covering test or run
+   * - D3
+     - medium
+     - A step of the trim from 7 to 8 while ``ready`` was high took the stage 2 current down by 16%
+       against a +3.4% step, for about 12 ns, and the gain down by 0.71 dB (review). Each off branch
+       held its mirror gate at 0 V and shared that charge with the reference gate when it switched
+       on. A scratch deck with ideal edges gave 12.23 mA falling to 10.22 mA before 12.65 mA (tt).
+       A ``temp_code`` that flipped every cycle at a bin edge stepped the trim every cycle and
+       averaged -4.5% of current (review).
+     - Every trim branch stays on and a pair of switches steers its drain into the PMOS diode or
+       into vcc. All mirror drains sit under cascodes, and the output mirror's gate is filtered over
+       about 10 ns against the skew of the bits on a carry. The controller moves its target only
+       after ``temp_code`` has held four edges.
+     - The ``trimstep`` bench and its row trim_step at every corner: 0.24% at tt, 0.38% at
+       slow_hot, 0.41% at slow_cold and 0.17% at fast_cold (hand runs), against 1%. The ``logic``
+       bench checks the hold with bias off and on, and codes that flip every 1, 2 and 3 edges.
+   * - Q2
+     - high
+     - A trim-step row with a carrier through seven pairs of codes both ways takes 1.16 million
+       steps, 31 to 135 minutes for one corner (review).
+     - The row judges the stage 2 current with no carrier and 0.1 ns steps, 2.51 us a corner. One
+       carrier run at tt crosses 7 to 8 and back, outside CI (``make trim-step-gain``).
+     - The README's CI table (34 to 55 s a corner). ``make trim-step-gain`` gave a gain step of
+       0.119 dB from 7 to 8 and -0.119 dB back, with the gain at most 0.005 dB outside the span of
+       its values before and after.
+   * - D4
+     - medium
+     - model_agreement compared the band-pass fit with the S21 that the fit used, so it read only
+       interpolation error. The model's own gain is c1, from the transient. In a fault run, c1 was
+       0.98 dB off S21 while the row read 0.024 dB (review).
+     - gain_error_db is the difference between 20 log abs(c1) and S21 from a separate AC run at
+       24.125 GHz that enters no fit.
+     - tests/test_amplifier_model.py: c1 set 1 dB off reads 1.0 dB and fails the row's 0.5 dB, and
+       0.3 dB off passes. On the present circuit the output_mirror_tenth fault at fast_cold reads
+       c1 -2.13 dB against S21 -2.29 dB (``model``, hand run on a copy with the patch), so the
+       reader's 0.98 dB was not reproduced. That fault is caught by the oip3 row.
+   * - D6
+     - low
+     - The wake-up plot showed the stage 2 current dipping from 12.4 to 8.4 mA at ``ready``. It was
+       the RF burst's current in the feed inductor, sampled every 0.1 ns.
+     - The ``wakeup`` bench writes the stage currents as means over 12 carrier cycles, and the plot
+       marks the burst.
+     - ``doc/plot_datasheet.py`` on the ``wakeup`` run at tt (``doc/wakeup.png``).
+   * - D7
+     - low
+     - The compression plot drew the model past its fitted range, where the polynomial turns down.
+     - The model is drawn only from the lowest to the highest fitted drive.
+     - ``doc/plot_datasheet.py`` on the ``model`` run at tt (``doc/compression.png``).
+
+The steered trim changed the bias topology of bias_ctrl, so a reader with no part in it got the
+specification and the changed plan, worked cases by hand and ran its own decks of bias_ctrl alone
+(100 ohm to 1.8 V in place of the core) and with the schematic core. Its figures are marked
+(review). In that plan every cascode gate was at vdig.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - covering test or run
+   * - T1
+     - high
+     - With vdig lost and vcc up, the cascodes went off, ``iref_in`` rose to vcc and ``iref``
+       collapsed, while vbias stayed up behind its 200 kohm hold. The follower VCE reached 2.33 V
+       and stayed over 1.4 V from 177 to 560 ns (fast_cold, schematic core, review). The earlier
+       block's plain diode kept the reference on, and the same case peaked at 1.06 V.
+     - The cascode gates are set by a long diode fed from vcc through 140 kohm, at 1.17 to 1.25 V
+       over the corners, so the reference diode clamps ``iref_in`` whenever vcc is up.
+     - The reader's deck on the changed block: 1.047 V peak, ``iref_in`` at most 0.85 V (hand run).
+   * - T2
+     - high
+     - With vdig absent, ``iref_in`` went to 8.1 V with the ideal bench reference and to vcc with a
+       real one, across the thin-oxide NMOS that cuts the reference (review).
+     - As T1.
+     - The reader's deck: ``iref_in`` 0.85 V at fast_cold with vdig at 0 (hand run).
+   * - T3
+     - medium
+     - vdig ramping 100 ns after vcc, with ``enable`` tied to vdig, overshot ``iref`` by 73% at
+       fast_cold and 27% at slow_cold, with vbias already on (review).
+     - As T1.
+     - The reader's decks: 0.1% at fast_cold and none at slow_cold (hand runs).
+   * - T4
+     - low
+     - The wake-up count was set at four times the stage currents' settling (29 ns at slow_hot).
+       The filter slows that to about 66 ns after ``bias_on`` (review).
+     - The count stays at 6 cycles, 1.8 times the settling, and the RTL comment says so.
+     - Row wakeup_ready: 54.4 ns to spare at slow_hot (``wakeup``, hand run).
+
+The reader found the rest sound: the trim range at six corners (code 0 -24.1 to -25.0%, code 15
++21.0 to +25.0%), the vbias switch drop (16.5 mV at slow_cold), the block's own draw (0.70 to
+0.74 mW at tt), trim steps with 50 ps of bit skew either way (at most 0.19%), and power-down with
+the schematic core (follower VCE 0.93 V at tt). ``iref`` falls below 10% only 26 to 30 ns after
+``enable`` falls, while vbias falls within 6 ns. The follower saw no stress from it in the
+``wakeup`` bench at tt and slow_hot (0.93 and 0.85 V).

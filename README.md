@@ -69,16 +69,16 @@ temperature. The model rows are from the Python model fitted at each corner.
 | stability | mu above 1, 1 to 60 GHz | 1.070 | 1.063, slow_hot | sparam | met |
 | s21_mismatch | at least 12 dB, 20 seeds at tt | | 16.9 dB | sparam | met |
 | compression | at most 1 dB at 5 dBm out | 0.33 dB | 0.53 dB, slow_cold | compression | met |
-| dc_power | at most 60 mW at tt | 53.4 mW | | dcpower | met |
-| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 57.9 mW | dcpower | met |
-| bias_loop_stability | at least 45 degrees | 68.0 degrees | 68.0 degrees, tt | biasloop | met |
+| dc_power | at most 60 mW at tt | 53.3 mW | | dcpower | met |
+| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 57.1 mW | dcpower | met |
+| bias_loop_stability | at least 45 degrees | 68.2 degrees | 68.2 degrees, tt | biasloop | met |
 | oip3 (model) | at least 12 dBm | 19.4 dBm | 17.1 dBm, slow_hot | model | met |
-| model_agreement (model) | at most 0.5 dB | 0.02 dB | 0.09 dB, fast_cold | model | met |
+| model_agreement (model) | at most 0.5 dB, 20 log abs(c1) against S21 of a separate AC run | 0.03 dB | 0.07 dB, fast_cold | model | met |
 | wiring_estimate | at most 25% | 22.4% | | wirecap | met |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | logic | met |
 | flow_routing | no route violation | 0 | | flow | met |
-| flow setup and hold slack | not negative, slow and fast, 5% derate | | 0.114 ns, hold at fast | flow | met |
-| pae (stretch) | at least 12% at tt | 12.0% | | pae | met |
+| flow setup and hold slack | not negative, slow and fast, 5% derate | | 0.103 ns, hold at fast | flow | met |
+| pae (stretch) | at least 12% at tt | 11.99% | | pae | missed, listed in `signoff/pending` |
 | bias_recovery (stretch) | at most 4 ns | 0.25 ns | 0.65 ns, fast_cold | recovery | met |
 
 The project adds rows of its own, from the same runs:
@@ -87,29 +87,30 @@ The project adds rows of its own, from the same runs:
 |---|---|---|---|---|
 | wide_stability | mu above 1, 1 to 300 GHz | 1.051, fast_cold (at 270 GHz) | wideband | met |
 | short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | -46.7 dB, slow_hot | kick | met |
-| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -55.9 dB, slow_hot | kick | met |
+| interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -55.5 dB, slow_hot | kick | met |
 | output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -49.0 dB, slow_hot | kick | met |
-| gain_spur | at most -40 dBc, 0.25 to 60 GHz | -92.9 dBc | gain | met |
-| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.44 dB | compression | met |
+| gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.1 dBc | gain | met |
+| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.43 dB | compression | met |
 | ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.05 V, fast_cold | compression | met |
 | cb_vcb_stress | at most 3.8 V (BVCBO) at 5 dBm out | 1.57 V, fast_cold | compression | met |
 | stage2_cb_headroom | at least -0.3 V at 5 dBm out | -0.20 V, slow_cold | compression | met |
 | stage2_cb_headroom_hot_low | at least -0.3 V at 5 dBm out, fast devices at 125 C and 2.375 V | -0.03 V | compression | met |
 | stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.41 V, slow_hot | compression | met |
 | powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp, enable high | 1.03 V, fast_cold | powerup | met |
-| powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp, enable high | 2.55 V, fast_cold | powerup | met |
-| bias_ctrl_power | at most 1 mW of bias_ctrl's own draw at tt | 0.63 mW | biasctrl | met |
+| powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp, enable high | 2.57 V, fast_cold | powerup | met |
+| bias_ctrl_power | at most 1 mW of bias_ctrl's own draw at tt | 0.74 mW | biasctrl | met |
 | vbias_switch_drop | at most 30 mV at slow_cold | 18.3 mV | biasctrl | met |
 | iref_headroom | at least 0.35 V between vcc and iref at slow_cold | 0.46 V | biasctrl | met |
-| trim_range_low, trim_range_high | code 0 at least 20% under 1.25 mA, code 15 at least 20% over | -22.7%, +22.9% | biasctrl | met |
-| wakeup_ready | ready no earlier than the stage currents settle within 2% | 90.9 ns to spare, slow_hot | wakeup | met |
-| wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.001 dB, slow_hot | wakeup | met |
-| powerdown_ce_vce_stress | at most 1.4 V through wake-up, power-down and wake-up | 1.10 V, fast_cold | wakeup | met |
+| trim_range_low, trim_range_high | code 0 at least 20% under 1.25 mA, code 15 at least 20% over | -23.8% (slow_hot), +22.5% (slow_cold) | biasctrl | met |
+| wakeup_ready | ready no earlier than the stage currents settle within 2% | 53.9 ns to spare, slow_cold | wakeup | met |
+| wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.001 dB, slow_cold | wakeup | met |
+| powerdown_ce_vce_stress | at most 1.4 V through wake-up, power-down and wake-up | 1.05 V, fast_cold | wakeup | met |
 | powerdown_cb_vcb_stress | at most 3.8 V through wake-up, power-down and wake-up | 2.63 V, fast_cold | wakeup | met |
 | rated_input_ce_vce | at most 1.4 V at 0 dBm in, 50 ohm and 2:1 at eight phases, fast_cold at -40 C and 125 C | 1.22 V, 125 C | ruggedness | met |
-| rated_input_cb_vcb | at most 3.8 V, the same cases | 3.20 V, 125 C | ruggedness | met |
+| rated_input_cb_vcb | at most 3.8 V, the same cases | 3.19 V, 125 C | ruggedness | met |
 | rated_input_veb | at most 1.0 V of reverse VEB, the same cases | none (VE - VB at most -0.38 V) | ruggedness | met |
-| current_density | at most 1 of the PDK's limit for 11 years at 105 C, 5 dBm out, slow_hot | 0.70, stage 1 divider contacts | current_density | met |
+| trim_step | at most 1% beyond the span of the stage 2 current before and after, each adjacent step of the table while ready is high | 0.40%, slow_cold | trimstep | met |
+| current_density | at most 1 of the PDK's limit for 11 years at 105 C, 5 dBm out, slow_hot | 0.71, stage 1 divider contacts | current_density | met |
 | current_density_hot | the same at ff, 125 C, 2.625 V | 0.89, stack feed contacts | current_density | met |
 | stage2_current (core.toml) | 11.25 to 13.75 mA, the drawn core alone | 12.36 to 12.54 mA | corebias | met |
 
@@ -119,16 +120,17 @@ The figures at every corner, from the same runs:
 |---|---|---|---|---|
 | trim code (controller's table) | 7 | 13 | 2 | 2 |
 | S21 at 24.125 GHz (sparam) | 17.5 dB | 15.4 dB | 15.9 dB | 18.5 dB |
-| lowest S21, 22 to 26 GHz (sparam) | 14.0 dB | 13.2 dB | 13.9 dB | 13.9 dB |
+| lowest S21, 22 to 26 GHz (sparam) | 14.0 dB | 13.2 dB | 13.9 dB | 13.8 dB |
 | S11 at 24.125 GHz (sparam) | -23.4 dB | -22.0 dB | -21.7 dB | -25.0 dB |
 | S22 at 24.125 GHz (sparam) | -3.6 dB | -3.8 dB | -3.7 dB | -3.6 dB |
 | mu_min, 1 to 60 GHz (sparam) | 1.070 | 1.063 | 1.064 | 1.078 |
 | mu_min, 1 to 300 GHz (wideband) | 1.064 | 1.063 | 1.064 | 1.051 |
-| compression at 5 dBm out (compression) | 0.33 dB | 0.43 dB | 0.53 dB | 0.46 dB |
-| OIP3 (model) | 19.4 dBm | 17.1 dBm | 17.4 dBm | 18.1 dBm |
-| P1dB at the output (model) | 8.4 dBm | 6.8 dBm | 6.8 dBm | 7.7 dBm |
-| bias loop phase margin (biasloop) | 68.0 degrees | 70.3 degrees | 70.5 degrees | 68.3 degrees |
-| ready after enable, settled after enable (wakeup) | 136 ns, 43 ns | 136 ns, 45 ns | 136 ns, 42 ns | 136 ns, 41 ns |
+| compression at 5 dBm out (compression) | 0.34 dB | 0.43 dB | 0.52 dB | 0.47 dB |
+| OIP3 (model) | 19.4 dBm | 17.1 dBm | 17.5 dBm | 17.9 dBm |
+| P1dB at the output (model) | 8.4 dBm | 6.8 dBm | 6.8 dBm | 7.6 dBm |
+| bias loop phase margin (biasloop) | 68.2 degrees | 70.5 degrees | 70.8 degrees | 68.5 degrees |
+| ready after enable, settled after enable (wakeup) | 136 ns, 78 ns | 136 ns, 82 ns | 136 ns, 82 ns | 136 ns, 77 ns |
+| stage 2 current outside its span through a trim step (trimstep) | 0.24% | 0.36% | 0.40% | 0.17% |
 
 S22 is close to that of a power match, so the gain moves with the load. From S22 alone, with S12
 neglected, a 2:1 load at the output moves the gain by -2.2 to +1.7 dB at fast_cold and by -2.2 to
@@ -160,8 +162,10 @@ corners by a stage 2 CB at 315 degrees. No HBT's emitter-base junction is revers
 The `drive_cycle` bench holds 0 dBm into 50 ohm while the amplifier powers down, wakes, and steps to
 trim codes 0 and 15 and back to the table's code. It has no row, and runs by hand with `signoff sim
 signoff/epicascode.toml drive_cycle --corner fast_cold` (add `--at temp=125` for 125 C). At fast_cold
-its peaks are 1.22 V VCE and 3.10 V VCB, and at ff, 125 C, 2.625 V 1.28 V (stage 1 CE at code 15) and
-3.14 V (stage 1 CB while waking). The diode stack's emitter-base junctions see at most 0.01 V of
+its peaks are 1.20 V VCE and 3.22 V VCB (stage 1 CB in power-down), and at ff, 125 C, 2.625 V 1.26 V
+(stage 1 CE at code 15) and 3.20 V (stage 1 CB in power-down). With the output mirror's gate filtered,
+the reference outlasts vbias by about 25 ns in power-down, and the stage 1 CB peak with the drive
+on moved there from the wake-up, 0.1 V higher than with the earlier bias_ctrl. The diode stack's emitter-base junctions see at most 0.01 V of
 reverse bias in power-down.
 
 ![S21 and S11 at the four corners](doc/sparam.png)
@@ -234,7 +238,7 @@ changes just before or after `enable` delays it to at most 22 edges, for a chang
 `enable` held high from reset with `temp_code` at 7 gives 19 (`make logic`, which checks each case
 with its exact count). The count was set at four times the stage currents' settling after `bias_on`
 (29.0 ns at slow_hot) before the output mirror's gate was filtered. The `wakeup` bench now reads that
-settling at SETTLE_FIGURE, which leaves `ready` a margin of MARGIN_FIGURE.
+settling at 77 to 82 ns after `enable`, which leaves `ready` 53.9 ns to spare at slow_cold (`make check`).
 
 `temp_code` is the sensor's 20.6 C bin above -40 C (0 for -40 to -19.4 C, 7 from 104.4 C). The
 table aims to hold the gain over temperature. The HBTs lose gain as they heat, so the table raises
@@ -362,7 +366,7 @@ process to SG13G2.
 | Each CB base has its own bypass plate, the substrate has its own port, and the output feed is damped by 1 kohm | A shared bypass, and substrate terminals on the stage returns, made the output resistance negative from 30 to 60 GHz and near 180 GHz. |
 | Each pad has a 50 ohm absorber on an 18 fF MIM, and the output pad a 1.5 kohm shunt | The absorbers keep mu above 1 up to 300 GHz with margin for the substrate return, and the shunt keeps it above 1 below the band, where the series MIM leaves the pad open. |
 | A trimmed reference and a power-down switch on the bias supply, with a controller in SystemVerilog | The source design has a fixed bias. The trim holds the gain over -40 to 125 C, and the power-down cuts the bias block's supply as well as the reference, so no follower is left with the supply across it. |
-| The bias reference is 62.5 uA from the bench, mirrored up on chip | Trimming a 1.25 mA reference by mirroring it again would cost 3.1 mW. Mirroring up costs 0.63 mW at tt. |
+| The bias reference is 62.5 uA from the bench, mirrored up on chip | Trimming a 1.25 mA reference by mirroring it again would cost 3.1 mW. Mirroring up costs 0.74 mW at tt. |
 
 ## Documents
 
