@@ -957,8 +957,9 @@ extracted core, each named with its bench and corner, or from ``make check``.
        into vcc. All mirror drains sit under cascodes, and the output mirror's gate is filtered over
        about 10 ns against the skew of the bits on a carry. The controller moves its target only
        after ``temp_code`` has held four edges.
-     - The ``trimstep`` bench and its row trim_step at every corner: 0.24% at tt, 0.38% at
-       slow_hot, 0.41% at slow_cold and 0.17% at fast_cold (hand runs), against 1%. The ``logic``
+     - The ``trimstep`` bench and its row trim_step at every corner: 0.24% at tt, 0.36% at
+       slow_hot, 0.40% at slow_cold and 0.17% at fast_cold (``make check``), against 1%, and at most
+       0.49% at the four crossings (hand runs on the first steered design). The ``logic``
        bench checks the hold with bias off and on, and codes that flip every 1, 2 and 3 edges.
    * - Q2
      - high
@@ -1033,11 +1034,11 @@ specification and the changed plan, worked cases by hand and ran its own decks o
      - The wake-up count was set at four times the stage currents' settling (29 ns at slow_hot).
        The filter slows that to about 66 ns after ``bias_on`` (review).
      - The count stays at 6 cycles, 1.8 times the settling, and the RTL comment says so.
-     - Row wakeup_ready: 54.4 ns to spare at slow_hot (``wakeup``, hand run).
+     - Row wakeup_ready: 53.9 ns to spare at slow_cold and 54.4 ns at slow_hot (``make check``).
 
 The reader found the rest sound: the trim range at six corners (code 0 -24.1 to -25.0%, code 15
 +21.0 to +25.0%), the vbias switch drop (16.5 mV at slow_cold), the block's own draw (0.70 to
 0.74 mW at tt), trim steps with 50 ps of bit skew either way (at most 0.19%), and power-down with
 the schematic core (follower VCE 0.93 V at tt). ``iref`` falls below 10% only 26 to 30 ns after
-``enable`` falls, while vbias falls within 6 ns. The follower saw no stress from it in the
-``wakeup`` bench at tt and slow_hot (0.93 and 0.85 V).
+``enable`` falls, while vbias falls within 6 ns. The follower saw no stress from it: the
+``wakeup`` bench reads 0.85 to 1.05 V of peak VCE over the four corners (``make check``).
