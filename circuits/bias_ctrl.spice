@@ -73,9 +73,11 @@ XCx_wire x gnd cparasitic c=10f
 XCbase_wire base gnd cparasitic c=2f
 
 * output mirror
-* ratio 10 to iref; 400 um keeps the output within about 2% of saturation with the 0.44 V that
+* ratio 10.1 to iref; 400 um keeps the output within about 2% of saturation with the 0.44 V that
 * lies between vcc and iref at slow_cold
-XMdiode x x vcc vcc sg13_hv_pmos w=40u l=1u ng=8
+* The diode's 4.95 um fingers set the 10.1, because the output's drain sits about 0.2 V nearer vcc
+* than the diode's. Code 7 then gives 1.255 mA at tt.
+XMdiode x x vcc vcc sg13_hv_pmos w=39.6u l=1u ng=8
 * 5 kohm and the output gates filter x over about 10 ns. Trim bits that switch a few tens of
 * picoseconds apart on a carry otherwise dip the stage currents by more than 1%.
 XRfilter x filtered gnd rppd w=0.5u l=9.6u

@@ -379,3 +379,12 @@ the first clock edge, so the asynchronous reset never saw a falling edge and no 
 cleared. The earlier controller recovered within two edges because each register took a known
 input, but ``code_seen`` loads only when it differs from ``temp_code``, and an unknown never
 differs. Both benches now pulse the reset low from 2 ns, as a power-on reset does.
+
+PAE below its stretch figure
+----------------------------
+
+With the trim branches steered and the mirror drains matched, code 7 gave 1.243 mA at tt against
+1.248 mA before, and PAE at 1 dB compression read 11.99% against the 12% stretch figure (``make
+check``). The PMOS output mirror's drain sits about 0.2 V nearer vcc than its diode's, so a ratio
+of 10 gives 0.6% less than 10 times. The diode's fingers are now 4.95 um in place of 5 um, a ratio
+of 10.1. Code 7 gives 1.255 mA and PAE reads 12.02% at tt (hand runs of ``biasctrl`` and ``pae``).
