@@ -203,8 +203,9 @@ with ``enable`` low, and raise ``enable`` at least four cycles after reset with 
 the trim one step per clock cycle. Before ``ready``, every step restarts the count, so ``ready``
 always follows a full count at the final code. ``ready`` therefore rises 6 to 22 cycles after the
 first edge that samples ``enable``, 6 when ``temp_code`` is steady and up to 22 when it changes as
-the amplifier wakes. With ``enable`` high from reset and ``temp_code`` at 7, it takes 19 cycles
-(``make logic``).
+the amplifier wakes. With ``enable`` high from reset and ``temp_code`` at 7, it takes 19 cycles.
+If ``enable`` returns after a drop of one cycle, the bias has stayed on and ``ready`` returns after
+5 (``make logic``).
 
 While ``ready`` is high, each trim step moves the stage currents to their new value with no dip or
 overshoot beyond 0.40% of them (``trimstep``), and settles them within 1% in about 37 ns.

@@ -235,8 +235,9 @@ So `ready` rises WAKE_CYCLES = 6 edges (120 ns) after `bias_on`, or after the la
 `enable` falls, `ready` drops on the first edge that sees it, and `bias_on` one edge later. With a
 held code, `ready` rises 6 edges after the first edge that samples `enable`. A `temp_code` that
 changes just before or after `enable` delays it to at most 22 edges, for a change from 0 to 7, and
-`enable` held high from reset with `temp_code` at 7 gives 19 (`make logic`, which checks each case
-with its exact count). The count was set at four times the stage currents' settling after `bias_on`
+`enable` held high from reset with `temp_code` at 7 gives 19. An `enable` that drops for one cycle
+leaves the bias on, and `ready` returns 5 edges after it (`make logic`, which checks each case with
+its exact count). The count was set at four times the stage currents' settling after `bias_on`
 (29.0 ns at slow_hot) before the output mirror's gate was filtered. The `wakeup` bench now reads that
 settling at 77 to 82 ns after `enable`, which leaves `ready` 53.9 ns to spare at slow_cold (`make check`).
 
