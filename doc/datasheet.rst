@@ -3,8 +3,8 @@ epicascode datasheet
 
 epicascode is a 24 GHz two-stage cascode driver amplifier for the transmit chain of a short-range
 radar on IHP SG13G2. It gives 17.5 dB of gain at 24.125 GHz with a 50 ohm input and output, holds at
-least 13.2 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
-53.3 mW. A 6 dB attenuator at the input rates it for 0 dBm of overdrive into any 2:1 load. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
+least 13.3 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
+53.8 mW. A 6 dB attenuator at the input rates it for 0 dBm of overdrive into any 2:1 load. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
 trimmed reference holds the gain over temperature, and a power-down cuts the bias under a small
 controller.
 
@@ -217,9 +217,9 @@ Drop ``enable`` to power down. ``ready`` falls on the next clock edge and ``bias
 bias_ctrl then cuts the reference and the bias supply together. In power-down the amplifier draws
 the bench reference, 9 uA of bias_ctrl's cascode bias and leakage, 0.111 mA or less.
 
-The trim table holds the gain over temperature. It raises the reference from 0.82 of 1.25 mA at
--40 C to 1.18 at 125 C, so the gain at slow_cold and slow_hot lies within 0.44 dB, against
-1.58 dB at the centre code.
+The trim table holds the gain over temperature. It raises the reference from 0.83 of 1.25 mA at
+-40 C to 1.20 at 125 C, so the gain at slow_cold and slow_hot lies within 0.47 dB (``sparam``),
+against 1.58 dB at the centre code (hand runs with the earlier bias_ctrl).
 
 Electrical characteristics
 --------------------------
@@ -247,12 +247,12 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
    * - S21
      - 15.4
      - 17.5
-     - 18.4
+     - 18.5
      - dB
      - extracted
      - sparam
    * - lowest S21, 22 to 26 GHz
-     - 13.2
+     - 13.3
      - 14.0
      - 14.0
      - dB
@@ -287,9 +287,9 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - wideband
    * - gain compression at 5 dBm out
-     - 0.34
-     - 0.34
-     - 0.52
+     - 0.33
+     - 0.33
+     - 0.50
      - dB
      - extracted
      - compression
@@ -302,8 +302,8 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - model
    * - OIP3, tones 100 MHz apart
      - 17.1
-     - 19.4
-     - 19.4
+     - 19.5
+     - 19.5
      - dBm
      - model
      - model
@@ -316,7 +316,7 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - model
    * - PAE at 1 dB compression
      -
-     - 11.99
+     - 12.0
      -
      - %
      - extracted
@@ -330,7 +330,7 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - recovery
    * - DC power, no RF
      -
-     - 53.3
+     - 53.8
      -
      - mW
      - extracted
@@ -345,7 +345,7 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
    * - vbias switch drop
      - 17.4
      - 21.4
-     - 29.7
+     - 29.8
      - mV
      - schematic
      - biasctrl
@@ -357,23 +357,23 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - schematic
      - biasctrl
    * - reference at code 0 against 1.25 mA
-     - -24.6
      - -23.9
-     - -23.8
+     - -23.1
+     - -23.1
      - %
      - schematic
      - biasctrl
    * - reference at code 15 against 1.25 mA
-     - 22.5
-     - 25.9
-     - 27.0
+     - 23.7
+     - 27.2
+     - 28.3
      - %
      - schematic
      - biasctrl
    * - reference at the table's code
-     - 1.023
-     - 1.243
-     - 1.473
+     - 1.033
+     - 1.255
+     - 1.487
      - mA
      - schematic
      - biasctrl
@@ -435,7 +435,7 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - compression
    * - peak VCE, unheld HBTs, 1 ns supply ramp
      - 0.84
-     - 0.91
+     - 0.92
      - 1.03
      - V
      - extracted
@@ -462,16 +462,16 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - wakeup
    * - S21 over 20 mismatch seeds at tt
-     - 16.9
+     - 17.0
      -
      - 17.9
      - dB
      - extracted
      - sparam
    * - DC power over 20 mismatch seeds at tt
-     - 48.5
+     - 48.9
      -
-     - 57.1
+     - 57.6
      - mW
      - extracted
      - dcpower

@@ -64,21 +64,21 @@ temperature. The model rows are from the Python model fitted at each corner.
 |---|---|---|---|---|---|
 | function_typical, function | gain at least 12 dB | 17.5 dB | 15.4 dB, slow_hot | gain | met |
 | s21_center | at least 12 dB | 17.5 dB | 15.4 dB, slow_hot | sparam | met |
-| s21_band | at least 9 dB, 22 to 26 GHz | 14.0 dB | 13.2 dB, slow_hot | sparam | met |
+| s21_band | at least 9 dB, 22 to 26 GHz | 14.0 dB | 13.3 dB, slow_hot | sparam | met |
 | s11_center | at most -10 dB | -23.4 dB | -21.7 dB, slow_cold | sparam | met |
 | stability | mu above 1, 1 to 60 GHz | 1.070 | 1.063, slow_hot | sparam | met |
-| s21_mismatch | at least 12 dB, 20 seeds at tt | | 16.9 dB | sparam | met |
-| compression | at most 1 dB at 5 dBm out | 0.33 dB | 0.53 dB, slow_cold | compression | met |
-| dc_power | at most 60 mW at tt | 53.3 mW | | dcpower | met |
-| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 57.1 mW | dcpower | met |
+| s21_mismatch | at least 12 dB, 20 seeds at tt | | 17.0 dB | sparam | met |
+| compression | at most 1 dB at 5 dBm out | 0.33 dB | 0.50 dB, slow_cold | compression | met |
+| dc_power | at most 60 mW at tt | 53.8 mW | | dcpower | met |
+| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 57.6 mW | dcpower | met |
 | bias_loop_stability | at least 45 degrees | 68.2 degrees | 68.2 degrees, tt | biasloop | met |
-| oip3 (model) | at least 12 dBm | 19.4 dBm | 17.1 dBm, slow_hot | model | met |
+| oip3 (model) | at least 12 dBm | 19.5 dBm | 17.1 dBm, slow_hot | model | met |
 | model_agreement (model) | at most 0.5 dB, 20 log abs(c1) against S21 of a separate AC run | 0.03 dB | 0.07 dB, fast_cold | model | met |
 | wiring_estimate | at most 25% | 22.4% | | wirecap | met |
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | logic | met |
 | flow_routing | no route violation | 0 | | flow | met |
 | flow setup and hold slack | not negative, slow and fast, 5% derate | | 0.103 ns, hold at fast | flow | met |
-| pae (stretch) | at least 12% at tt | 11.99% | | pae | missed, listed in `signoff/pending` |
+| pae (stretch) | at least 12% at tt | 12.02% | | pae | met |
 | bias_recovery (stretch) | at most 4 ns | 0.25 ns | 0.65 ns, fast_cold | recovery | met |
 
 The project adds rows of its own, from the same runs:
@@ -89,8 +89,8 @@ The project adds rows of its own, from the same runs:
 | short_load_ring | at most -40 dB, 2.5 ns after a kick at the collector, 1 ohm and 20 pH at rf_out | -46.7 dB, slow_hot | kick | met |
 | interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -55.5 dB, slow_hot | kick | met |
 | output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -49.0 dB, slow_hot | kick | met |
-| gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.1 dBc | gain | met |
-| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.43 dB | compression | met |
+| gain_spur | at most -40 dBc, 0.25 to 60 GHz | -93.0 dBc | gain | met |
+| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.42 dB | compression | met |
 | ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.05 V, fast_cold | compression | met |
 | cb_vcb_stress | at most 3.8 V (BVCBO) at 5 dBm out | 1.57 V, fast_cold | compression | met |
 | stage2_cb_headroom | at least -0.3 V at 5 dBm out | -0.20 V, slow_cold | compression | met |
@@ -101,13 +101,13 @@ The project adds rows of its own, from the same runs:
 | bias_ctrl_power | at most 1 mW of bias_ctrl's own draw at tt | 0.74 mW | biasctrl | met |
 | vbias_switch_drop | at most 30 mV at slow_cold | 18.3 mV | biasctrl | met |
 | iref_headroom | at least 0.35 V between vcc and iref at slow_cold | 0.46 V | biasctrl | met |
-| trim_range_low, trim_range_high | code 0 at least 20% under 1.25 mA, code 15 at least 20% over | -23.8% (slow_hot), +22.5% (slow_cold) | biasctrl | met |
-| wakeup_ready | ready no earlier than the stage currents settle within 2% | 53.9 ns to spare, slow_cold | wakeup | met |
-| wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.001 dB, slow_cold | wakeup | met |
+| trim_range_low, trim_range_high | code 0 at least 20% under 1.25 mA, code 15 at least 20% over | -23.1% (slow_hot), +23.7% (slow_cold) | biasctrl | met |
+| wakeup_ready | ready no earlier than the stage currents settle within 2% | 53.8 ns to spare, slow_cold | wakeup | met |
+| wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.001 dB, fast_cold | wakeup | met |
 | powerdown_ce_vce_stress | at most 1.4 V through wake-up, power-down and wake-up | 1.05 V, fast_cold | wakeup | met |
 | powerdown_cb_vcb_stress | at most 3.8 V through wake-up, power-down and wake-up | 2.63 V, fast_cold | wakeup | met |
 | rated_input_ce_vce | at most 1.4 V at 0 dBm in, 50 ohm and 2:1 at eight phases, fast_cold at -40 C and 125 C | 1.22 V, 125 C | ruggedness | met |
-| rated_input_cb_vcb | at most 3.8 V, the same cases | 3.19 V, 125 C | ruggedness | met |
+| rated_input_cb_vcb | at most 3.8 V, the same cases | 3.20 V, 125 C | ruggedness | met |
 | rated_input_veb | at most 1.0 V of reverse VEB, the same cases | none (VE - VB at most -0.38 V) | ruggedness | met |
 | trim_step | at most 1% beyond the span of the stage 2 current before and after, each adjacent step of the table while ready is high | 0.40%, slow_cold | trimstep | met |
 | current_density | at most 1 of the PDK's limit for 11 years at 105 C, 5 dBm out, slow_hot | 0.71, stage 1 divider contacts | current_density | met |
@@ -120,15 +120,15 @@ The figures at every corner, from the same runs:
 |---|---|---|---|---|
 | trim code (controller's table) | 7 | 13 | 2 | 2 |
 | S21 at 24.125 GHz (sparam) | 17.5 dB | 15.4 dB | 15.9 dB | 18.5 dB |
-| lowest S21, 22 to 26 GHz (sparam) | 14.0 dB | 13.2 dB | 13.9 dB | 13.8 dB |
+| lowest S21, 22 to 26 GHz (sparam) | 14.0 dB | 13.3 dB | 14.0 dB | 13.8 dB |
 | S11 at 24.125 GHz (sparam) | -23.4 dB | -22.0 dB | -21.7 dB | -25.0 dB |
 | S22 at 24.125 GHz (sparam) | -3.6 dB | -3.8 dB | -3.7 dB | -3.6 dB |
 | mu_min, 1 to 60 GHz (sparam) | 1.070 | 1.063 | 1.064 | 1.078 |
 | mu_min, 1 to 300 GHz (wideband) | 1.064 | 1.063 | 1.064 | 1.051 |
-| compression at 5 dBm out (compression) | 0.34 dB | 0.43 dB | 0.52 dB | 0.47 dB |
-| OIP3 (model) | 19.4 dBm | 17.1 dBm | 17.5 dBm | 17.9 dBm |
-| P1dB at the output (model) | 8.4 dBm | 6.8 dBm | 6.8 dBm | 7.6 dBm |
-| bias loop phase margin (biasloop) | 68.2 degrees | 70.5 degrees | 70.8 degrees | 68.5 degrees |
+| compression at 5 dBm out (compression) | 0.33 dB | 0.43 dB | 0.50 dB | 0.46 dB |
+| OIP3 (model) | 19.5 dBm | 17.1 dBm | 17.6 dBm | 18.0 dBm |
+| P1dB at the output (model) | 8.4 dBm | 6.8 dBm | 6.9 dBm | 7.7 dBm |
+| bias loop phase margin (biasloop) | 68.2 degrees | 70.6 degrees | 70.9 degrees | 68.5 degrees |
 | ready after enable, settled after enable (wakeup) | 136 ns, 78 ns | 136 ns, 82 ns | 136 ns, 82 ns | 136 ns, 77 ns |
 | stage 2 current outside its span through a trim step (trimstep) | 0.24% | 0.36% | 0.40% | 0.17% |
 
@@ -204,8 +204,8 @@ its own return.
 bias_ctrl (`circuits/bias_ctrl.spice`) lies outside the drawn core and is simulated as a schematic
 with the PDK's MOS devices, their junction areas and estimated wire loads. A diode of 30 sg13_hv_nmos
 fingers takes the 62.5 uA bench reference. A mirror of 46 fingers, plus branches of 2, 4, 8 and 16
-fingers selected by `trim0` to `trim3`, sinks (46 + 2 code)/30 of it from a PMOS mirror of ratio 10,
-whose output is the core's `iref`. Code 7 gives 1.25 mA by design, code 0 0.96 mA and code 15
+fingers selected by `trim0` to `trim3`, sinks (46 + 2 code)/30 of it from a PMOS mirror of ratio 10
+(10.1 in geometry, for the output's smaller drain voltage), whose output is the core's `iref`. Code 7 gives 1.25 mA by design, code 0 0.96 mA and code 15
 1.58 mA, and the step is 3.3% of 1.25 mA. Every trim branch stays on, and a pair of switches steers
 its drain current into the PMOS diode or into vcc, so no mirror gate moves when a bit changes. Each
 mirror drain, the reference diode's too, sits under a cascode whose gate is at vdig, so all of them
@@ -239,7 +239,7 @@ changes just before or after `enable` delays it to at most 22 edges, for a chang
 leaves the bias on, and `ready` returns 5 edges after it (`make logic`, which checks each case with
 its exact count). The count was set at four times the stage currents' settling after `bias_on`
 (29.0 ns at slow_hot) before the output mirror's gate was filtered. The `wakeup` bench now reads that
-settling at 77 to 82 ns after `enable`, which leaves `ready` 53.9 ns to spare at slow_cold (`make check`).
+settling at 77 to 82 ns after `enable`, which leaves `ready` 53.8 ns to spare at slow_cold (`make check`).
 
 `temp_code` is the sensor's 20.6 C bin above -40 C (0 for -40 to -19.4 C, 7 from 104.4 C). The
 table aims to hold the gain over temperature. The HBTs lose gain as they heat, so the table raises
@@ -259,13 +259,13 @@ it where S21 is lowest.
 | 6 | 83.8 to 104.4 C | 11 | 1.417 mA (1.13) | as for 1 |
 | 7 | 104.4 to 125 C | 13 | 1.500 mA (1.20) | the hot end: S21 at slow_hot is 15.4 dB at code 13 against 14.9 dB at code 8 |
 
-With the table, S21 at 24.125 GHz lies 0.44 dB apart at slow_cold and slow_hot. At the centre code 8
-at both, it lies 1.58 dB apart. These S21 figures are from the `sparam` bench on the extracted core,
-the table's codes from `make check`, and code 8 from hand runs of `signoff sim
+With the table, S21 at 24.125 GHz lies 0.47 dB apart at slow_cold and slow_hot. At the centre code 8
+at both, it lay 1.58 dB apart with the earlier bias_ctrl. These S21 figures are from the `sparam`
+bench on the extracted core, the table's codes from `make check`, and code 8 from hand runs of `signoff sim
 signoff/epicascode.toml sparam --corner CORNER` on a copy of the project with the bench trim held at
 8. The reference by design is (46 + 2 code)/30 x 62.5 uA x 10. The figures in the reason column
 were taken with the earlier bias_ctrl, whose 45 fingers and unmatched drain voltages gave 1.248 mA at
-code 7 and tt, against 1.241 mA now (`biasctrl` at tt).
+code 7 and tt, against 1.255 mA now (`biasctrl` at tt).
 
 `make controls` rewrites `benches/controls.spice` from the table in the RTL, and every bench drives
 the trim through it at the code for its corner's temperature. `make logic` and `make flow` run the
