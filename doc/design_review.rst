@@ -959,7 +959,7 @@ extracted core, each named with its bench and corner, or from ``make check``.
        after ``temp_code`` has held four edges.
      - The ``trimstep`` bench and its row trim_step at every corner: 0.24% at tt, 0.36% at
        slow_hot, 0.40% at slow_cold and 0.17% at fast_cold (``make check``), against 1%, and at most
-       0.49% at the four crossings (hand runs on the first steered design). The ``logic``
+       0.47% at the four crossings (hand runs of ``trimstep``). The ``logic``
        bench checks the hold with bias off and on, and codes that flip every 1, 2 and 3 edges.
    * - Q2
      - high

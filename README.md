@@ -143,18 +143,19 @@ the datasheet's absolute maximum ratings). The `ruggedness` bench drives 0 dBm f
 then steps the load through 50 ohm and the 2:1 load at 0 to 315 degrees, 5 ns each, and prints the
 worst junction voltages over every HBT and the output into 50 ohm. Its rows run at fast_cold, at
 -40 C and 125 C. `make ruggedness` runs it at the four corners and four crossings, each at its own
-temperature, outside CI:
+temperature, outside CI. The figures below are from its run with the steered trim and the output
+mirror at 10.1:
 
 | corner | output into 50 ohm | CE VCE (1.4 V) | CB VCB (3.8 V) | VE - VB, most positive |
 |---|---|---|---|---|
-| tt | 10.8 dBm | 1.086 V | 2.722 V | -0.412 V |
+| tt | 10.8 dBm | 1.085 V | 2.723 V | -0.413 V |
 | slow_hot | 9.1 dBm | 1.007 V | 2.404 V | -0.429 V |
-| slow_cold | 9.8 dBm | 1.099 V | 2.281 V | -0.467 V |
-| fast_cold | 11.5 dBm | 1.204 V | 2.984 V | -0.431 V |
+| slow_cold | 9.8 dBm | 1.098 V | 2.286 V | -0.467 V |
+| fast_cold | 11.5 dBm | 1.205 V | 2.983 V | -0.431 V |
 | fast_hot_high (ff, 125 C, 2.625 V) | 11.5 dBm | 1.215 V | 3.197 V | -0.380 V |
-| fast_hot_low (ff, 125 C, 2.375 V) | 10.8 dBm | 1.024 V | 2.830 V | -0.396 V |
+| fast_hot_low (ff, 125 C, 2.375 V) | 10.8 dBm | 1.023 V | 2.831 V | -0.396 V |
 | hbt_slow_passive_fast_hot (125 C) | 9.2 dBm | 0.996 V | 2.509 V | -0.496 V |
-| hbt_fast_passive_slow_cold (-40 C) | 11.7 dBm | 1.232 V | 2.958 V | -0.343 V |
+| hbt_fast_passive_slow_cold (-40 C) | 11.7 dBm | 1.232 V | 2.957 V | -0.342 V |
 
 With fast HBTs the CE peak is set by the stage 1 CE at 90 or 135 degrees, and the CB peak at most
 corners by a stage 2 CB at 315 degrees. No HBT's emitter-base junction is reverse biased at any load.
