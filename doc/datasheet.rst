@@ -117,7 +117,7 @@ they read 1.215 V, 3.197 V and -0.380 V at worst. A 5 ns dwell is about one ther
 Holding the two worst loads for 15 ns read the same CE peak and a CB peak 10 mV lower (hand run,
 fast_cold at 125 C, on an earlier tuning with the plain diode stack). With 0 dBm applied through power-down, wake-up and trim codes 0 and 15 (``drive_cycle``,
 extracted, hand runs at fast_cold and at ff, 125 C, 2.625 V), the peaks are 1.26 V VCE (stage 1 CE
-at trim code 15, 125 C) and 3.22 V VCB (stage 1 CB in power-down, -40 C), and the emitter-base
+at trim code 15, 125 C) and 3.23 V VCB (stage 1 CB in power-down, -40 C), and the emitter-base
 junctions see at most 0.01 V of reverse bias.
 
 Saturated output power, the output into 50 ohm at 0 dBm available (``make ruggedness``, extracted):

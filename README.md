@@ -163,8 +163,8 @@ corners by a stage 2 CB at 315 degrees. No HBT's emitter-base junction is revers
 The `drive_cycle` bench holds 0 dBm into 50 ohm while the amplifier powers down, wakes, and steps to
 trim codes 0 and 15 and back to the table's code. It has no row, and runs by hand with `signoff sim
 signoff/epicascode.toml drive_cycle --corner fast_cold` (add `--at temp=125` for 125 C). At fast_cold
-its peaks are 1.20 V VCE and 3.22 V VCB (stage 1 CB in power-down), and at ff, 125 C, 2.625 V 1.26 V
-(stage 1 CE at code 15) and 3.20 V (stage 1 CB in power-down). With the output mirror's gate filtered,
+its peaks are 1.20 V VCE and 3.23 V VCB (stage 1 CB in power-down), and at ff, 125 C, 2.625 V 1.26 V
+(stage 1 CE at code 15) and 3.21 V (stage 1 CB in power-down). With the output mirror's gate filtered,
 the reference outlasts vbias by about 25 ns in power-down, and the stage 1 CB peak with the drive
 on moved there from the wake-up, 0.1 V higher than with the earlier bias_ctrl. The diode stack's emitter-base junctions see at most 0.01 V of
 reverse bias in power-down.
