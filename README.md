@@ -206,8 +206,9 @@ bias_ctrl (`circuits/bias_ctrl.spice`) lies outside the drawn core and is simula
 with the PDK's MOS devices, their junction areas and estimated wire loads. A diode of 30 sg13_hv_nmos
 fingers takes the 62.5 uA bench reference. A mirror of 46 fingers, plus branches of 2, 4, 8 and 16
 fingers selected by `trim0` to `trim3`, sinks (46 + 2 code)/30 of it from a PMOS mirror of ratio 10
-(10.1 in geometry, for the output's smaller drain voltage), whose output is the core's `iref`. Code 7 gives 1.25 mA by design, code 0 0.96 mA and code 15
-1.58 mA, and the step is 3.3% of 1.25 mA. Every trim branch stays on, and a pair of switches steers
+(10.1 in geometry, for the output's smaller drain voltage), whose output is the core's `iref`.
+Code 7 gives 1.25 mA by design and 1.255 mA at tt, code 0 0.96 mA and code 15 1.59 mA (`biasctrl`),
+and the step is 3.3% of 1.25 mA. Every trim branch stays on, and a pair of switches steers
 its drain current into the PMOS diode or into vcc, so no mirror gate moves when a bit changes. Each
 mirror drain, the reference diode's too, sits under a cascode whose gate is at vdig, so all of them
 share one drain voltage. The output mirror's gate is filtered from the diode through 5 kohm, because
