@@ -321,8 +321,9 @@ built GDS.
 `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 6251eaf (the steered trim, with the
 trim-step bench) took 20.3 minutes of wall time and 76.9 minutes of CPU time on 8 cores, as
 `/usr/bin/time -v` reported it for the whole script (user and system time of every process it waited
-for, 379% of one core on average). The run before the steered trim took 20.8 minutes and 73.9 CPU
-minutes. The two ruggedness runs, about 10 minutes each, set the wall time. On 2 cores it should
+for, 379% of one core on average). A second clean-clone run, of commit d4dc524 with the same
+circuit, took 20.7 minutes and 79.3 CPU minutes and gave the same figures. The run before the
+steered trim took 20.8 minutes and 73.9 CPU minutes. The two ruggedness runs, about 10 minutes each, set the wall time. On 2 cores it should
 take about 45 minutes, within CI's 120 minutes. An earlier clean-clone run, before the ratings work,
 took 20.6 minutes and 121 CPU minutes
 by a different count. Each bench's CPU time was measured once on the extracted core, from its own
