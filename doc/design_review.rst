@@ -968,7 +968,7 @@ extracted core, each named with its bench and corner, or from ``make check``.
      - The row judges the stage 2 current with no carrier and 0.1 ns steps, 2.51 us a corner. One
        carrier run at tt crosses 7 to 8 and back, outside CI (``make trim-step-gain``).
      - The README's CI table (34 to 55 s a corner). ``make trim-step-gain`` gave a gain step of
-       0.119 dB from 7 to 8 and -0.119 dB back, with the gain at most 0.005 dB outside the span of
+       0.118 dB from 7 to 8 and -0.118 dB back, with the gain at most 0.005 dB outside the span of
        its values before and after.
    * - D4
      - medium
