@@ -40,7 +40,6 @@ RING_DOWN = 10e-9
 # S21 by 1.0 dB for 20% of current at slow_hot, the steepest corner.
 CURRENT_TOLERANCE = 0.02
 VBIAS = "xdut.xamplifier.vbias"
-FEEDS = STAGE_FEEDS
 
 
 def settling_time(time, currents, start, final, quiet):
@@ -106,7 +105,7 @@ def measure_wakeup(bench):
     # settling on the stage currents, away from the burst at ready, whose RF and ring-down reach the
     # feeds
     quiet = ~((time >= ready_expected) & (time < ready_expected + burst + RING_DOWN))
-    settled = settling_time(time, {stage: table[vector] for stage, vector in FEEDS.items()},
+    settled = settling_time(time, {stage: table[vector] for stage, vector in STAGE_FEEDS.items()},
                             bias_on, final, quiet)
 
     # gain at ready and at the end
@@ -120,7 +119,7 @@ def measure_wakeup(bench):
     average = 12 / FREQUENCY
     starts = np.arange(0.0, time[-1] - average, 0.5e-9)
     sample = np.searchsorted(time, starts)
-    stage_means = [1e3 * window_means(time, table[FEEDS[stage]], starts, average) for stage in ("stage1", "stage2")]
+    stage_means = [1e3 * window_means(time, table[STAGE_FEEDS[stage]], starts, average) for stage in ("stage1", "stage2")]
     columns = [1e9 * starts, table["v(bias_on_level)"][sample], table["v(ready_level)"][sample],
                *stage_means, table[f"v({VBIAS})"][sample]]
     np.savetxt(folder / "wakeup_trace.csv", np.column_stack(columns), delimiter=",", fmt="%.6g",
@@ -146,7 +145,7 @@ def measure_wakeup(bench):
 class WakeupBench(AmplifierBench):
     def __init__(self):
         super().__init__("wakeup", extra_nodes=("rf_out", "bias_on_level", "ready_level", VBIAS))
-        self.vectors += list(FEEDS.values())
+        self.vectors += list(STAGE_FEEDS.values())
 
 
 if __name__ == "__main__":

@@ -1016,7 +1016,7 @@ specification and the changed plan, worked cases by hand and ran its own decks o
        block's plain diode kept the reference on, and the same case peaked at 1.06 V.
      - The cascode gates are set by a long diode fed from vcc through 140 kohm, at 1.17 to 1.25 V
        over the corners, so the reference diode clamps ``iref_in`` whenever vcc is up.
-     - The reader's deck on the changed block: 1.047 V peak, ``iref_in`` at most 0.85 V (hand run).
+     - The reader's deck on the final block: 1.046 V peak, ``iref_in`` at most 0.85 V (hand run).
    * - T2
      - high
      - With vdig absent, ``iref_in`` went to 8.1 V with the ideal bench reference and to vcc with a

@@ -365,9 +365,9 @@ carry switches four bits, and while the falling bits have left the diode and the
 yet arrived, the diode loses up to a quarter of its current. The scratch deck read 1.38% with
 ``trim3`` 100 ps late and 3.26% with it 300 ps late, and a weak inverter on the spill switch
 (1 um and 0.5 um) added its own delay. The spill inverter is now 4 um and 2 um, and the output
-mirror's gate is filtered from the diode through 5 kohm. The step reads 0.24% at tt and 0.41% at
-worst (slow_cold) over the four corners, and 0.49% at the slow-HBT, fast-passive, 125 C crossing
-(``signoff sim`` of ``trimstep``, hand runs). The filter slows the wake-up: the stage currents now
+mirror's gate is filtered from the diode through 5 kohm. With the final bias_ctrl the step reads
+0.24% at tt and 0.40% at worst (slow_cold) over the four corners (``make check``), and 0.47% at the
+slow-HBT, fast-passive, 125 C crossing (``signoff sim`` of ``trimstep``, hand run). The filter slows the wake-up: the stage currents now
 settle within 2% 78 ns after ``enable`` at tt against 43 ns before (``wakeup``).
 
 Controller unknown under co-simulation
