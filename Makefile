@@ -9,7 +9,7 @@ CROSSINGS := fast_hot_low fast_hot_high hbt_slow_passive_fast_hot hbt_fast_passi
 CROSSING_BENCHES := sparam wideband dcpower compression biasloop powerup biasctrl
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench).$(corner).txt))
 
-.PHONY: all deps layout picture typical test check signoff crossings ruggedness match-loss returns damping controls logic flow two-tone trim-step-gain plots clean
+.PHONY: all deps layout picture typical test check signoff crossings ruggedness match-loss returns damping controls logic flow two-tone trim-step-gain detector-law plots clean
 
 all: deps layout typical
 
@@ -20,6 +20,8 @@ deps:
 # Drawn core
 layout:
 	$(PYTHON_EXE) layout/core.py
+	$(PYTHON_EXE) layout/bias_ctrl.py
+	$(PYTHON_EXE) layout/detector.py
 
 # Picture of the drawn core for the documents
 picture: layout
@@ -144,3 +146,8 @@ trim-step-gain:
 
 clean:
 	rm -rf build
+
+# Nominal detector law, fitted to the detector bench at tt and written into the bench
+detector-law: layout
+	-signoff sim $(CONFIG) detector --corner tt --samples 0 --out build/detector-law
+	$(PYTHON) benches/detector_law.py build/detector-law/spec/detector/tt/detector_levels.txt

@@ -1,6 +1,8 @@
 * epicascode bias control
 
 .include ../circuits/epicascode_core.spice
+.include ../circuits/bias_ctrl.spice
+.include ../circuits/detector.spice
 .include ../circuits/epicascode.spice
 .include fixture.spice
 .include metered.spice
@@ -23,7 +25,10 @@ Renable vdig enable 1k
 Xtrim trim_code trim3 trim2 trim1 trim0 bench_trim
 Rsource rf_in 0 50
 Rload rf_out 0 50
-Xmetered rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 0 metered
+Xmetered rf_in rf_out vdet vref iref_in vcc vdig enable trim3 trim2 trim1 trim0 0 metered
+* monitor ADC inputs, 0.5 pF of sampling capacitor each
+Cadc_det vdet 0 0.5p
+Cadc_ref vref 0 0.5p
 
 * product copy at the table's code
 Rsource_p rf_in_p 0 50

@@ -1,6 +1,8 @@
 * epicascode bias loop stability
 
 .include ../circuits/epicascode_core.spice
+.include ../circuits/bias_ctrl.spice
+.include ../circuits/detector.spice
 .include ../circuits/epicascode.spice
 .include controls.spice
 
@@ -15,7 +17,10 @@ Lsupply vsup1 vcc 0.5n
 Xcontrols vcc iref_in vdig enable trim3 trim2 trim1 trim0 bench_controls
 Rsource rf_in 0 50
 Rload rf_out 0 50
-Xamplifier rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 0 follow feed epicascode_open
+Xamplifier rf_in rf_out vdet vref iref_in vcc vdig enable trim3 trim2 trim1 trim0 0 follow feed epicascode_open
+* monitor ADC inputs, 0.5 pF of sampling capacitor each
+Cadc_det vdet 0 0.5p
+Cadc_ref vref 0 0.5p
 .ends open_amplifier
 
 * voltage injection

@@ -13,6 +13,11 @@ CELL = "epicascode_core"
 LAYOUT = ROOT / "build" / "gds" / f"{CELL}.gds"
 PATH_LIST = ROOT / "build" / "gds" / f"{CELL}.paths.json"
 
+# the other drawn blocks, each with its own layout and path list
+BLOCKS = ("bias_ctrl", "detector")
+# bottom leg of the detector's bias divider
+DIVIDER_OHMS = 99e3
+
 
 def current_vectors(device):
     instance = f"@q.{device.name}.qnpn13g2"
@@ -65,6 +70,17 @@ def path_currents(table, bench):
     supply = -mean("i(vsupply)")
     currents["vbias"] = supply - sum(collector(cb) for pairs in groups.values() for _, cb in pairs)
     currents["divider"] = currents["vbias"] - currents["follower"] - currents["stack_feed"]
+    # detector feed
+    # Its HBTs' emitter currents and the divider's bottom leg, taken from the bias node's voltage,
+    # which mean() returns in mV, so over ohms it gives mA.
+    if bench.detector_path is None:
+        raise MeasurementError("no detector in the amplifier")
+    detector = [device for device in bench.devices if device.name.startswith(f"{bench.detector_path}.")]
+    if not detector:
+        raise MeasurementError(f"no HBT in {bench.detector_path}")
+    divider = mean(f"v({bench.detector_path}.bias)") / DIVIDER_OHMS
+    currents["detector"] = sum(emitter(device) for device in detector) + divider
+
     for name, value in currents.items():
         progress(f"{name}: {value:.3f} mA")
         if not value > 0:
@@ -72,17 +88,26 @@ def path_currents(table, bench):
     return currents
 
 
-def measure_current_density(fixture, layout=LAYOUT, path_list=PATH_LIST):
-    paths = current_density.read_paths(path_list, CELL)
+def measure_current_density(fixture, layout=LAYOUT, path_list=PATH_LIST, blocks=BLOCKS):
+    drawn = [(CELL, Path(layout), Path(path_list))]
+    for block in blocks:
+        folder = Path(layout).parent
+        drawn.append((block, folder / f"{block}.gds", folder / f"{block}.paths.json"))
+    paths = {cell: current_density.read_paths(listing, cell) for cell, _, listing in drawn}
     for device in fixture.devices:
         fixture.vectors += current_vectors(device)
+    if fixture.detector_path is None:
+        raise MeasurementError("no detector in the amplifier")
+    fixture.vectors.append(f"v({fixture.detector_path}.bias)")
 
     # drive to 5 dBm out and take the currents there
     _, final = search_output(fixture)
     currents = path_currents(final.table, fixture)
 
-    # check every path against the kit's limits
-    rows = current_density.measure(layout, CELL, paths, currents)
+    # check every path of every drawn block against the kit's limits
+    rows = []
+    for cell, gds, _ in drawn:
+        rows += current_density.measure(gds, cell, paths[cell], currents)
     for row in rows:
         progress(str(row))
     worst = current_density.worst(rows)

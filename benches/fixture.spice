@@ -7,5 +7,8 @@
 Rsupply vsup vsup1 0.1
 Lsupply vsup1 vcc 0.5n
 Xcontrols vcc iref_in vdig enable trim3 trim2 trim1 trim0 bench_controls
-Xdut rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 0 epicascode
+Xdut rf_in rf_out vdet vref iref_in vcc vdig enable trim3 trim2 trim1 trim0 0 epicascode
+* monitor ADC inputs, 0.5 pF of sampling capacitor each
+Cadc_det vdet 0 0.5p
+Cadc_ref vref 0 0.5p
 .ends fixture

@@ -1,6 +1,8 @@
 * epicascode kicked transient
 
 .include ../circuits/epicascode_core.spice
+.include ../circuits/bias_ctrl.spice
+.include ../circuits/detector.spice
 .include ../circuits/epicascode.spice
 .include fixture.spice
 

@@ -1,6 +1,8 @@
 * epicascode matching network losses
 
 .include ../circuits/epicascode_core.spice
+.include ../circuits/bias_ctrl.spice
+.include ../circuits/detector.spice
 .include ../circuits/epicascode.spice
 .include fixture.spice
 .include metered.spice

@@ -19,16 +19,9 @@ XMinvert_n bit_b bit gnd gnd sg13_lv_nmos w=2u l=0.13u
 XMmirror drain gate_ref gnd gnd sg13_hv_nmos w={width} l=2u ng={fingers}
 XMsteer x bit drain gnd sg13_hv_nmos w={2*width} l=0.45u ng={fingers}
 XMspill vcc bit_b drain gnd sg13_hv_nmos w={2*width} l=0.45u ng={fingers}
-XCwire drain gnd cparasitic c=2f
 .ends trim_branch
 
 .subckt bias_ctrl iref_in iref vbias enable trim3 trim2 trim1 trim0 vcc vdig gnd
-
-* operating-point guess
-* From all nodes at zero, the output mirror's first step drives tens of milliamperes into iref, and
-* the self-heating HBTs then stop the operating point on a NaN at 125 C. These values only seed the
-* search.
-.nodeset v(x)=1.3 v(iref)=1.8 v(vbias)=2.4 v(switch_gate)=0 v(sense)=1.5
 
 * power-down order
 * The reference comes on at once, and vbias only once the sense leg sees the reference at the
@@ -38,8 +31,6 @@ XCwire drain gnd cparasitic c=2f
 * saturation for as long as it lasted.
 Xbuffer1 enable enable_b vdig gnd bias_inverter
 Xbuffer2 enable_b enable_on vdig gnd bias_inverter
-XCenable_wire enable_on gnd cparasitic c=5f
-XCdisable_wire enable_b gnd cparasitic c=5f
 
 * cascode bias
 * A long diode fed from vcc holds the cascode gates at 1.17 to 1.25 V over the corners, about
@@ -47,7 +38,6 @@ XCdisable_wire enable_b gnd cparasitic c=5f
 * whenever vdig is down with vcc up, and iref and vbias run on without it.
 XRcascode vcc cascode gnd rppd w=0.5u l=270u
 XMcascode_bias cascode cascode gnd gnd sg13_hv_nmos w=1u l=2u
-XCcascode_wire cascode gnd cparasitic c=5f
 
 * reference input
 * 62.5 uA from the bench into 30 unit fingers of 1 x 2 um
@@ -57,8 +47,6 @@ XMreference reference iref_in gnd gnd sg13_hv_nmos w=30u l=2u ng=30
 XMreference_cascode iref_in cascode reference gnd sg13_hv_nmos w=60u l=0.45u ng=30
 * 2 um holds iref_in within a few millivolts of ground with the 62.5 uA in it
 XMcut iref_in enable_b gnd gnd sg13_lv_nmos w=2u l=0.13u
-XCref_wire iref_in gnd cparasitic c=5f
-XCreference_wire reference gnd cparasitic c=2f
 
 * trim mirror
 * 46 fingers always on and 2, 4, 8 and 16 steered sink (46 + 2 code) / 30 of the reference, so code
@@ -69,8 +57,6 @@ Xtrim0 trim0 iref_in x vcc vdig gnd trim_branch width=2u fingers=2
 Xtrim1 trim1 iref_in x vcc vdig gnd trim_branch width=4u fingers=4
 Xtrim2 trim2 iref_in x vcc vdig gnd trim_branch width=8u fingers=8
 Xtrim3 trim3 iref_in x vcc vdig gnd trim_branch width=16u fingers=16
-XCx_wire x gnd cparasitic c=10f
-XCbase_wire base gnd cparasitic c=2f
 
 * output mirror
 * ratio 10.1 to iref; 400 um keeps the output within about 2% of saturation with the 0.44 V that
@@ -82,7 +68,6 @@ XMdiode x x vcc vcc sg13_hv_pmos w=39.6u l=1u ng=8
 * picoseconds apart on a carry otherwise dip the stage currents by more than 1%.
 XRfilter x filtered gnd rppd w=0.5u l=9.6u
 XMoutput iref filtered vcc vcc sg13_hv_pmos w=400u l=1u ng=80
-XCiref_wire iref gnd cparasitic c=10f
 * 100 kohm gives iref a path to ground in power-down and in the operating-point search
 XRbleed iref gnd gnd rppd w=0.5u l=192u
 
@@ -90,7 +75,6 @@ XRbleed iref gnd gnd rppd w=0.5u l=192u
 * a quarter of the diode current into 50 kohm, about 1.2 V at code 0
 XMsense sense filtered vcc vcc sg13_hv_pmos w=10u l=1u ng=2
 XRsense sense gnd gnd rppd w=0.5u l=96u
-XCsense_wire sense gnd cparasitic c=5f
 
 * vbias switch
 * 800 um drops about 15 mV at 1.8 mA at slow_cold. The gate is pulled down only with enable and
@@ -99,7 +83,6 @@ XCsense_wire sense gnd cparasitic c=5f
 XMenable switch_gate enable_on pull gnd sg13_hv_nmos w=20u l=0.45u ng=2
 XMsensed pull sense gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2
 XMswitch vbias switch_gate vcc vcc sg13_hv_pmos w=800u l=0.45u ng=80
-XCgate_wire switch_gate gnd cparasitic c=10f
 
 * switch release
 * Without enable a 20 um PMOS lifts the gate to vcc within a nanosecond. 200 kohm holds the gate
@@ -109,6 +92,4 @@ XMrelease switch_gate release vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2
 XRrelease vcc release gnd rppd w=0.5u l=192u
 XMrelease_on release enable_b gnd gnd sg13_hv_nmos w=2u l=0.45u
 XRhold vcc switch_gate gnd rppd w=0.5u l=385u
-XCrelease_wire release gnd cparasitic c=2f
-XCpull_wire pull gnd cparasitic c=2f
 .ends bias_ctrl

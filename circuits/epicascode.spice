@@ -3,19 +3,19 @@
 .include interstage_match.spice
 .include output_match.spice
 .include ground_return.spice
-.include bias_ctrl.spice
 
-* The core is not included here. A deck includes its schematic, and a bench script the sign-off
-* netlist, ahead of this file, because ngspice keeps the first of two definitions.
+* The drawn blocks (the core, bias_ctrl and the detector) are not included here. A deck includes
+* their schematics, and a bench script the sign-off netlist, ahead of this file, because ngspice
+* keeps the first of two definitions.
 
-.subckt epicascode rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 gnd
-Xamplifier rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 gnd follow follow epicascode_open
+.subckt epicascode rf_in rf_out vdet vref iref_in vcc vdig enable trim3 trim2 trim1 trim0 gnd
+Xamplifier rf_in rf_out vdet vref iref_in vcc vdig enable trim3 trim2 trim1 trim0 gnd follow follow epicascode_open
 .ends epicascode
 
 * amplifier with the bias loop open
 * The mirror loop crosses the net from the follower output (follow) to the replica feed (feed) once.
 * The top joins them, and the biasloop testbench opens the loop there.
-.subckt epicascode_open rf_in rf_out iref_in vcc vdig enable trim3 trim2 trim1 trim0 gnd follow feed
+.subckt epicascode_open rf_in rf_out vdet vref iref_in vcc vdig enable trim3 trim2 trim1 trim0 gnd follow feed
 
 * matches
 Xinput rf_in b1 gnd input_match
@@ -25,10 +25,22 @@ Xoutput c2 rf_out vcc gnd output_match
 * core
 Xcore b1 c1 b2 c2 iref vbias gnd1 gnd2 gndb sub follow feed epicascode_core
 
+* operating-point guesses
+* From all nodes at zero, bias_ctrl's output mirror first drives tens of milliamperes into iref, and
+* the self-heating HBTs then stop the operating point on a NaN at 125 C. The detector's guesses took
+* a mismatch seed at tt that failed without them. The guesses sit here, not in the blocks, because
+* extraction drops a block's own. They only seed the search.
+.nodeset v(follow)=1.0 v(iref)=1.8 v(vbias)=2.4
+.nodeset v(xcontrol.x)=1.3 v(xcontrol.switch_gate)=0 v(xcontrol.sense)=1.5
+.nodeset v(xdetector.bias)=1.95 v(vdet)=1.25 v(vref)=1.25
+
 * bias control
-* The follower's emitter seeds the operating-point search with bias_ctrl's own guesses.
-.nodeset v(follow)=1.0
 Xcontrol iref_in iref vbias enable trim3 trim2 trim1 trim0 vcc vdig gnd bias_ctrl
+
+* output power detector
+* Its tap and shunt plates return through their own strap to the pad ground.
+Xdetector rf_out vdet vref vbias gndd sub detector
+Xreturnd gndd gnd ground_return l=10p
 
 * ground returns
 * the drawn core's estimates (layout/returns.py): each emitter drops through three via stacks to a

@@ -14,9 +14,10 @@ Xfeed vcc c2 inductor l=0.31n
 XRdamp vcc c2 gnd rppd w=1u l=3.58u
 
 * series arm and DC block
-* 10.5 x 10.5 um, 165 fF: 50 ohm up to 76 ohm at the collector, below the 87 ohm of a power match, so it
-* swings less at 5 dBm out and the stage 2 CB stays above -0.3 V at ff, 125 C and 2.375 V
-XCout c2 rf_out cap_cmim w=10.5u l=10.5u
+* 11.25 x 11.25 um, 190 fF: 50 ohm up to 76 ohm at the collector, below the 87 ohm of a power match, so it
+* swings less at 5 dBm out and the stage 2 CB stays above -0.3 V at ff, 125 C and 2.375 V. The
+* detector's tap adds about 17 fF at rf_out, which took the collector load to 83 ohm with 165 fF here.
+XCout c2 rf_out cap_cmim w=11.25u l=11.25u
 
 * pad shunt
 * 1.5 kohm keeps |S22| clear of 1 below the band, where the series MIM leaves the pad open

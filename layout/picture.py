@@ -1,4 +1,4 @@
-# Picture of the drawn core
+# Picture of a drawn cell
 
 import os
 import sys
@@ -10,6 +10,7 @@ import klayout.lay as lay
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "epicascode_core.gds"
 PNG = ROOT / "doc" / "core_layout.png"
+PICTURES = {"epicascode_core": "core_layout.png"}
 LAYERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 WIDTH = 800
 
@@ -41,4 +42,8 @@ def main(gds=GDS, png=PNG):
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) > 1:
+        cell = sys.argv[1]
+        main(ROOT / "build" / "gds" / f"{cell}.gds", ROOT / "doc" / PICTURES.get(cell, f"{cell}_layout.png"))
+    else:
+        main()

@@ -11,8 +11,9 @@ from .waveform import MeasurementError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "epicascode.spice"
 CONTROLS = ROOT / "benches" / "controls.spice"
-TOP_PORTS = ["rf_in", "rf_out", "iref_in", "vcc", "vdig", "enable", "trim3", "trim2", "trim1", "trim0", "0"]
+TOP_PORTS = ["rf_in", "rf_out", "vdet", "vref", "iref_in", "vcc", "vdig", "enable", "trim3", "trim2", "trim1", "trim0", "0"]
 CORE = "epicascode_core"
+DRAWN = (CORE, "bias_ctrl", "detector")
 CELL_COUNTS = {"stage1": 4, "stage2": 10, "replica": 1}
 
 # stage currents in the collector feed inductors
@@ -46,10 +47,12 @@ class AmplifierBench:
         self.environment = spice.prepare(self.folder)
         self.count = 0
 
-        # The core must come from the netlist alone, because ngspice keeps the first of two
+        # The drawn blocks must come from the netlist alone, because ngspice keeps the first of two
         # definitions and only warns.
-        if CORE in netlist.read_subcircuits([self.top]):
-            raise MeasurementError(f"{self.top} defines {CORE} again")
+        defined = netlist.read_subcircuits([self.top])
+        for cell in DRAWN:
+            if cell in defined:
+                raise MeasurementError(f"{self.top} defines {cell} again")
         subcircuits = netlist.read_subcircuits([self.netlist, self.top])
         if CORE not in subcircuits:
             raise MeasurementError(f"{self.netlist} has no {CORE}")
@@ -68,6 +71,8 @@ class AmplifierBench:
         if len(cores) != 1:
             raise MeasurementError(f"{len(cores)} instances of {CORE}, expected one")
         self.core_path, self.core_ports = cores[0]
+        detectors = [path for path, (name, _) in instances.items() if name == "detector"]
+        self.detector_path = detectors[0] if len(detectors) == 1 else None
         progress(f"{len(self.devices)} HBTs: "
                  f"{sum(d.role == 'ce' for d in self.devices)} CE, "
                  f"{sum(d.role == 'cb' for d in self.devices)} CB")
@@ -97,7 +102,9 @@ class AmplifierBench:
             if len(groups[owner]) != count:
                 raise MeasurementError(f"{len(groups[owner])} CE devices in {owner}, expected {count}")
 
-        followers = [device for device in self.devices if device.role == "other"]
+        # The detector's devices are neither stacked nor diodes, so look for the follower in the core alone.
+        followers = [device for device in self.devices
+                     if device.role == "other" and device.name.startswith(f"{self.core_path}.")]
         if len(followers) != 1:
             raise MeasurementError(f"{len(followers)} followers, expected one")
         diodes = [device for device in self.devices if device.role == "diode"]

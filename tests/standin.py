@@ -42,7 +42,7 @@ Xstage2 b2 c2 vcb gnd cell
 
 CELL_TOP = """\
 * top
-.subckt epicascode rf_in rf_out iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
+.subckt epicascode rf_in rf_out vdet vref iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
 Xcore rf_in c1 c1 c2 vcb gnd epicascode_core
 .ends epicascode
 """

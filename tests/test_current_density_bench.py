@@ -24,16 +24,25 @@ XQtop stack_top stack_top stack gndb npn13G2 Nx=1
 XQbottom stack stack gndb gndb npn13G2 Nx=1
 """
 
+# the detector, one device a side
+DETECTOR = """\
+.subckt detector rf_out vdet vref vbias gnd sub
+XQdetect vbias tap vdet sub npn13G2 Nx=1
+XQreference vbias tap_ref vref sub npn13G2 Nx=1
+.ends detector
+"""
+
 TOP = """\
 * top
-.subckt epicascode rf_in rf_out iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
+.subckt epicascode rf_in rf_out vdet vref iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
 Xcore rf_in c1 b2 c2 iref vcc gnd1 gnd2 gndb epicascode_core
+Xdetector rf_out vdet vref vcc gnd gnd detector
 .ends epicascode
 """
 
 
 def make_bench(tmp_path, monkeypatch, extra=""):
-    netlist = standin.core_netlist(STACK + extra)
+    netlist = standin.core_netlist(STACK + extra) + DETECTOR
     top = standin.install(tmp_path, monkeypatch, "#!/bin/false\n", netlist, TOP)
     return AmplifierBench("current_density", top=top)
 
@@ -55,8 +64,11 @@ def table_for(bench, hot="xs2c7", supply_ma=30.0):
             current = 0.5e-3
         elif device.role == "diode":
             current = 1.0e-3 if ".xqbottom" in device.name else 0.7e-3
+        if device.name.startswith("xdut.xdetector."):
+            current = 0.04e-3
         table[collector] = current * (1 + ripple)
         table[base] = 0.01 * current + 0 * time
+    table["v(xdut.xdetector.bias)"] = 1.98 + 0 * time
     return table
 
 
@@ -80,6 +92,16 @@ def test_currents_are_cycle_averages(bench):
     collectors = 4 * 1.5 + 9 * 1.5 + 1.9 + 1.5
     assert currents["vbias"] == pytest.approx(30.0 - collectors, rel=1e-3)
     assert currents["divider"] == pytest.approx(currents["vbias"] - 0.505 - 1.164, rel=1e-3)
+
+    # the detector feed is its emitters and the divider's bottom leg at 1.98 V on 99 kohm
+    assert currents["detector"] == pytest.approx(2 * 0.04 * 1.01 + 1.98 / 99, rel=1e-3)
+
+
+def test_missing_detector_bias_fails(bench):
+    table = table_for(bench)
+    del table["v(xdut.xdetector.bias)"]
+    with pytest.raises(MeasurementError, match="no waveform"):
+        bench_script.path_currents(table, bench)
 
 
 @pytest.mark.parametrize("hot", ["xs2c0", "xs2c9"])

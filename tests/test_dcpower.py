@@ -19,7 +19,7 @@ NETLIST = standin.core_netlist()
 
 TOP = """\
 * top
-.subckt epicascode rf_in rf_out iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
+.subckt epicascode rf_in rf_out vdet vref iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
 Xamplifier rf_in rf_out iref vcc gnd amplifier
 .ends epicascode
 .subckt amplifier rf_in rf_out iref vcc gnd

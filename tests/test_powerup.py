@@ -31,7 +31,7 @@ XQfollow fcoll iref bias gnd npn13G2 Nx=1
 
 TOP = """\
 * top
-.subckt epicascode rf_in rf_out iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
+.subckt epicascode rf_in rf_out vdet vref iref vcc vdig enable trim3 trim2 trim1 trim0 gnd
 Xcore rf_in c1 c1 c2 iref vcc gnd epicascode_core
 .ends epicascode
 """
