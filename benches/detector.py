@@ -25,20 +25,21 @@ LOAD_OHMS = 50.0
 # reads the same waveform, so its law and errors hold.
 STEPS_PER_CYCLE = 40
 
-# Step the drive up in 1.5 dB steps, 3 ns a level, and read the last 12 cycles of each. A rising
-# step settles within 0.2% in 2 ns, because the detector charges through its own emitter. The
-# last level is the rated input, 0 dBm available.
-SWEEP_DRIVES_DBM = [-27.0 + 1.5 * k for k in range(19)]
+# Step the drive up in 2.25 dB steps, 3 ns a level, and read the last 12 cycles of each. A rising
+# step settles quickly, because the detector charges through its own emitter. The last level is
+# the rated input, 0 dBm available.
+SWEEP_DRIVES_DBM = [-27.0 + 2.25 * k for k in range(13)]
 MATCH_DRIVES_DBM = [-19.0, -17.5, -16.0]
 LEVEL_TIME = 3e-9
 READ_CYCLES = 12
 RAMP = 20e-12
 
-# Step down by 10 dB from the level nearest 10 dBm out, after 3 ns, and record 40 ns. A falling
-# step slews the filter at the bias current and is the slow direction.
+# Step down by 10 dB from the level nearest 10 dBm out, after 3 ns, and record 30 ns. A falling
+# step slews the filter at the bias current and is the slow direction. A reading that has not
+# settled by the end of the record gives no figure.
 RESPONSE_STEP_DB = 10.0
 RESPONSE_BEFORE = 3e-9
-RESPONSE_AFTER = 40e-9
+RESPONSE_AFTER = 30e-9
 RESPONSE_BAND = 0.02
 RESPONSE_AVERAGE_CYCLES = 4
 

@@ -17,8 +17,8 @@ XMn out in gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 XMinvert_p bit_b bit vdig vdig sg13_lv_pmos w=4u l=0.13u
 XMinvert_n bit_b bit gnd gnd sg13_lv_nmos w=2u l=0.13u
 XMmirror drain gate_ref gnd gnd sg13_hv_nmos w={width} l=2u ng={fingers}
-XMsteer x bit drain gnd sg13_hv_nmos w={2*width} l=0.45u ng={fingers}
-XMspill vcc bit_b drain gnd sg13_hv_nmos w={2*width} l=0.45u ng={fingers}
+XMsteer x bit drain gnd sg13_hv_nmos w={2*width} l=0.45u ng=1
+XMspill vcc bit_b drain gnd sg13_hv_nmos w={2*width} l=0.45u ng=1
 .ends trim_branch
 
 .subckt bias_ctrl iref_in iref vbias enable trim3 trim2 trim1 trim0 vcc vdig gnd
@@ -40,54 +40,54 @@ XRcascode vcc cascode gnd rppd w=0.5u l=270u
 XMcascode_bias cascode cascode gnd gnd sg13_hv_nmos w=1u l=2u
 
 * reference input
-* 62.5 uA from the bench into 30 unit fingers of 1 x 2 um
+* 62.5 uA from the bench into 15 unit fingers of 2 x 2 um
 * Every mirror drain sits under a cascode, the reference's too, so all of them work at about one
 * drain voltage and the ratios hold at every corner.
-XMreference reference iref_in gnd gnd sg13_hv_nmos w=30u l=2u ng=30
-XMreference_cascode iref_in cascode reference gnd sg13_hv_nmos w=60u l=0.45u ng=30
+XMreference reference iref_in gnd gnd sg13_hv_nmos w=30u l=2u ng=15
+XMreference_cascode iref_in cascode reference gnd sg13_hv_nmos w=60u l=0.45u ng=2
 * 2 um holds iref_in within a few millivolts of ground with the 62.5 uA in it
 XMcut iref_in enable_b gnd gnd sg13_lv_nmos w=2u l=0.13u
 
 * trim mirror
-* 46 fingers always on and 2, 4, 8 and 16 steered sink (46 + 2 code) / 30 of the reference, so code
+* 46 um always on and 2, 4, 8 and 16 um steered sink (46 + 2 code) / 30 of the reference, so code
 * 7 gives 1.25 mA at iref
-XMbase base iref_in gnd gnd sg13_hv_nmos w=46u l=2u ng=46
-XMbase_cascode x cascode base gnd sg13_hv_nmos w=92u l=0.45u ng=46
-Xtrim0 trim0 iref_in x vcc vdig gnd trim_branch width=2u fingers=2
-Xtrim1 trim1 iref_in x vcc vdig gnd trim_branch width=4u fingers=4
-Xtrim2 trim2 iref_in x vcc vdig gnd trim_branch width=8u fingers=8
-Xtrim3 trim3 iref_in x vcc vdig gnd trim_branch width=16u fingers=16
+XMbase base iref_in gnd gnd sg13_hv_nmos w=46u l=2u ng=23
+XMbase_cascode x cascode base gnd sg13_hv_nmos w=92u l=0.45u ng=4
+Xtrim0 trim0 iref_in x vcc vdig gnd trim_branch width=2u fingers=1
+Xtrim1 trim1 iref_in x vcc vdig gnd trim_branch width=4u fingers=2
+Xtrim2 trim2 iref_in x vcc vdig gnd trim_branch width=8u fingers=4
+Xtrim3 trim3 iref_in x vcc vdig gnd trim_branch width=16u fingers=8
 
 * output mirror
 * ratio 10.1 to iref; 400 um keeps the output within about 2% of saturation with the 0.44 V that
 * lies between vcc and iref at slow_cold
-* The diode's 4.95 um fingers set the 10.1, because the output's drain sits about 0.2 V nearer vcc
-* than the diode's. Code 7 then gives 1.255 mA at tt.
-XMdiode x x vcc vcc sg13_hv_pmos w=39.6u l=1u ng=8
+* The diode's 39.6 um finger, against output fingers of 40 um, sets the 10.1, because the output's
+* drain sits about 0.2 V nearer vcc than the diode's. Code 7 then gives 1.255 mA at tt.
+XMdiode x x vcc vcc sg13_hv_pmos w=39.6u l=1u ng=1
 * 5 kohm and the output gates filter x over about 10 ns. Trim bits that switch a few tens of
 * picoseconds apart on a carry otherwise dip the stage currents by more than 1%.
 XRfilter x filtered gnd rppd w=0.5u l=9.6u
-XMoutput iref filtered vcc vcc sg13_hv_pmos w=400u l=1u ng=80
+XMoutput iref filtered vcc vcc sg13_hv_pmos w=400u l=1u ng=10
 * 100 kohm gives iref a path to ground in power-down and in the operating-point search
 XRbleed iref gnd gnd rppd w=0.5u l=192u
 
 * reference sense
 * a quarter of the diode current into 50 kohm, about 1.2 V at code 0
-XMsense sense filtered vcc vcc sg13_hv_pmos w=10u l=1u ng=2
+XMsense sense filtered vcc vcc sg13_hv_pmos w=10u l=1u ng=1
 XRsense sense gnd gnd rppd w=0.5u l=96u
 
 * vbias switch
 * 800 um drops about 15 mV at 1.8 mA at slow_cold. The gate is pulled down only with enable and
 * the sensed reference both present.
 * 20 um each sinks the 12 uA of the 200 kohm hold with the gate near ground, even at vdig = 1.08 V
-XMenable switch_gate enable_on pull gnd sg13_hv_nmos w=20u l=0.45u ng=2
-XMsensed pull sense gnd gnd sg13_hv_nmos w=20u l=0.45u ng=2
-XMswitch vbias switch_gate vcc vcc sg13_hv_pmos w=800u l=0.45u ng=80
+XMenable switch_gate enable_on pull gnd sg13_hv_nmos w=20u l=0.45u ng=1
+XMsensed pull sense gnd gnd sg13_hv_nmos w=20u l=0.45u ng=1
+XMswitch vbias switch_gate vcc vcc sg13_hv_pmos w=800u l=0.45u ng=8
 
 * switch release
 * Without enable a 20 um PMOS lifts the gate to vcc within a nanosecond. 200 kohm holds the gate
 * off while neither path drives it, which its gate-source capacitance keeps through a supply ramp.
-XMrelease switch_gate release vcc vcc sg13_hv_pmos w=20u l=0.45u ng=2
+XMrelease switch_gate release vcc vcc sg13_hv_pmos w=20u l=0.45u ng=1
 * 100 kohm and a 2 um NMOS draw about 25 uA, in power-down only, to hold the release PMOS on
 XRrelease vcc release gnd rppd w=0.5u l=192u
 XMrelease_on release enable_b gnd gnd sg13_hv_nmos w=2u l=0.45u

@@ -28,15 +28,15 @@ XRbottom bias gnd sub rppd w=0.5u l=190u
 XCbias bias gnd cap_cmim w=25u l=25u
 
 * tap
-* 24 fF into 13.5 fF and the devices' 24 fF, a ratio of about 0.44
+* 24 fF into 9.4 fF, the devices' 24 fF and about 7 fF of drawn wiring, a ratio of about 0.42
 XCtap rf_out tap cap_cmim w=4u l=4u
-XCshunt tap gnd cap_cmim w=3u l=3u
+XCshunt tap gnd cap_cmim w=2.5u l=2.5u
 XRbase bias tap sub rppd w=0.5u l=9.6u
 Xdetect tap vdet bias gnd sub detector_side
 
 * reference
 XCtap_ref gnd tap_ref cap_cmim w=4u l=4u
-XCshunt_ref tap_ref gnd cap_cmim w=3u l=3u
+XCshunt_ref tap_ref gnd cap_cmim w=2.5u l=2.5u
 XRbase_ref bias tap_ref sub rppd w=0.5u l=9.6u
 Xreference tap_ref vref bias gnd sub detector_side
 .ends detector

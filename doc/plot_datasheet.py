@@ -119,12 +119,39 @@ def plot_wakeup(runs):
     figure.savefig(DOC / "wakeup.png", dpi=90)
 
 
+def plot_detector(runs):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import detector_law
+    from detector import LAW
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    for corner in CORNERS:
+        levels = detector_law.read_levels(need(runs / "detector" / corner / "detector_levels.txt"))
+        axis.plot([level.output_dbm for level in levels], [1e3 * level.reading_v for level in levels],
+                  marker="o", markersize=3, label=corner)
+
+    # draw the nominal law over the range
+    power = np.linspace(-5, 10, 61)
+    axis.plot(power, [1e3 * LAW.reading(value) for value in power], color="k", linewidth=0.8,
+              linestyle="--", label="nominal law")
+    axis.axvspan(-5, 10, color="0.93")
+    axis.grid(True, linewidth=0.4)
+    axis.set_xlabel("output power (dBm)")
+    axis.set_ylabel("vdet - vref (mV)")
+    axis.legend(fontsize=8, loc="upper left")
+    axis.set_title("detector, extracted blocks, four corners")
+    figure.tight_layout()
+    figure.savefig(DOC / "detector.png", dpi=90)
+
+
 def main():
     runs = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "epicascode" / "spec"
     plot_sparam(runs)
     plot_compression(runs)
     plot_wakeup(runs)
-    print("plot_datasheet: wrote doc/sparam.png, doc/compression.png and doc/wakeup.png", file=sys.stderr)
+    plot_detector(runs)
+    print("plot_datasheet: wrote doc/sparam.png, doc/compression.png, doc/wakeup.png and doc/detector.png",
+          file=sys.stderr)
     return 0
 
 

@@ -24,10 +24,12 @@ THICK_OXIDE = (44, 0)
 # routing grid: Metal2 tracks run along the rows, Metal3 lines up the channels
 TRACK = 0.55
 LINE = 0.6
-GROUND_X = 7.0
-LEFT_NETS = ["iref_in", "cascode", "trim0", "bit_b0", "trim1", "bit_b1", "trim2", "bit_b2", "trim3", "bit_b3"]
-RIGHT_NETS = ["reference", "base", "drain0", "drain1", "drain2", "drain3", "x", "vcc", "filtered", "sense",
+LEFT_NETS = ["iref_in", "cascode", "enable_on", "trim0", "bit_b0", "trim1", "bit_b1", "trim2", "bit_b2", "trim3",
+             "bit_b3"]
+RIGHT_NETS = ["reference", "base", "drain0", "drain1", "drain2", "drain3", "x", "vcc", "iref", "filtered", "sense",
               "switch_gate", "release"]
+GROUND_X = round(0.5 + LINE * len(LEFT_NETS) + 0.3, 3)
+NMOS_X = GROUND_X + 1.0
 TRUNK_WIDTHS = {"vcc": 2.5, "iref": 2.0, "vbias": 2.5}
 
 layout = db.Layout()
@@ -167,16 +169,20 @@ def gate_to_bar(part, index, y):
     stack("GatPoly", "Metal1", x, y)
 
 
-def row(kind, length, islands, x, y, columns_at, gates_at, column_width=0.16, via_rows=None, bars=None):
+def row(kind, length, islands, x, y, columns_at, gates_at, column_width=0.16, via_rows=None, bars=None, top=None,
+        local=(), implant=True):
     """Place islands of fingers side by side and wire every column and gate to its track.
 
     An island is (column nets, gate nets, finger width). A gate net ("tie", k, side) ties a dummy to
-    column k of its island. Columns whose net is in bars run to that Metal1 bar instead of a track.
+    column k of its island. Columns whose net is in bars run to that Metal1 bar instead of a track,
+    and columns whose net is local keep only their own Metal1. Islands stand on y, or hang from top.
     """
     parts = []
     for columns, gates, finger in islands:
-        part = device(kind, finger, length, len(gates), x, y)
+        part = device(kind, finger, length, len(gates), x, y if top is None else top - finger)
         for index, net in enumerate(columns):
+            if net in local:
+                continue
             if net in (bars or {}):
                 to_bar(part, index, bars[net])
             else:
@@ -190,9 +196,9 @@ def row(kind, length, islands, x, y, columns_at, gates_at, column_width=0.16, vi
         x = part["right"] + 0.6
 
     # cover a PMOS row with one implant, or the gaps between its islands leave notches
-    if kind.startswith("pmos"):
-        tallest = max(finger for _, _, finger in islands)
-        rect(P_IMPLANT, parts[0]["columns"][0] - 0.33, y - 0.4, parts[-1]["right"] + 0.18, y + tallest + 0.4)
+    if kind.startswith("pmos") and implant:
+        rect(P_IMPLANT, parts[0]["columns"][0] - 0.33, min(part["bottom"] for part in parts) - 0.4,
+             parts[-1]["right"] + 0.18, max(part["top"] for part in parts) + 0.4)
     return parts
 
 
@@ -208,14 +214,13 @@ def zone(y, nets, widths=None, margin=0.3):
 
 
 def tracks_out(tracks, left, right, lines, widths=None):
-    """Run each track to its line, on whichever side the line lies."""
+    """Run each track to its line, on whichever side the line lies, and drop it on with one via."""
     for net, y in tracks.items():
         if net not in lines:
             continue
         x = lines[net]
-        width = (widths or {}).get(net, 0.3)
-        hline("Metal2", min(left, x - 0.15), max(right, x + 0.15), y, width)
-        land(net, x, y, width)
+        hline("Metal2", min(left, x - 0.15), max(right, x + 0.15), y, (widths or {}).get(net, 0.3))
+        land(net, x, y)
 
 
 def alternate(first, second, fingers):
@@ -224,87 +229,88 @@ def alternate(first, second, fingers):
 
 # reference mirror array
 
-MIRROR_ROWS = 6
-MIRROR_SLOTS = 9
 DRAINS = ["reference", "base", "drain0", "drain1", "drain2", "drain3"]
-SHARES = {"reference": 15, "base": 23, "drain0": 1, "drain1": 2, "drain2": 4, "drain3": 8}
+UNITS = {"R": "reference", "B": "base", "0": "drain0", "1": "drain1", "2": "drain2", "3": "drain3"}
+
+# Units of 2 x 2 um, row by row from the bottom. A pair of letters shares one drain, and a single
+# letter keeps its drain beside the end dummy, because only a row end can hold it. The reference and
+# base centroids lie within 0.5 um of the array's and 0.33 um of each other, and drain0's one unit
+# has to sit at a row end.
+MIRROR = ["B BB RR BB RR 33 BB 22 BB R",
+          "33 RR RR BB 11 33 BB RR BB",
+          "BB 22 BB RR BB BB 33 RR 0"]
 
 
-def arrangement():
-    """Units of two fingers on a 6 x 9 grid, every pair of units placed symmetrically about the centre."""
-    grid = [[None] * MIRROR_SLOTS for _ in range(MIRROR_ROWS)]
+def mirror_row(text):
+    """Column and gate nets of one row, with a dummy at each end.
 
-    # Three shares are odd, so their odd units and an all-ground dummy take the four slots round the centre.
-    centre = {(2, 4): "reference", (3, 4): "base", (2, 3): "drain0", (3, 5): "dummy"}
-    for (row_number, slot), name in centre.items():
-        grid[row_number][slot] = name
-
-    # spread the pairs along a snake through the lower half and mirror them into the upper half
-    order = []
-    for row_number in range(MIRROR_ROWS // 2):
-        slots = range(MIRROR_SLOTS) if row_number % 2 == 0 else reversed(range(MIRROR_SLOTS))
-        order += [(row_number, slot) for slot in slots if grid[row_number][slot] is None]
-    wanted = {name: share // 2 for name, share in SHARES.items()}
-    given = dict.fromkeys(wanted, 0)
-    for step, (row_number, slot) in enumerate(order, start=1):
-        name = max(wanted, key=lambda key: (wanted[key] * step / len(order) - given[key], wanted[key]))
-        given[name] += 1
-        grid[row_number][slot] = name
-        grid[MIRROR_ROWS - 1 - row_number][MIRROR_SLOTS - 1 - slot] = name
-    return grid
+    A dummy beside a single unit has that unit's drain on both sides, so its gate is tied to the
+    drain as well, and the dummy drops out of the comparison like those on ground.
+    """
+    tokens = text.split()
+    if len(tokens[0]) == 1:
+        name = UNITS[tokens.pop(0)]
+        columns, gates = [name, name, "gnd"], [("tie", 0), name]
+    else:
+        columns, gates = ["gnd", "gnd"], ["dummy"]
+    last = UNITS[tokens.pop()] if len(tokens[-1]) == 1 else None
+    for token in tokens:
+        name = UNITS[token[0]]
+        columns += [name, "gnd"]
+        gates += [name, name]
+    if last:
+        columns += [last, last]
+        gates += [last, ("tie", len(columns) - 1)]
+    else:
+        columns += ["gnd"]
+        gates += ["dummy"]
+    return columns, gates
 
 
 def mirror_array(x0, y0, lines):
-    """Six rows of 1 x 2 um fingers on iref_in: each row faces a gate zone and a drain zone."""
-    grid = arrangement()
+    """Three rows of 2 x 2 um fingers on iref_in: rows 0 and 1 face one gate zone, rows 1 and 2 one drain zone."""
     print("mirror units, row by row from the bottom:")
-    for units in grid:
-        print("  " + " ".join(f"{name:>9}" for name in units))
+    for text in MIRROR:
+        print("  " + text)
 
-    # stack drain zones, rows and gate zones
-    rows, drain_zones, gate_zones = [], [], []
-    y = y0
-    for number in range(MIRROR_ROWS):
-        if number % 2 == 0:
-            drain_zones.append(y)
-            y += 7 * TRACK
-        rows.append(y)
-        y += 1.0
-        if number % 2 == 0:
-            gate_zones.append(y)
-            y += 2.2
-    drain_zones.append(y)
-    y += 7 * TRACK
+    # stack the zones and rows
+    drain_zones, gate_zones, rows = [y0], [], []
+    y = y0 + 7 * TRACK
+    rows.append(y)
+    gate_zones.append(y + 2.0)
+    rows.append(y + 4.2)
+    drain_zones.append(y + 6.2)
+    y += 6.2 + 7 * TRACK
+    rows.append(y)
+    gate_zones.append(y + 2.0)
+    top = y + 4.2
 
-    # Rows 2 and 3 sit half a unit to the right, so that two rows' drains interleave in a shared zone.
-    count = 2 * MIRROR_SLOTS + 2
+    # Row 2 has one finger less and sits half a finger to the right, so that its drains fall
+    # between those of row 1 in the zone they share.
     right = x0
     for number, bottom in enumerate(rows):
-        shift = 2.38 / 2 if number in (2, 3) else 0.0
-        part = device("nmosHV", 1.0, 2.0, count, x0 + shift, bottom)
+        columns, gates = mirror_row(MIRROR[number])
+        part = device("nmosHV", 2.0, 2.0, len(gates), x0 + (2.38 / 2 if number == 2 else 0.0), bottom)
         right = max(right, part["right"])
-        lower = number % 2 == 0
-        gate_zone = gate_zones[number // 2]
-        bar = gate_zone + (0.5 if lower else 1.7)
-        drain_zone = drain_zones[number // 2 + (0 if lower else 1)]
+        gate_zone = gate_zones[0 if number < 2 else 1]
+        bar = gate_zone + (1.7 if number == 1 else 0.5)
+        drain_zone = drain_zones[0 if number == 0 else 1]
 
-        # wire each unit's drain to its track and its gates to iref_in
-        for slot, name in enumerate(grid[number]):
-            drain = 2 * slot + 2
-            if name == "dummy":
-                to_bar(part, drain, bar)
-                gate_to_bar(part, drain - 1, bar)
-                gate_to_bar(part, drain, bar)
-                continue
-            column(part, drain, drain_zone + TRACK * (DRAINS.index(name) + 1))
-            gate(part, drain - 1, gate_zone + 1.1)
-            gate(part, drain, gate_zone + 1.1)
+        # wire each drain to its track and each source to the ground bar
+        for index, net in enumerate(columns):
+            if net == "gnd":
+                to_bar(part, index, bar)
+            else:
+                column(part, index, drain_zone + TRACK * (DRAINS.index(net) + 1))
 
-        # tie the sources and the end dummies to the ground bar
-        for index in [0, count] + list(range(1, count, 2)):
-            to_bar(part, index, bar)
-        gate_to_bar(part, 0, bar)
-        gate_to_bar(part, count - 1, bar)
+        # take the gates to iref_in, and each dummy to ground or to the drain beside it
+        for index, net in enumerate(gates):
+            if net == "dummy":
+                gate_to_bar(part, index, bar)
+            elif isinstance(net, tuple):
+                tie(part, index, net[1], -1)
+            else:
+                gate(part, index, gate_zone + 1.1)
 
     # run the drain tracks to the right-hand lines and the gate tracks to iref_in
     for bottom in drain_zones:
@@ -317,110 +323,38 @@ def mirror_array(x0, y0, lines):
         land("iref_in", lines["iref_in"], bottom + 1.1)
 
     # run the ground bars to the ground column
-    for bottom in gate_zones:
-        for offset in (0.5, 1.7):
-            hline("Metal1", x0 - 1.0, right + 0.2, bottom + offset)
-    return {"right": right, "top": y}
+    for offset in (0.5, 1.7):
+        hline("Metal1", x0 - 1.0, right + 0.2, gate_zones[0] + offset)
+    hline("Metal1", x0 - 1.0, right + 0.2, gate_zones[1] + 0.5)
+    return {"right": right, "top": top}
 
 
-# cascode rows
+# cascodes and trim switches
 
-def trim_island(bit, fingers):
-    drain, bit_b = f"drain{bit}", f"bit_b{bit}"
-    columns = alternate(drain, "x", fingers) + alternate(drain, "vcc", fingers)[1:]
-    return columns, [f"trim{bit}"] * fingers + [bit_b] * fingers, 2.0
+def cascode_band(x0, y0, lines, ground):
+    """Islands of 0.45 um fingers hung from one gate zone, with their diffusion tracks along the bottom.
 
-
-def cascode_rows(x0, y0, lines):
-    """Three rows of 2 x 0.45 um fingers: sources and drains to tracks below, gates to tracks above."""
-    plan = [
-        (["reference", "iref_in", "drain0", "drain1", "x", "vcc"], ["cascode", "trim0", "bit_b0", "trim1", "bit_b1"],
-         [(alternate("reference", "iref_in", 30), ["cascode"] * 30, 2.0), trim_island(0, 2), trim_island(1, 4)]),
-        (["base", "x"], ["cascode"], [(alternate("base", "x", 46), ["cascode"] * 46, 2.0)]),
-        (["drain2", "drain3", "x", "vcc"], ["trim2", "bit_b2", "trim3", "bit_b3"], [trim_island(2, 8), trim_island(3, 16)]),
-    ]
-    y = y0
-    right = x0
-    for below, above, islands in plan:
-        lower, y = zone(y, below, margin=0.25)
-        bottom = y
-        upper, y = zone(y + 2.0, above, margin=0.4)
-        end = row("nmosHV", 0.45, islands, x0, bottom, lower, upper)[-1]["right"]
-        right = max(right, end)
-        tracks_out(lower, x0 - 0.2, end + 0.2, lines)
-        tracks_out(upper, x0 - 0.2, end + 0.2, lines)
-    return {"right": right, "top": y}
-
-
-# output mirror
-
-OUTPUT_WIDTHS = {"vcc": 1.5, "iref": 1.5}
-
-
-def output_rows(x0, y0, lines):
-    """Four rows of 20 output fingers round a diode pair, in two facing pairs; the sense pair ends row 0.
-
-    The rows of a pair share one diffusion zone, through which each column runs straight.
+    The tracks lie within the tallest island, and the shorter islands reach down to them on Metal1.
     """
-    def islands(side):
-        return [(["vcc"] + alternate("vcc", "iref", 10), [("tie", 0, side)] + ["filtered"] * 10, 5.0),
-                (["vcc", "x", "vcc"], ["x", "x"], 4.95),
-                (alternate("vcc", "iref", 10) + ["vcc"], ["filtered"] * 10 + [("tie", 11, side)], 5.0)]
+    islands = [(["iref_in", "reference", "iref_in"], ["cascode"] * 2, 30.0),
+               (["x", "base", "x", "base", "x"], ["cascode"] * 4, 23.0)]
+    for bit in range(4):
+        islands.append((["x", f"drain{bit}", "vcc"], [f"trim{bit}", f"bit_b{bit}"], 4.0 * 2 ** bit))
+    islands.append((["switch_gate", "pull", "gnd"], ["enable_on", "sense"], 20.0))
 
-    y = y0
-    parts = []
-    zones = []
-    inner = None
-    for pair in range(2):
-        if pair == 0:
-            outer, y = zone(y, ["filtered", "x"], margin=0.5)
-        else:
-            outer = inner
-        lower = y
-        middle, y = zone(y + 5.0, ["vcc", "iref", "x", "sense"][:4 - pair], OUTPUT_WIDTHS)
-        upper = y
-        inner, y = zone(y + 5.0, ["filtered", "x"], margin=0.5)
-        for bottom, gates_at, side in ((lower, outer, -1), (upper, inner, 1)):
-            parts.append(row("pmosHV", 1.0, islands(side), x0, bottom, middle, gates_at, column_width=0.5,
-                             via_rows={"vcc": 2, "iref": 2}))
-        zones += [outer, middle]
-    zones.append(inner)
-    right = parts[0][-1]["right"]
-
-    # end row 0 with the sense pair
-    sense = row("pmosHV", 1.0, [(["vcc", "sense", "vcc"], ["filtered", "filtered"], 5.0)], right + 1.5,
-                parts[0][0]["bottom"], zones[1], zones[0], column_width=0.5)[0]
-
-    # run the tracks out, row 0's past the sense pair
-    for number, tracks in enumerate(zones):
-        end = sense["right"] if number < 2 else right
-        tracks_out(tracks, x0 - 0.2, end + 0.2, lines, OUTPUT_WIDTHS if number % 2 else None)
-    return {"right": sense["right"], "top": y, "parts": parts, "zones": zones}
+    below, _ = zone(y0, ["iref_in", "reference", "base", "x", "drain0", "drain1", "drain2", "drain3", "vcc",
+                         "switch_gate"], margin=0.25)
+    hang = y0 + 0.3 + max(finger for _, _, finger in islands)
+    above, top = zone(hang, ["cascode", "trim0", "bit_b0", "trim1", "bit_b1", "trim2", "bit_b2", "trim3", "bit_b3",
+                             "enable_on", "sense"], margin=0.4)
+    parts = row("nmosHV", 0.45, islands, x0, y0, below, above, bars={"gnd": ground}, top=hang, local=("pull",))
+    right = parts[-1]["right"]
+    tracks_out(below, x0 - 0.2, right + 0.2, lines)
+    tracks_out(above, x0 - 0.2, right + 0.2, lines)
+    return {"right": right, "top": top}
 
 
-# vbias switch
-
-SWITCH_WIDTHS = {"vcc": 2.0, "vbias": 2.0}
-
-
-def switch_rows(x0, y0, lines):
-    """Two facing rows of 40 switch fingers, each led by one release finger."""
-    island = [(["switch_gate"] + alternate("vcc", "vbias", 40), ["release"] + ["switch_gate"] * 40, 10.0)]
-    lower, first = zone(y0, ["release", "switch_gate"], margin=0.5)
-    middle, second = zone(first + 10.0, ["switch_gate", "vcc", "vbias"], SWITCH_WIDTHS)
-    upper, y = zone(second + 10.0, ["switch_gate", "release"], margin=0.5)
-    parts = []
-    for bottom, gates_at in ((first, lower), (second, upper)):
-        parts += row("pmosHV", 0.45, island, x0, bottom, middle, gates_at, column_width=0.4,
-                     via_rows={"vcc": 3, "vbias": 3})
-    right = parts[0]["right"]
-    for tracks in (lower, upper):
-        tracks_out(tracks, x0 - 0.2, right + 0.2, lines)
-    tracks_out(middle, x0 - 0.2, right + 0.2, lines, SWITCH_WIDTHS)
-    return {"top": y, "parts": parts, "middle": middle}
-
-
-# logic and the small switches
+# logic
 
 def inverter(x, y_n, y_p, n_width, p_width, net_in, net_out, stubs):
     """An LV NMOS under a PMOS with one poly gate; a p_width of 0 leaves the NMOS alone.
@@ -452,7 +386,7 @@ def inverter(x, y_n, y_p, n_width, p_width, net_in, net_out, stubs):
 
 
 def logic_band(x0, y0, lines):
-    """LV gates on the left and the small HV switches on the right, with one gate zone above both."""
+    """LV gates on the left and two small HV devices on the right, with one gate zone above both."""
     stubs = {net: [] for net in ["enable", "enable_b", "enable_on", "iref_in", "trim0", "trim1", "trim2", "trim3",
                                  "bit_b0", "bit_b1", "bit_b2", "bit_b3"]}
 
@@ -474,19 +408,16 @@ def logic_band(x0, y0, lines):
     place(kit("ntap1", w=um(logic_right - x0), l="1u"), x0, rail)
     rect(NWELL, x0 - 0.31, y_p - 0.31, logic_right + 0.31, rail + 1.24)
 
-    # place the small HV switches, diffusions down to their tracks and gates up to the shared zone
+    # place the HV devices, diffusions down to their tracks and gates up to the shared zone
     x_hv = logic_right + 2.5
-    below, hv_bottom = zone(y0 + 0.8, ["pull", "switch_gate", "release"])
-    hv_top = hv_bottom + 10.0
+    below, hv_bottom = zone(y0 + 0.8, ["release"])
+    hv_top = hv_bottom + 6.0
     tracks, band_top = zone(max(hv_top, rail + 1.24) + 0.3,
-                            ["enable", "enable_b", "enable_on", "sense", "cascode", "iref_in", "trim0", "bit_b0",
-                             "trim1", "bit_b1", "trim2", "bit_b2", "trim3", "bit_b3"])
+                            ["enable", "enable_b", "enable_on", "cascode", "iref_in", "trim0", "bit_b0", "trim1",
+                             "bit_b1", "trim2", "bit_b2", "trim3", "bit_b3"])
     ground = {"gnd": y0 + 0.39}
-    parts = row("nmosHV", 0.45, [(["pull", "switch_gate", "pull", "gnd", "pull"],
-                                  ["enable_on", "enable_on", "sense", "sense"], 10.0)],
-                x_hv, hv_bottom, below, tracks, bars=ground)
-    parts += row("nmosHV", 0.45, [(["release", "gnd"], ["enable_b"], 2.0)], parts[-1]["right"] + 0.8, hv_bottom,
-                 below, tracks, bars=ground)
+    parts = row("nmosHV", 0.45, [(["release", "gnd"], ["enable_b"], 2.0)], x_hv, hv_bottom, below, tracks,
+                bars=ground)
     parts += row("nmosHV", 2.0, [(["cascode", "gnd"], ["cascode"], 1.0)], parts[-1]["right"] + 0.8, hv_bottom,
                  tracks, tracks, bars=ground)
     hv_right = parts[-1]["right"]
@@ -505,7 +436,6 @@ def logic_band(x0, y0, lines):
         if net in lines:
             hline("Metal2", x_hv - 0.2, lines[net] + 0.15, y)
             land(net, lines[net], y)
-    hline("Metal2", x_hv - 0.2, hv_right + 0.2, below["pull"])
     for net, y in tracks.items():
         ends = [x for x, _ in stubs.get(net, [])] + [x0, hv_right]
         if net in lines:
@@ -515,11 +445,74 @@ def logic_band(x0, y0, lines):
     return {"top": band_top, "tracks": tracks, "vdig": (x0, rail)}
 
 
+# output mirror, sense and release
+
+OUTPUT_FINGER = 40.0
+OUTPUT_WIDTHS = {"vcc": 1.5, "iref": 1.5}
+
+
+def output_band(x0, y0, lines):
+    """Ten output fingers in two islands round the diode, with the sense and release devices to their left.
+
+    Every island hangs from the gate zone, and its diffusion columns reach down to the tracks below.
+    """
+    below, bottom = zone(y0, ["vcc", "iref", "x", "sense", "switch_gate"], OUTPUT_WIDTHS, margin=0.5)
+    hang = bottom + 40.0
+    above, top = zone(hang, ["filtered", "x", "release"], margin=0.5)
+
+    release = row("pmosHV", 0.45, [(["switch_gate", "vcc"], ["release"], 20.0)], x0, y0, below, above,
+                  column_width=0.4, top=hang, implant=False)[0]
+    # The 0.6 um columns carry at most two fingers, 0.4 mA at 2 mA of iref.
+    islands = [(["vcc", "sense"], ["filtered"], 10.0),
+               (["vcc"] + alternate("vcc", "iref", 5), [("tie", 0, 1)] + ["filtered"] * 5, OUTPUT_FINGER),
+               (["vcc", "x"], ["x"], 39.6),
+               (alternate("iref", "vcc", 5) + ["vcc"], ["filtered"] * 5 + [("tie", 6, 1)], OUTPUT_FINGER)]
+    parts = row("pmosHV", 1.0, islands, release["right"] + 0.8, y0, below, above, column_width=0.6,
+                via_rows={"vcc": 3, "iref": 3}, top=hang, implant=False)
+    right = parts[-1]["right"]
+    rect(P_IMPLANT, release["columns"][0] - 0.33, bottom - 0.4, right + 0.18, hang + 0.4)
+
+    # run the tracks out to the lines
+    tracks_out(below, x0 - 0.2, right + 0.2, lines, OUTPUT_WIDTHS)
+    tracks_out(above, x0 - 0.2, right + 0.2, lines)
+    return {"below": below, "bottom": bottom, "top": top, "right": right, "outputs": (parts[1], parts[3])}
+
+
+# vbias switch
+
+SWITCH_FINGERS = 8
+SWITCH_FINGER = 100.0
+STRAP = 2.0
+
+
+def switch(x0, bottom, gate_y, trunks):
+    """Eight fingers of 100 um, tapped every 10 um by Metal2 straps that run alternately to vcc and vbias."""
+    part = device("pmosHV", SWITCH_FINGER, 0.45, SWITCH_FINGERS, x0, bottom)
+    nets = alternate("vcc", "vbias", SWITCH_FINGERS)
+    for x in part["columns"]:
+        box("Metal1", x - 0.2, bottom, x + 0.2, part["top"])
+    for index in range(SWITCH_FINGERS):
+        gate(part, index, gate_y)
+
+    # strap the columns to the trunks
+    straps = []
+    for number in range(int(SWITCH_FINGER / 10)):
+        net = "vcc" if number % 2 == 0 else "vbias"
+        y = bottom + 5.0 + 10.0 * number
+        for x, column_net in zip(part["columns"], nets):
+            if column_net == net:
+                stack("Metal1", "Metal2", x, y, 1, 4)
+        hline("Metal2", part["columns"][0] - 0.3, trunks[net] + 0.8, y, STRAP)
+        land(net, trunks[net], y, STRAP)
+        straps.append((net, y))
+    return {"part": part, "straps": straps}
+
+
 # resistor bank
 
 SEGMENT_PITCH = 1.4
-RESISTORS = [("vcc", "cascode", 270, 18), ("vcc", "switch_gate", 385, 28), ("vcc", "release", 192, 12),
-             ("iref", "gnd", 192, 12), ("sense", "gnd", 96, 6)]
+RESISTORS = [("vcc", "cascode", 270, 12), ("vcc", "switch_gate", 385, 20), ("vcc", "release", 192, 10),
+             ("iref", "gnd", 192, 10), ("sense", "gnd", 96, 6)]
 
 
 def resistor(x, y, length):
@@ -584,13 +577,11 @@ def substrate_strip(x1, x2, y):
     return y + 0.39
 
 
-def well_strip(x1, x2, y, trunk):
-    """Tie the vcc well along a PMOS region and strap the tie on Metal2 to the vcc trunk."""
-    place(kit("ntap1", w=um(x2 - x1), l="1u"), x1, y)
-    for k in range(int((x2 - x1) / 4.0) + 1):
-        stack("Metal1", "Metal2", x1 + 0.6 + 4.0 * k, y + 0.5, 2, 1)
-    hline("Metal2", x1 + 0.3, trunk + 0.5, y + 0.5, 0.6)
-    land("vcc", trunk, y + 0.5, 0.6)
+def well_column(x, y1, y2, points):
+    """Tie the vcc well with an upright strip, and drop it onto the vcc Metal2 at each of points."""
+    place(kit("ntap1", w="1u", l=um(y2 - y1)), x, y1)
+    for y in points:
+        stack("Metal1", "Metal2", x + 0.5, y, 1, 2)
 
 
 def draw_lines(lines, trunks, ports):
@@ -602,88 +593,94 @@ def draw_lines(lines, trunks, ports):
                 vline("Metal3", x, min(heights) - width / 2, max(heights) + width / 2, width)
 
 
-def high_current_paths(output, switch, trunks, vcc_port):
+def high_current_paths(output, switch_part, trunks, vcc_port):
     x_vcc, x_iref, x_vbias = trunks["vcc"], trunks["iref"], trunks["vbias"]
 
     # vcc to vbias through the switch
-    middle = switch["middle"]
-    first = switch["parts"][0]
-    right = first["right"]
+    # Each strap carries a fifth of vbias, but every record is rated for all of it.
+    part, straps = switch_part["part"], switch_part["straps"]
+    tops = {net: max(y for name, y in straps if name == net) for net in ("vcc", "vbias")}
     path("vbias: vcc trunk up to the switch", "vbias",
-         ("Metal3", (x_vcc - 1.5, vcc_port + 0.3, x_vcc + 1.5, middle["vcc"] - 1.0), "y"))
-    path("vbias: switch vcc track", "vbias",
-         ("Metal2", (right + 0.3, middle["vcc"] - 1.05, x_vcc - 0.8, middle["vcc"] + 1.05), "x"),
-         [(around(x_vcc, middle["vcc"], 0.6, 0.9), ["Via2"])])
-    path("vbias: switch sources", "vbias", stacks=[
-        ((first["columns"][0] - 0.3, middle["vcc"] - 0.8, right, middle["vcc"] + 0.8), ["Via1"])])
-    path("vbias: switch drains", "vbias", stacks=[
-        ((first["columns"][0] - 0.3, middle["vbias"] - 0.8, right, middle["vbias"] + 0.8), ["Via1"])])
-    path("vbias: switch vbias track", "vbias",
-         ("Metal2", (right + 0.3, middle["vbias"] - 1.05, x_vbias - 0.8, middle["vbias"] + 1.05), "x"),
-         [(around(x_vbias, middle["vbias"], 0.6, 0.9), ["Via2"])])
+         ("Metal3", (x_vcc - 1.5, vcc_port + 0.3, x_vcc + 1.5, tops["vcc"] - 1.0), "y"))
+    for number, (net, y) in enumerate(straps, start=1):
+        trunk = trunks[net]
+        path(f"vbias: switch strap {number} ({net})", "vbias",
+             ("Metal2", (part["right"] + 0.3, y - 1.05, trunk - 0.8, y + 1.05), "x"),
+             [((part["columns"][0] - 0.3, y - 0.9, part["right"], y + 0.9), ["Via1"]),
+              (around(trunk, y, 0.6, 0.9), ["Via2"])])
     path("vbias: vbias trunk down to the port", "vbias",
-         ("Metal3", (x_vbias - 1.5, 0.3, x_vbias + 1.5, middle["vbias"] - 1.0), "y"))
+         ("Metal3", (x_vbias - 1.5, 0.3, x_vbias + 1.5, tops["vbias"] - 1.0), "y"))
 
     # vcc to iref through the output mirror
-    # Each row pair carries half of iref, but every record is rated for all of it, on the vias of
-    # one island only.
-    path("iref: vcc trunk down to the output rows", "iref",
-         ("Metal3", (x_vcc - 1.5, output["zones"][1]["vcc"] + 0.8, x_vcc + 1.5, vcc_port - 0.3), "y"))
-    for pair, middle in ((0, output["zones"][1]), (1, output["zones"][3])):
-        island = output["parts"][2 * pair][0]
-        end = output["right"] if pair == 0 else output["parts"][2 * pair][-1]["right"]
-        rows = f"rows {2 * pair} and {2 * pair + 1}"
-        path(f"iref: output vcc track, {rows}", "iref",
-             ("Metal2", (end + 0.3, middle["vcc"] - 0.8, x_vcc - 0.8, middle["vcc"] + 0.8), "x"),
-             [(around(x_vcc, middle["vcc"], 0.6, 0.7), ["Via2"])])
-        path(f"iref: output sources, {rows}", "iref", stacks=[
-            ((island["columns"][0] - 0.3, middle["vcc"] - 0.7, island["right"], middle["vcc"] + 0.7), ["Via1"])])
-        path(f"iref: output drains, {rows}", "iref", stacks=[
-            ((island["columns"][0] - 0.3, middle["iref"] - 0.7, island["right"], middle["iref"] + 0.7), ["Via1"])])
-        path(f"iref: output iref track, {rows}", "iref",
-             ("Metal2", (end + 0.3, middle["iref"] - 0.8, x_iref - 0.8, middle["iref"] + 0.8), "x"),
-             [(around(x_iref, middle["iref"], 0.6, 0.7), ["Via2"])])
+    # Each island carries half of iref, but every record is rated for all of it.
+    below, right = output["below"], output["right"]
+    path("iref: vcc trunk down to the output band", "iref",
+         ("Metal3", (x_vcc - 1.5, below["vcc"] + 0.8, x_vcc + 1.5, vcc_port - 0.3), "y"))
+    path("iref: output vcc track", "iref",
+         ("Metal2", (right + 0.3, below["vcc"] - 0.8, x_vcc - 0.8, below["vcc"] + 0.8), "x"),
+         [(around(x_vcc, below["vcc"], 0.6, 0.7), ["Via2"])])
+    for side, island in zip(("left", "right"), output["outputs"]):
+        for net, kind in (("vcc", "sources"), ("iref", "drains")):
+            path(f"iref: output {kind}, {side} island", "iref", stacks=[
+                ((island["columns"][0] - 0.3, below[net] - 0.7, island["right"], below[net] + 0.7), ["Via1"])])
+    path("iref: output iref track", "iref",
+         ("Metal2", (right + 0.3, below["iref"] - 0.8, x_iref - 0.8, below["iref"] + 0.8), "x"),
+         [(around(x_iref, below["iref"], 0.6, 0.7), ["Via2"])])
     path("iref: iref trunk down to the port", "iref",
-         ("Metal3", (x_iref - 1.5, 0.3, x_iref + 1.5, output["zones"][3]["iref"] - 0.8), "y"))
+         ("Metal3", (x_iref - 1.5, 0.3, x_iref + 1.5, below["iref"] - 0.8), "y"))
 
 
 def main():
     lines = {net: 0.5 + LINE * k for k, net in enumerate(LEFT_NETS)}
     lines["gnd"] = GROUND_X
-    lines.update({net: 58.0 + LINE * k for k, net in enumerate(RIGHT_NETS)})
-    x_pmos = 66.0
-    trunks = {"vcc": x_pmos + 42.0, "iref": x_pmos + 45.0, "vbias": x_pmos + 48.0}
+    right_x = NMOS_X + 50.0
+    lines.update({net: right_x + LINE * k for k, net in enumerate(RIGHT_NETS)})
+    nmos_right = NMOS_X + 49.1
 
-    # draw the NMOS mirror and its cascodes between substrate strips
-    print("drawing the mirror array and the cascode rows")
-    strips = [substrate_strip(8.0, 57.1, 0.2)]
-    array = mirror_array(8.0, 1.5, lines)
-    strips.append(substrate_strip(8.0, 57.1, array["top"] + 0.35))
-    cascodes = cascode_rows(8.0, array["top"] + 1.5, lines)
+    # draw the NMOS mirror and the cascodes between substrate strips
+    print("drawing the mirror array and the cascodes")
+    strips = [substrate_strip(NMOS_X, nmos_right, 0.2)]
+    array = mirror_array(NMOS_X, 1.5, lines)
+    strips.append(substrate_strip(NMOS_X, nmos_right, array["top"] + 0.35))
+    cascodes = cascode_band(NMOS_X, strips[-1] + 0.8, lines, strips[-1])
     rect(THICK_OXIDE, GROUND_X + 0.2, -0.4, max(array["right"], cascodes["right"]) + 0.8, cascodes["top"] + 0.4)
 
     # draw the logic above them
     print("drawing the logic")
-    band = logic_band(8.0, cascodes["top"] + 1.0, lines)
+    band = logic_band(NMOS_X, cascodes["top"] + 1.0, lines)
     strips.append(cascodes["top"] + 1.39)
 
-    # draw the output mirror and the vbias switch in one vcc well
+    # draw the output mirror and the switch in one vcc well, each beside an upright well tie
     print("drawing the output mirror and the vbias switch")
-    to_trunks = {**lines, **trunks}
-    well_right = x_pmos + 40.0
-    well_strip(x_pmos - 0.3, well_right - 0.3, 0.0, trunks["vcc"])
-    output = output_rows(x_pmos, 1.5, to_trunks)
-    well_strip(x_pmos - 0.3, well_right - 0.3, output["top"] + 0.3, trunks["vcc"])
-    switch = switch_rows(x_pmos, output["top"] + 1.6, to_trunks)
-    well_strip(x_pmos - 0.3, well_right - 0.3, switch["top"] + 0.3, trunks["vcc"])
-    well = (x_pmos - 1.0, -0.62, well_right + 0.4, switch["top"] + 1.92)
-    rect(NWELL, *well)
-    rect(THICK_OXIDE, *well)
+    left_tie = lines[RIGHT_NETS[-1]] + 1.0
+    output = output_band(left_tie + 2.2, 1.5, lines)
+    below = output["below"]
+    middle_tie = output["right"] + 1.2
+    x_switch = middle_tie + 2.2
+    switch_right = x_switch + 0.3 + SWITCH_FINGERS * (0.45 + 0.38)
+    trunks = {"vcc": switch_right + 2.2, "iref": switch_right + 5.2, "vbias": switch_right + 8.2}
+    switch_part = switch(x_switch, output["bottom"], below["switch_gate"], trunks)
+    part = switch_part["part"]
+    vcc_straps = [y for net, y in switch_part["straps"] if net == "vcc"]
+    well_column(left_tie, 1.5, output["top"] - 1.0, [below["vcc"]])
+    well_column(middle_tie, below["switch_gate"] + 1.0, part["top"], vcc_straps)
+    for y in vcc_straps:
+        hline("Metal2", middle_tie + 0.2, x_switch, y, STRAP)
+    wells = [(left_tie - 0.62, 0.88, middle_tie + 1.62, output["top"] - 0.38),
+             (middle_tie - 0.62, 0.88, part["right"] + 0.62, part["top"] + 0.62)]
+    for well in wells:
+        rect(NWELL, *well)
+        rect(THICK_OXIDE, *well)
+
+    # run the output's vcc and iref tracks on to the trunks, and its switch_gate track under the switch gates
+    for net in ("vcc", "iref"):
+        hline("Metal2", output["right"], trunks[net] + 0.8, below[net], OUTPUT_WIDTHS[net])
+        land(net, trunks[net], below[net], OUTPUT_WIDTHS[net])
+    hline("Metal2", output["right"], part["gates"][-1] + 0.3, below["switch_gate"])
 
     # draw the resistor bank over the top
     print("drawing the resistor bank")
-    resistors = bank(1.0, max(band["top"], well[3]) + 0.3, {**lines, "vcc": trunks["vcc"], "iref": trunks["iref"]})
-    land("vcc", lines["vcc"], resistors["tracks"]["vcc"])
+    bank(1.0, max(band["top"], output["top"]) + 0.3, lines)
 
     # tie the ground bars and the substrate strips to the ground line
     box("Metal1", GROUND_X - 0.4, 0.2, GROUND_X + 0.4, strips[-1] + 0.3)
@@ -693,7 +690,7 @@ def main():
 
     # label the ports, vcc between the output mirror and the switch
     print("labelling the ports")
-    vcc_port = output["top"] + 0.8
+    vcc_port = output["bottom"]
     ports = {("trunk", "vcc"): [vcc_port], ("trunk", "iref"): [0.0], ("trunk", "vbias"): [0.0], ("line", "iref_in"): [0.0]}
     label("Metal3", "vcc", trunks["vcc"], vcc_port)
     label("Metal3", "iref", trunks["iref"], 0.2)
@@ -701,11 +698,11 @@ def main():
     label("Metal3", "iref_in", lines["iref_in"], 0.2)
     for bit in range(4):
         label("Metal3", f"trim{bit}", lines[f"trim{bit}"], band["tracks"][f"trim{bit}"])
-    label("Metal2", "enable", 8.0, band["tracks"]["enable"])
+    label("Metal2", "enable", NMOS_X, band["tracks"]["enable"])
     label("Metal1", "vdig", band["vdig"][0] + 0.5, band["vdig"][1] + 0.5)
     label("Metal1", "gnd", GROUND_X, 0.5)
     draw_lines(lines, trunks, ports)
-    high_current_paths(output, switch, trunks, vcc_port)
+    high_current_paths(output, switch_part, trunks, vcc_port)
 
     # write the layout and the path list, and report the size
     GDS.parent.mkdir(parents=True, exist_ok=True)

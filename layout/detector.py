@@ -21,7 +21,7 @@ CONTACT = (6, 0)
 
 # schematic sizes (circuits/detector.spice): MIM sides, and rppd lengths with the number of folds drawn
 TAP_SIDE = 4.0
-SHUNT_SIDE = 3.0
+SHUNT_SIDE = 2.5
 FILTER_SIDE = 18.25
 COLLECTOR_SIDE = 5.0
 BIAS_SIDE = 25.0

@@ -56,11 +56,15 @@ class AmplifierBench:
         subcircuits = netlist.read_subcircuits([self.netlist, self.top])
         if CORE not in subcircuits:
             raise MeasurementError(f"{self.netlist} has no {CORE}")
+        # name the source of each drawn block, from the comment above its definition
         titles = []
+        comment = ""
         for line in self.netlist.read_text().splitlines():
-            if not line.startswith("*"):
-                break
-            titles.append(line.lstrip("* ").strip())
+            words = line.split()
+            if line.startswith("*"):
+                comment = line.lstrip("* ").strip()
+            elif len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in DRAWN:
+                titles.append(comment if words[1].lower() in comment.lower() else f"{words[1]}, untitled")
         progress(f"netlist: {self.netlist.resolve()} ({'; '.join(titles)})")
 
         # list the HBTs

@@ -93,7 +93,7 @@ def test_peaks_name_the_devices(bench, capsys):
     log = capsys.readouterr().err
     assert "at xdut.xcore.xqfollow" in log
     assert "at xdut.xcore.xstage2.xqcb" in log
-    assert "cells.spice (epicascode_core; stand-in cells)" in log
+    assert "cells.spice (epicascode_core, untitled)" in log
 
 
 def test_unsettled_supply_fails(bench, monkeypatch):
