@@ -43,8 +43,8 @@ RESPONSE_AFTER = 30e-9
 RESPONSE_BAND = 0.02
 RESPONSE_AVERAGE_CYCLES = 4
 
-# nominal law, fitted by `make detector-law` to the tt run of this bench (detector_levels.txt)
-LAW = detector.Law(gain=0.449786, log=-0.025608, offset=-0.085358)
+# nominal law, written by `make detector-law` from the tt run of this bench (detector_levels.txt)
+LAW = detector.Law(gain=0.438087, log=-0.024910, offset=-0.083417)
 
 RANGE_DBM = (-5.0, 10.0)
 ERROR_DBM = (0.0, 10.0)
@@ -163,6 +163,8 @@ def measure_sweep():
         progress(f"the output reaches {top_dbm:.2f} dBm at the rated input, so the range is judged "
                  f"to there, short of {RANGE_DBM[1]:g} dBm")
     errors = detector.reading_errors(levels, LAW, ERROR_DBM[0], min(ERROR_DBM[1], high_dbm))
+    for end in (ERROR_DBM[0], min(ERROR_DBM[1], high_dbm)):
+        errors.append((end, detector.error_at(levels, LAW, end)))
     for output_dbm, error in errors:
         progress(f"{output_dbm:.2f} dBm out reads {output_dbm + error:.2f} dBm")
     return {

@@ -388,3 +388,40 @@ With the trim branches steered and the mirror drains matched, code 7 gave 1.243 
 check``). The PMOS output mirror's drain sits about 0.2 V nearer vcc than its diode's, so a ratio
 of 10 gives 0.6% less than 10 times. The diode's fingers are now 4.95 um in place of 5 um, a ratio
 of 10.1. Code 7 gives 1.255 mA and PAE reads 12.02% at tt (hand runs of ``biasctrl`` and ``pae``).
+
+Detector in a supply ramp
+-------------------------
+
+The first detector fed its collectors from vbias through 5 kohm. In the 1 ns supply ramp of the
+``powerup`` bench at fast_cold, the reference side's devices reached 2.39 V of VCE (``signoff
+sim`` of ``powerup``, schematic detector), and a standalone ramp of vbias read 2.60 V. The
+collectors followed vbias within 0.2 ns, while the bases came up behind a 3 ns divider and the
+emitters behind their 1 pF filter. The collectors now sit on the base bias node through 1 kohm, the
+node is bypassed by 0.94 pF, and the base resistors are 5 kohm, so collectors, bases and emitters
+rise together. The standalone ramp now reads 0.84 V at fast_cold.
+
+Operating point with the detector
+---------------------------------
+
+With the first detector in place, one of the 20 mismatch seeds of ``sparam`` at tt failed its
+operating point ("timestep too small" after gmin and source stepping). Guesses for the detector's
+bias node and outputs now seed the search. They sit in the top, with bias_ctrl's, because
+extraction drops a block's own ``.nodeset`` lines.
+
+Tap ratio after extraction
+--------------------------
+
+The drawn tap node carries 6.85 fF of wiring, mostly the 29 um Metal1 line along the detector's
+bases. It took the tap ratio from 0.44 on the schematic to 0.40, and the reading at 5 dBm from 183
+to 163 mV at tt (``detector_block``). At slow_hot the smallest slope over the range fell to
+5.1 mV/dB against 5 mV/dB (``detector``, extracted). The shunt plate is now 2.5 um in place of
+3 um, which takes back most of the wiring.
+
+Extracted bias_ctrl too slow
+----------------------------
+
+The first drawn bias_ctrl extracted as 455 MOS devices, one for each drawn finger, dummies included.
+With it every transient ran two to five times slower than with the schematic: ``gain`` at tt took
+206 s of CPU against 106 s, and the detector's 57 ns stepped transient about 20 minutes against 2.75. The whole
+CI would have run well past 30 minutes on 8 cores. bias_ctrl is now drawn with fewer, wider fingers
+and mirror units of 2 x 2 um, 113 devices in all, with every device's W and L unchanged.

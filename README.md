@@ -6,18 +6,20 @@ L-sections match the input and the output to 50 ohm, with a 6 dB attenuator ahea
 match that rates the amplifier for 0 dBm of overdrive into a 2:1 load. The interstage network gives
 stage 1 a load line and stage 2 a conjugate match. A current mirror with a replica cell and one emitter follower sets both
 stages from a 1.25 mA reference. bias_ctrl makes that reference from a 62.5 uA bench reference with a
-4-bit trim against temperature, and cuts the bias in power-down. A small controller in SystemVerilog
-sequences the wake-up and sets the trim from the chip's temperature code. The user's document is the
-[datasheet](doc/datasheet.rst).
+4-bit trim against temperature, and cuts the bias in power-down. A detector on `rf_out` gives the
+chip's monitor ADC a DC voltage, vdet - vref, that rises with the output power. A small controller
+in SystemVerilog sequences the wake-up and sets the trim from the chip's temperature code. The core,
+bias_ctrl and the detector are drawn, and every bench simulates all three extracted. The user's
+document is the [datasheet](doc/datasheet.rst).
 
 ```
 rf_in -> input_match -> [ stage1 ] -> interstage_match -> [ stage2 ] -> output_match -> rf_out
-                          ^    ^                            ^    ^
-                       bias1  vcb1        bias           bias2  vcb2
-                          \______________ epicascode_core (drawn) ________/
-                                gnd1, gnd2, gndb: metal returns    sub: every substrate tie
-                                          ^ iref, vbias
-                     iref_in -> bias_ctrl (trim3..0, enable) <- epicascode_ctrl (RTL, 50 MHz)
+                          ^    ^                            ^    ^                              |
+                       bias1  vcb1        bias           bias2  vcb2                detector (drawn)
+                          \______________ epicascode_core (drawn) ________/            |      |
+                                gnd1, gnd2, gndb: metal returns    sub: every substrate tie  vdet  vref
+                                          ^ iref, vbias ------------------------------------ vbias
+                     iref_in -> bias_ctrl (drawn; trim3..0, enable) <- epicascode_ctrl (RTL, 50 MHz)
 ```
 
 ## Getting started
@@ -38,7 +40,9 @@ from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item i
 | configuration | kind | what it judges | verdict now |
 |---|---|---|---|
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its stage 2 current at four corners, the layout fault | SIGNOFF PASS |
-| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core with bias_ctrl and the controller, and the circuit and logic faults | SIGNOFF OPEN: only the listed miss output_damping_decade |
+| `signoff/bias_ctrl.toml` | analog | DRC, LVS and extraction of the drawn bias_ctrl, its reference at the table's code at four corners, the layout fault | SIGNOFF PASS |
+| `signoff/detector.toml` | analog | DRC, LVS and extraction of the drawn detector, its reading at 5 dBm at four corners, the layout fault | SIGNOFF PASS |
+| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core, bias_ctrl and detector with the controller, and the circuit and logic faults | SIGNOFF OPEN: see `signoff/pending` |
 
 The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project:
 
@@ -46,7 +50,9 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 |---|---|---|
 | decoupling_tenth | the supply decoupling MIMs drawn at a tenth of their side | stability: mu_min 0.13 to 0.23 at the four corners |
 | plate_return_left_out | the via stacks from the bypass plates' bottom plates to the ground strap left out of the layout | LVS of `signoff/core.toml` |
-| output_mirror_tenth | bias_ctrl's output mirror drawn at 40 um for 400 um, a tenth of the reference | oip3 (model): -4.9 to -2.4 dBm at the four corners |
+| output_mirror_tenth | bias_ctrl's output mirror drawn and written with 4 um fingers for 40 um, 40 um in all for 400 um, a tenth of the reference | oip3 (model) |
+| bias_ctrl_mirror_gates_cut | the vias that join the mirror's gate tracks to `iref_in` left out of bias_ctrl's layout | LVS of `signoff/bias_ctrl.toml` |
+| detector_tap_stack_left_out | the via stack from the detector's tap line up to its series plate left out | LVS of `signoff/detector.toml` |
 | ready_one_cycle_early | the controller's settle count ends one value early | logic_bench: 200 failures |
 | vbias_entry_narrow | the vbias entry drawn 0.4 um wide on Metal3 for 3.4 um | current_density: 3.36 at slow_hot |
 | output_damping_decade | the output damping resistor drawn at 10 kohm | nothing: a listed miss in `signoff/pending`, because no stability case needs the resistor (`make damping`) |
@@ -180,6 +186,7 @@ from the runs of `make check`. The committed ones are from the clean-clone run b
 |---|---|---|
 | rf_in | input | 50 ohm RF input behind a 6 dB attenuator, DC grounded through it |
 | rf_out | output | 50 ohm RF output, AC coupled |
+| vdet, vref | output | detector output and its reference, read as vdet - vref by the monitor ADC (0.5 pF each in the benches) |
 | iref_in | input | 62.5 uA reference current, sunk from the supply side |
 | vcc | supply | 2.5 V plus or minus 5% |
 | vdig | supply | 1.2 V logic supply plus or minus 10% |
@@ -200,18 +207,22 @@ its own return.
 | sub | every npn13G2 substrate, rppd bulk, cap_rfcmim ring and ptap1 tie (3 pH) |
 | follow, feed | follower output and replica feed, joined by the top; the biasloop bench opens the loop there |
 
+The detector, `detector`, has the ports `rf_out`, `vdet`, `vref`, `vbias`, `gnd` (metal return only)
+and `sub` (every substrate tie). The top returns its `gnd` to `gnd` through 10 pH and joins its `sub`
+to the core's.
+
 ## Bias control and controller
 
-bias_ctrl (`circuits/bias_ctrl.spice`) lies outside the drawn core and is simulated as a schematic
-with the PDK's MOS devices, their junction areas and estimated wire loads. A diode of 30 sg13_hv_nmos
-fingers takes the 62.5 uA bench reference. A mirror of 46 fingers, plus branches of 2, 4, 8 and 16
-fingers selected by `trim0` to `trim3`, sinks (46 + 2 code)/30 of it from a PMOS mirror of ratio 10
+bias_ctrl (`circuits/bias_ctrl.spice`) is drawn by `layout/bias_ctrl.py` and simulated extracted.
+A diode of 30 um of sg13_hv_nmos (15 units of 2 x 2 um) takes the 62.5 uA bench reference. A mirror
+of 46 um, plus branches of 2, 4, 8 and 16 um selected by `trim0` to `trim3`, sinks
+(46 + 2 code)/30 of it from a PMOS mirror of ratio 10
 (10.1 in geometry, for the output's smaller drain voltage), whose output is the core's `iref`.
 Code 7 gives 1.25 mA by design and 1.255 mA at tt, code 0 0.96 mA and code 15 1.59 mA (`biasctrl`),
 and the step is 3.3% of 1.25 mA. Every trim branch stays on, and a pair of switches steers
 its drain current into the PMOS diode or into vcc, so no mirror gate moves when a bit changes. Each
-mirror drain, the reference diode's too, sits under a cascode whose gate is at vdig, so all of them
-share one drain voltage. The output mirror's gate is filtered from the diode through 5 kohm, because
+mirror drain, the reference diode's too, sits under a cascode whose gate is held by a long diode fed
+from vcc (1.17 to 1.25 V), so all of them share one drain voltage. The output mirror's gate is filtered from the diode through 5 kohm, because
 the bits of a carry (7 to 8) switch a few tens of picoseconds apart. An 800 um PMOS switches `vbias`.
 It is pulled on only while `enable` is high and a sense leg of the output mirror carries the
 reference, so vbias never comes up ahead of the reference, not even when the supply ramps with
@@ -310,6 +321,27 @@ Every DC path is drawn for the PDK's current density for 11 years at 105 C, with
 each rppd head in place of the kit's single bar. `make layout` also writes
 `build/gds/epicascode_core.paths.json`, which names each path's narrowest section and via stacks,
 and the `current_density` bench measures them in the GDS against the currents at 5 dBm out.
+
+![The drawn bias_ctrl](doc/bias_ctrl_layout.png)
+
+`layout/bias_ctrl.py` draws bias_ctrl, 112.5 x 110.2 um. The NMOS mirror units of 2 x 2 um (the
+reference's 15, the base mirror's 23 and the trim branches' 1, 2, 4 and 8) lie in three rows placed
+about a common centroid, with a dummy at each row end, so the reference and base centroids lie within
+0.5 um of each other. The cascodes, the steering switches and the logic sit above them. The output
+mirror's ten fingers of 40 um flank its diode of 39.6 um in one row, with a dummy at each end, and the
+vbias switch's eight fingers of 100 um run along the right edge beside the vcc, iref and vbias trunks.
+Each finger extracts as its own device, so the widths were chosen for few fingers: 113 devices in all.
+
+![The drawn detector](doc/detector_layout.png)
+
+`layout/detector.py` draws the detector, 64.6 x 38.3 um. The four detector devices and the four
+reference devices stand in one row in one orientation, ordered R D R D D R D R about a common centroid.
+`rf_out` enters on TopMetal1 into the series tap plate, and the tap runs along the detector's bases on
+a narrow Metal1 line, which adds 6.85 fF to the tap node (extracted). The filter and bias plates lie
+above the row with the resistors under them.
+
+Both scripts write a path list beside their GDS, and the `current_density` bench checks those paths
+too, bias_ctrl's with the vbias and iref currents and the detector's with its own feed current.
 
 The top models the drawn returns with the estimates of `layout/returns.py` (5 pH a via stack, 0.4 pH/um
 of strap). At twice those estimates mu stays above 1 at fast_cold and at the fast-HBT, slow-passive
