@@ -69,7 +69,6 @@ def path_currents(table, bench):
     currents["stack_feed"] = currents["stack"] + tap
     supply = -mean("i(vsupply)")
     currents["vbias"] = supply - sum(collector(cb) for pairs in groups.values() for _, cb in pairs)
-    currents["divider"] = currents["vbias"] - currents["follower"] - currents["stack_feed"]
     # detector feed
     # Its HBTs' emitter currents and the divider's bottom leg, taken from the bias node's voltage,
     # which mean() returns in mV, so over ohms it gives mA.
@@ -80,6 +79,9 @@ def path_currents(table, bench):
         raise MeasurementError(f"no HBT in {bench.detector_path}")
     divider = mean(f"v({bench.detector_path}.bias)") / DIVIDER_OHMS
     currents["detector"] = sum(emitter(device) for device in detector) + divider
+
+    # The detector draws from vbias beside the core, so the core's divider gets the rest.
+    currents["divider"] = currents["vbias"] - currents["follower"] - currents["stack_feed"] - currents["detector"]
 
     for name, value in currents.items():
         progress(f"{name}: {value:.3f} mA")

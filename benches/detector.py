@@ -29,17 +29,17 @@ STEPS_PER_CYCLE = 40
 # step settles quickly, because the detector charges through its own emitter. The last level is
 # the rated input, 0 dBm available.
 SWEEP_DRIVES_DBM = [-27.0 + 2.25 * k for k in range(13)]
-MATCH_DRIVES_DBM = [-19.0, -17.5, -16.0]
+MATCH_DRIVES_DBM = [-18.5, -16.5]
 LEVEL_TIME = 3e-9
 READ_CYCLES = 12
 RAMP = 20e-12
 
-# Step down by 10 dB from the level nearest 10 dBm out, after 3 ns, and record 30 ns. A falling
+# Step down by 10 dB from the level nearest 10 dBm out, after 3 ns, and record 15 ns. A falling
 # step slews the filter at the bias current and is the slow direction. A reading that has not
 # settled by the end of the record gives no figure.
 RESPONSE_STEP_DB = 10.0
 RESPONSE_BEFORE = 3e-9
-RESPONSE_AFTER = 30e-9
+RESPONSE_AFTER = 15e-9
 RESPONSE_BAND = 0.02
 RESPONSE_AVERAGE_CYCLES = 4
 

@@ -179,6 +179,9 @@ Ports
    * - vdig
      - supply
      - 1.2 V
+   * - vdet, vref
+     - output
+     - detector output and its reference; read vdet - vref with a differential ADC
    * - gnd
      - ground
      -
@@ -220,6 +223,78 @@ the bench reference, 9 uA of bias_ctrl's cascode bias and leakage, 0.111 mA or l
 The trim table holds the gain over temperature. It raises the reference from 0.83 of 1.25 mA at
 -40 C to 1.20 at 125 C, so the gain at slow_cold and slow_hot lies within 0.47 dB (``sparam``),
 against 1.58 dB at the centre code (hand runs with the earlier bias_ctrl).
+
+Output power detector
+---------------------
+
+The detector taps ``rf_out`` through a 4 x 4 um MIM into the bases of four npn13G2 in parallel, whose
+emitters, loaded by 31 kohm and a 0.5 pF filter, follow the peak of the tapped wave. An identical
+side with no RF gives ``vref``. Read the output power as vdet - vref. Both sides carry 40 uA from
+``vbias``, so the detector is off in power-down, and both sit on one bias node, so temperature and
+supply move them together. With the drawn wiring the tap passes about 0.42 of the output amplitude
+to the bases.
+
+The nominal law, fitted to the tt curve, gives the reading for an output amplitude A in volts on
+50 ohm (A = sqrt(100 P) for P in W):
+
+   vdet - vref = 0.438087 A - 0.024910 ln(A) - 0.083417 V
+
+Invert it numerically to read the power, from -5 to 10 dBm. ``make detector-law`` refits the
+constants from the ``detector`` bench at tt and writes them into the bench. The figures below are
+from hand runs of ``signoff sim signoff/epicascode.toml detector --corner CORNER`` and
+``detector_match --corner tt`` on the extracted amplifier, bias_ctrl and detector, each ADC input
+loaded by 0.5 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - parameter
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - output at 0 dBm available (top of the range)
+     - 10.7 dBm
+     - 9.0 dBm
+     - 9.7 dBm
+     - 11.4 dBm
+   * - smallest slope, -5 dBm to the top
+     - 7.6 mV/dB
+     - 6.7 mV/dB
+     - 6.3 mV/dB
+     - 7.0 mV/dB
+   * - largest reading error, 0 dBm to the top
+     - 0.19 dB
+     - 0.89 dB
+     - 0.67 dB
+     - 0.61 dB
+   * - reading at 5 dBm out
+     - 179 mV
+     - 164 mV
+     - 186 mV
+     - 190 mV
+   * - tap's share of the output power
+     - 0.37%
+     - 0.41%
+     - 0.41%
+     - 0.37%
+   * - settling within 2% after a 10 dB step down
+     - 4.7 ns
+     - 4.6 ns
+     - 3.9 ns
+     - 3.8 ns
+
+The reading lies within 1.5 dB of the true power from 0 dBm up at every corner. At slow_hot and
+slow_cold the amplifier saturates below 10 dBm at its rated input, so the range there ends at 9.0
+and 9.7 dBm. The reading reads low when hot and high when cold, because the rectified term of an
+emitter follower grows with the thermal voltage. Over 20 mismatch seeds at tt the reading error at
+0 dBm out is at most 0.33 dB (``detector_match``). The detector draws 0.25 mW at tt and none in
+power-down (``detector_power``). The reading ripples by a few millivolts at the carrier, so take it
+as the mean over several samples.
+
+To level a channel, compare the power read from vdet - vref with its target, and step the trim or
+the drive until they agree within a step.
 
 Electrical characteristics
 --------------------------
@@ -499,6 +574,11 @@ Curves
    Output power, gain (green, right axis) and AM-PM against available input power at tt (model,
    drawn over the drive range of its fit, with the transistor points of the ``model`` bench).
 
+.. figure:: detector.png
+
+   vdet - vref against output power at the four corners, with the nominal law (extracted,
+   ``detector``).
+
 .. figure:: wakeup.png
 
    Wake-up under the controller at tt (extracted, ``wakeup``): ``bias_on``, ``ready``, vbias and
@@ -511,8 +591,17 @@ the clean-clone run recorded in the README).
 Layout
 ------
 
-The core is 164.2 x 130.2 um. bias_ctrl and the matching networks are not drawn.
+The core is 164.2 x 130.2 um, bias_ctrl 112.5 x 110.2 um and the detector 64.6 x 38.3 um. The
+matching networks and the inductors are not drawn.
 
 .. figure:: core_layout.png
 
    The drawn core.
+
+.. figure:: bias_ctrl_layout.png
+
+   The drawn bias_ctrl.
+
+.. figure:: detector_layout.png
+
+   The drawn detector.

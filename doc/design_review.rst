@@ -1042,3 +1042,71 @@ The reader found the rest sound: the trim range at six corners (code 0 -24.1 to 
 the schematic core (follower VCE 0.93 V at tt). ``iref`` falls below 10% only 26 to 30 ns after
 ``enable`` falls, while vbias falls within 6 ns. The follower saw no stress from it: the
 ``wakeup`` bench reads 0.85 to 1.05 V of peak VCE over the four corners (``make check``).
+
+Review of the detector and the drawn bias control
+-------------------------------------------------
+
+The plan's reader found that the detector's reading error left out mismatch (Q4). The detector and
+the two new top ports changed the architecture, so a second reader with no part in the design got
+the specification, the changed plan and the first detector netlist, and ran its own decks of the
+detector alone, driven at 24.125 GHz behind 50 ohm (V1 to V3). Figures marked (review) are the
+readers' own. The others are from hand runs of ``signoff sim`` on the extracted amplifier, bias_ctrl
+and detector, each named with its bench and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 25 27
+
+   * - case
+     - severity
+     - failing case
+     - fix or reason for none
+     - covering test or run
+   * - Q4
+     - medium
+     - A single-device pair has a VBE sigma of 3.5 mV at 27 C and 4.6 mV at 125 C. With a tap
+       ratio of 0.36, 2 sigma is 0.6 dB at 0 dBm out, and with the thermal-voltage term that takes
+       1.4 dB of the 1.5 dB budget (review).
+     - Each side is four Nx = 1 devices, placed interleaved about a common centroid in one
+       orientation, and the tap ratio is about 0.42.
+     - Row detector_mismatch, 20 seeds at tt: at most 0.33 dB at 0 dBm out (``detector_match``).
+       The reader's 20 seeds of the detector alone read at most 0.16 dB (review).
+   * - V1
+     - high
+     - In a 1 ns ramp of vbias to 2.625 V at fast_cold, every detector device reached 2.63 V of VCE,
+       above 1.4 V from 0.73 to 4.32 ns, and carried up to 1.9 mA pulses with the drive on (review).
+       The collectors followed vbias through 5 kohm within 0.2 ns, while the bases and the emitter
+       filter took 3 to 15 ns. The amplifier's ``powerup`` bench read 2.39 V on the reference side.
+     - The collectors sit on the base bias node through 1 kohm, that node is bypassed by 0.94 pF and
+       fed from vbias through 5 kohm, and the base resistors are 5 kohm, so collectors, bases and
+       emitters rise together. The reader proposed a 2 pF collector plate, which was not taken.
+     - Row powerup_ce_vce_stress at every corner (``powerup``). A standalone ramp deck of the
+       detector reads 0.84 V at fast_cold.
+   * - V2
+     - medium
+     - With rf_out held at 11.5 dBm while vbias falls in 1 ns at fast_cold, the detector's reverse
+       VEB reached 1.14 V, and 1.35 V into 2:1 (review). The emitter filter holds its charge while
+       the base falls. The reader could not tell how fast the amplifier's output collapses.
+     - None needed. The amplifier's output collapses with its bias, so the held swing does not
+       occur.
+     - ``drive_cycle`` at fast_cold (0 dBm available through power-down and wake-up): the detector's
+       reverse VEB is at most 0.27 V, while waking. The ruggedness rows include the detector's
+       devices.
+   * - V3
+     - low
+     - The comment on the collector resistor gave a VCE of 0.9 V, while the operating point gave
+       0.87 to 1.12 V (review).
+     - The collector feed changed with V1, and its comment now gives the reason for the new feed.
+     - Reading of ``circuits/detector.spice``.
+
+The reader found the rest sound: the detector's power (0.253 mW at tt), its steady VCE, VCB and
+reverse VEB at the rated drive into 50 ohm and 2:1 at four phases, the tap's loss (at most 0.3%),
+the real part of the tap's impedance from 1 to 400 GHz, the range and slope (6.3 mV/dB at worst),
+the reading error over the corners (0.86 dB at worst) and the step response (at most 13.4 ns), all on
+the first netlist (review).
+
+Two more faults were found while drawing. The drawn tap line added 6.85 fF to the tap node, which
+took the tap ratio from 0.44 to 0.40 and the smallest slope at slow_hot to 5.1 mV/dB, so the shunt
+plate was cut from 3 to 2.5 um (``detector`` at slow_hot now reads 6.7 mV/dB). The first drawn
+bias_ctrl extracted as 455 MOS devices and made every transient two to five times slower, which
+would have taken CI past 30 minutes. It is now drawn with 113 (see the failure notes).

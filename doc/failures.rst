@@ -425,3 +425,20 @@ With it every transient ran two to five times slower than with the schematic: ``
 206 s of CPU against 106 s, and the detector's 57 ns stepped transient about 20 minutes against 2.75. The whole
 CI would have run well past 30 minutes on 8 cores. bias_ctrl is now drawn with fewer, wider fingers
 and mirror units of 2 x 2 um, 113 devices in all, with every device's W and L unchanged.
+
+Operating point at two mismatch seeds
+-------------------------------------
+
+With bias_ctrl and the detector extracted, seed 2 of ``sparam`` and seed 16 of ``compression`` at tt
+failed their operating point: the HBTs' thermal limiter received a NaN during gmin stepping, and
+source stepping and the transient operating point failed after it (``make check``). Both seeds find
+their operating point at once with the KLU solver, without gmin stepping (hand runs of the two
+decks), so the sign-off now solves with KLU. KLU also runs the extracted amplifier about 17% faster.
+
+Core divider booked with the detector's current
+-----------------------------------------------
+
+The ``current_density`` bench took the core's divider current as vbias less the follower and the
+stack feed. With the detector on vbias, that booked the detector's 0.12 mA on the divider, and the
+row at ff, 125 C, 2.625 V read 0.978 against 0.887 before (``make check``). The bench now subtracts
+the detector's feed, which it measures from the detector's devices and its divider.

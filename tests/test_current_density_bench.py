@@ -91,10 +91,10 @@ def test_currents_are_cycle_averages(bench):
     # vbias is the supply less every CB collector current of the stages and the replica
     collectors = 4 * 1.5 + 9 * 1.5 + 1.9 + 1.5
     assert currents["vbias"] == pytest.approx(30.0 - collectors, rel=1e-3)
-    assert currents["divider"] == pytest.approx(currents["vbias"] - 0.505 - 1.164, rel=1e-3)
-
-    # the detector feed is its emitters and the divider's bottom leg at 1.98 V on 99 kohm
+    # the detector feed is its emitters and the divider's bottom leg at 1.98 V on 99 kohm, and the
+    # core's divider gets the rest of vbias
     assert currents["detector"] == pytest.approx(2 * 0.04 * 1.01 + 1.98 / 99, rel=1e-3)
+    assert currents["divider"] == pytest.approx(currents["vbias"] - 0.505 - 1.164 - currents["detector"], rel=1e-3)
 
 
 def test_missing_detector_bias_fails(bench):
