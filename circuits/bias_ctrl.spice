@@ -64,9 +64,11 @@ Xtrim3 trim3 iref_in x vcc vdig gnd trim_branch width=16u fingers=8
 * The diode's 39.6 um finger, against output fingers of 40 um, sets the 10.1, because the output's
 * drain sits about 0.2 V nearer vcc than the diode's. Code 7 then gives 1.255 mA at tt.
 XMdiode x x vcc vcc sg13_hv_pmos w=39.6u l=1u ng=1
-* 5 kohm and the output gates filter x over about 10 ns. Trim bits that switch a few tens of
-* picoseconds apart on a carry otherwise dip the stage currents by more than 1%.
-XRfilter x filtered gnd rppd w=0.5u l=9.6u
+* 10 kohm and the output gates filter x over about 20 ns. On a carry the falling bits release the
+* diode before the rising bit's branch has left its spill switch, and the drawn branch drains
+* (about 70 fF each) kick x by some 40 mV for half a nanosecond. 5 kohm let that through as a 1.7%
+* dip of the stage currents.
+XRfilter x filtered gnd rppd w=0.5u l=19.2u
 XMoutput iref filtered vcc vcc sg13_hv_pmos w=400u l=1u ng=10
 * 100 kohm gives iref a path to ground in power-down and in the operating-point search
 XRbleed iref gnd gnd rppd w=0.5u l=192u

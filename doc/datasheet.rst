@@ -211,7 +211,8 @@ If ``enable`` returns after a drop of one cycle, the bias has stayed on and ``re
 5 (``make logic``).
 
 While ``ready`` is high, each trim step moves the stage currents to their new value with no dip or
-overshoot beyond 0.40% of them (``trimstep``), and settles them within 1% in about 37 ns.
+overshoot beyond 0.82% of them (``trimstep``, hand runs at the four corners), and settles them within 1%
+in about 46 ns.
 A step of one code moves the gain by about 0.12 dB at tt, and the gain stays within 0.005 dB of the
 span of its values before and after the step (``make trim-step-gain``, a carrier across the step
 from 7 to 8 and back, extracted, tt).

@@ -442,3 +442,15 @@ The ``current_density`` bench took the core's divider current as vbias less the 
 stack feed. With the detector on vbias, that booked the detector's 0.12 mA on the divider, and the
 row at ff, 125 C, 2.625 V read 0.978 against 0.887 before (``make check``). The bench now subtracts
 the detector's feed, which it measures from the detector's devices and its divider.
+
+Trim step with bias_ctrl drawn
+------------------------------
+
+With bias_ctrl extracted, a step that raised a bit dipped the stage 2 current by 1.06 to 1.70%
+against the 1% of trim_step (``make check``), where the schematic had read 0.17 to 0.40%. On the
+carry from 7 to 8 the falling bits' steer switches release the PMOS diode at once, while the rising
+bit's branch still shares its current with its spill switch for about half a nanosecond. The drawn
+branch drains carry about 70 fF each against the 2 fF estimate, so the diode's node jumped 37 mV and
+the filtered gate of the output mirror rose 3.8 mV (a hand run of the ``trimstep`` deck at slow_cold
+with those nodes saved). The gate filter is now 10 kohm in place of 5 kohm, about 20 ns, and the
+steps read 0.53 to 0.82% (hand runs of ``trimstep`` at the four corners).

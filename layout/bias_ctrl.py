@@ -543,7 +543,7 @@ def bank(x0, y0, lines):
         x += SEGMENT_PITCH * count + 0.4
 
     # take the filter's top head out to one side, so that it can come down beside the filter
-    heads = resistor(x, bottom, 9.6)
+    heads = resistor(x, bottom, 19.2)
     drops.append(("x", heads[0]))
     hx, hy = heads[1]
     box("Metal1", hx - 0.23, hy - 0.15, hx + 0.95, hy + 0.15)

@@ -12,8 +12,9 @@ module epicascode_ctrl (
 
     // Trim code for each temp_code, from code 7 down to code 0, and the wake-up count in clock
     // cycles. The README gives the reason for each entry. The count was four times the stage
-    // currents' settling after bias_on at slow_hot. bias_ctrl's filtered output gate has since
-    // slowed that to about 66 ns, so the count now leaves 1.8 times the settling.
+    // currents' settling after bias_on at slow_hot. bias_ctrl's filtered output gate, now 20 ns,
+    // has since slowed that to about 97 ns at slow_cold, so the count leaves 1.2 times the settling
+    // and the wakeup_ready row holds the rest.
     localparam logic [31:0] TRIM_TABLE = {4'd13, 4'd11, 4'd10, 4'd8, 4'd7, 4'd5, 4'd4, 4'd2};
     localparam int WAKE_CYCLES = 6;
 

@@ -119,7 +119,7 @@ The project adds rows of its own, from the same runs:
 | rated_input_ce_vce | at most 1.4 V at 0 dBm in, 50 ohm and 2:1 at eight phases, fast_cold at -40 C and 125 C | 1.21 V, 125 C | ruggedness | met |
 | rated_input_cb_vcb | at most 3.8 V, the same cases | 3.15 V, 125 C | ruggedness | met |
 | rated_input_veb | at most 1.0 V of reverse VEB, the same cases | 0.65 V, 125 C, a detector device | ruggedness | met |
-| trim_step | at most 1% beyond the span of the stage 2 current before and after, each adjacent step of the table while ready is high | 1.70%, slow_cold | trimstep | missed, in `signoff/pending` |
+| trim_step | at most 1% beyond the span of the stage 2 current before and after, each adjacent step of the table while ready is high | 0.82%, slow_cold, with the 10 kohm gate filter (hand runs of `trimstep` at the four corners) | trimstep | met |
 | current_density | at most 1 of the PDK's limit for 11 years at 105 C, 5 dBm out, slow_hot | 0.79, stage 1 divider contacts | current_density | met |
 | current_density_hot | the same at ff, 125 C, 2.625 V | 0.98 in that run, which booked the detector's feed on the core's divider; see the clean-clone run | current_density | met |
 | detector_tap_loss | at most 2% of the output power, -5 to 10 dBm out | 0.41%, slow_hot | detector | met |
@@ -150,7 +150,7 @@ The figures at every corner, from the same runs:
 | P1dB at the output (model) | 8.3 dBm | 6.7 dBm | 6.8 dBm | 7.6 dBm |
 | bias loop phase margin (biasloop) | 64.2 degrees | 66.2 degrees | 66.5 degrees | 64.5 degrees |
 | ready margin after enable (wakeup) | 60.3 ns | 56.8 ns | 56.4 ns | 62.2 ns |
-| stage 2 current outside its span through a trim step (trimstep) | 1.18% | 1.36% | 1.70% | 1.06% |
+| stage 2 current outside its span through a trim step (trimstep, 10 kohm filter, hand runs) | 0.55% | 0.60% | 0.82% | 0.53% |
 
 S22 is close to that of a power match, so the gain moves with the load. From S22 alone, with S12
 neglected, a 2:1 load at the output moves the gain by -2.2 to +1.7 dB at fast_cold and by -2.2 to
@@ -236,8 +236,9 @@ Code 7 gives 1.25 mA by design and 1.255 mA at tt, code 0 0.96 mA and code 15 1.
 and the step is 3.3% of 1.25 mA. Every trim branch stays on, and a pair of switches steers
 its drain current into the PMOS diode or into vcc, so no mirror gate moves when a bit changes. Each
 mirror drain, the reference diode's too, sits under a cascode whose gate is held by a long diode fed
-from vcc (1.17 to 1.25 V), so all of them share one drain voltage. The output mirror's gate is filtered from the diode through 5 kohm, because
-the bits of a carry (7 to 8) switch a few tens of picoseconds apart. An 800 um PMOS switches `vbias`.
+from vcc (1.17 to 1.25 V), so all of them share one drain voltage. The output mirror's gate is filtered from the diode through 10 kohm, over
+about 20 ns, because on a carry (7 to 8) the falling bits release the diode before the rising bit
+takes it, and the drawn branch drains then kick the diode's node. An 800 um PMOS switches `vbias`.
 It is pulled on only while `enable` is high and a sense leg of the output mirror carries the
 reference, so vbias never comes up ahead of the reference, not even when the supply ramps with
 `enable` already high. When `enable` falls, the reference diode is shorted and a 20 um PMOS releases
