@@ -1,21 +1,16 @@
 # bias_ctrl layout
 
 import json
-import os
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from canvas import METAL, Canvas
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 GDS = ROOT / "build" / "gds" / "bias_ctrl.gds"
 PATHS = GDS.with_suffix(".paths.json")
 
-sys.path[0:0] = [str(KIT / "libs.tech/klayout/python"), str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
-
-METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
 POLY = (5, 0)
 P_IMPLANT = (14, 0)
 NWELL = (31, 0)
@@ -32,27 +27,15 @@ GROUND_X = round(0.5 + LINE * len(LEFT_NETS) + 0.3, 3)
 NMOS_X = GROUND_X + 1.0
 TRUNK_WIDTHS = {"vcc": 2.5, "iref": 2.0, "vbias": 2.5}
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("bias_ctrl")
-made = {}
-paths = []
+canvas = Canvas("bias_ctrl")
+layout, top, made, paths = canvas.layout, canvas.top, canvas.made, canvas.paths
+snap, kit, npn, label, path, around = (canvas.snap, canvas.kit, canvas.npn, canvas.label, canvas.path,
+                                       canvas.around)
 landings = {}
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 def um(value):
     return f"{round(value, 4):g}u"
-
-
-def kit(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in made:
-        made[key] = layout.create_cell(name, "SG13_dev", params)
-    return made[key]
 
 
 def place(cell, x, y):
@@ -97,23 +80,6 @@ def land(net, x, y, width=0.3):
     else:
         stack("Metal2", "Metal3", x, y, 3, int((width - 0.2) / 0.41))
     landings.setdefault((net, round(x, 3)), []).append(y)
-
-
-def label(metal, name, x, y):
-    top.shapes(layout.layer(METAL[metal], 25)).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-def path(name, current, metal=None, stacks=()):
-    record = {"name": name, "current": current}
-    if metal is not None:
-        layer, area, flow = metal
-        record["metal"] = {"layer": layer, "box": [round(value, 3) for value in area], "flow": flow}
-    record["stacks"] = [{"box": [round(value, 3) for value in area], "vias": list(vias)} for area, vias in stacks]
-    paths.append(record)
-
-
-def around(x, y, half_width, half_height):
-    return x - half_width, y - half_height, x + half_width, y + half_height
 
 
 # fingers and their wiring

@@ -1,25 +1,17 @@
 # epicascode core layout
 
 import json
-import os
-import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from canvas import CONTACT, CUTS, METAL, Canvas
+
 ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 GDS = ROOT / "build" / "gds" / "epicascode_core.gds"
 NODES = GDS.with_suffix(".nodes.json")
 PATHS = GDS.with_suffix(".paths.json")
 PLAN = (150.0, 150.0)
-
-sys.path[0:0] = [str(KIT / "libs.tech/klayout/python"), str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
-
-METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
-CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
-CONTACT = (6, 0)
 
 # cell column, in um from the CE centre
 PITCH = 22.5
@@ -48,31 +40,10 @@ EDGE = 121.0
 PORT_X = 3.0 + 1.64 + 3.96
 PORT_VIAS = 4
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("epicascode_core")
-made = {}
-paths = []
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def kit(name, **params):
-    key = (name, tuple(sorted(params.items())))
-    if key not in made:
-        made[key] = layout.create_cell(name, "SG13_dev", params)
-    return made[key]
-
-
-def npn():
-    if "npn13G2" not in made:
-        library = db.Layout()
-        library.read(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
-        made["npn13G2"] = layout.create_cell("npn13G2")
-        made["npn13G2"].copy_tree(library.cell("npn13G2"))
-    return made["npn13G2"]
+canvas = Canvas("epicascode_core")
+layout, top, made, paths = canvas.layout, canvas.top, canvas.made, canvas.paths
+snap, kit, npn, label, path, around = (canvas.snap, canvas.kit, canvas.npn, canvas.label, canvas.path,
+                                       canvas.around)
 
 
 def place(cell, x, y, turn=0):
@@ -143,23 +114,6 @@ def mim(x, y, side):
 def tab(x, y, plate_left):
     # A tab narrower than the stack's TopMetal1 landing leaves jogs that fail TM1.a and MIM.e.
     box("TopMetal1", x - 1.0, y - 1.0, plate_left + 0.5, y + 1.0)
-
-
-def label(metal, name, x, y):
-    top.shapes(layout.layer(METAL[metal], 25)).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-
-def path(name, current, metal=None, stacks=()):
-    record = {"name": name, "current": current}
-    if metal is not None:
-        layer, area, flow = metal
-        record["metal"] = {"layer": layer, "box": [round(value, 3) for value in area], "flow": flow}
-    record["stacks"] = [{"box": [round(value, 3) for value in area], "vias": list(vias)} for area, vias in stacks]
-    paths.append(record)
-
-
-def around(x, y, half_width, half_height):
-    return x - half_width, y - half_height, x + half_width, y + half_height
 
 
 def cascode_cell(x, y, name, current, replica=False):

@@ -1,0 +1,62 @@
+# Layout helpers shared by the block scripts
+
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+sys.path[0:0] = [str(KIT / "libs.tech/klayout/python"), str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
+CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
+CONTACT = (6, 0)
+
+
+class Canvas:
+    """One block's layout and top cell, the kit cells made for it, and its list of DC paths."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.made = {}
+        self.paths = []
+
+    @staticmethod
+    def snap(value):
+        return round(value / 0.005) * 0.005
+
+    def kit(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.made:
+            self.made[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.made[key]
+
+    def npn(self):
+        if "npn13G2" not in self.made:
+            library = db.Layout()
+            library.read(str(KIT / "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+            self.made["npn13G2"] = self.layout.create_cell("npn13G2")
+            self.made["npn13G2"].copy_tree(library.cell("npn13G2"))
+        return self.made["npn13G2"]
+
+    def label(self, metal, name, x, y):
+        text = db.DText(name, db.DTrans(db.DVector(self.snap(x), self.snap(y))))
+        self.top.shapes(self.layout.layer(METAL[metal], 25)).insert(text)
+
+    def path(self, name, current, metal=None, stacks=()):
+        record = {"name": name, "current": current}
+        if metal is not None:
+            layer, area, flow = metal
+            record["metal"] = {"layer": layer, "box": [round(value, 3) for value in area], "flow": flow}
+        record["stacks"] = [{"box": [round(value, 3) for value in area], "vias": list(vias)} for area, vias in stacks]
+        self.paths.append(record)
+
+    @staticmethod
+    def around(x, y, half_width, half_height):
+        return x - half_width, y - half_height, x + half_width, y + half_height
