@@ -106,19 +106,26 @@ for 5 ns, and takes the peaks over every HBT (extracted):
      - 3.8 V
      - 3.197 V
      - stage 2 CB, ff, 125 C, 2.625 V, 2:1 at 315 degrees
-   * - reverse VEB of every HBT
+   * - reverse VEB of every amplifier HBT
      - 1.0 V
      - none
      - VE - VB stays at -0.343 V or below
+   * - reverse VEB of the detector's HBTs
+     - 1.0 V
+     - 0.65 V
+     - fast_cold at 125 C (rows of ``make check``)
 
-The table gives the worst of ``make ruggedness``, which runs the four corners and four crossings,
-each at its own temperature. The rows of ``make check`` run at fast_cold at -40 C and 125 C, where
-they read 1.215 V, 3.197 V and -0.380 V at worst. A 5 ns dwell is about one thermal time constant.
+The first three rows give the worst of ``make ruggedness``, which runs the four corners and four
+crossings, each at its own temperature, before the detector was added and bias_ctrl drawn. The rows
+of ``make check`` run at fast_cold at -40 C and 125 C with the detector and the drawn bias_ctrl,
+where they read 1.21 V, 3.15 V and 0.65 V at worst. The detector's emitters hold their filtered
+peak while the tapped wave swings the bases down, which gives its reverse VEB. A 5 ns dwell is about one thermal time constant.
 Holding the two worst loads for 15 ns read the same CE peak and a CB peak 10 mV lower (hand run,
 fast_cold at 125 C, on an earlier tuning with the plain diode stack). With 0 dBm applied through power-down, wake-up and trim codes 0 and 15 (``drive_cycle``,
-extracted, hand runs at fast_cold and at ff, 125 C, 2.625 V), the peaks are 1.26 V VCE (stage 1 CE
-at trim code 15, 125 C) and 3.23 V VCB (stage 1 CB in power-down, -40 C), and the emitter-base
-junctions see at most 0.01 V of reverse bias.
+extracted, hand run at fast_cold), the peaks are 1.17 V VCE (stage 1 CE) and 3.28 V VCB (stage 1 CB
+in power-down), and the detector's emitter-base junctions see at most 0.24 V of reverse bias. An
+earlier run at ff, 125 C, 2.625 V, before the detector and the drawn bias_ctrl, read 1.26 V and
+3.21 V.
 
 Saturated output power, the output into 50 ohm at 0 dBm available (``make ruggedness``, extracted):
 

@@ -1090,7 +1090,7 @@ and detector, each named with its bench and corner.
      - None needed. The amplifier's output collapses with its bias, so the held swing does not
        occur.
      - ``drive_cycle`` at fast_cold (0 dBm available through power-down and wake-up): the detector's
-       reverse VEB is at most 0.27 V, while waking. The ruggedness rows include the detector's
+       reverse VEB is at most 0.24 V, while waking (hand run with the final bias_ctrl). The ruggedness rows include the detector's
        devices.
    * - V3
      - low

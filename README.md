@@ -164,7 +164,10 @@ then steps the load through 50 ohm and the 2:1 load at 0 to 315 degrees, 5 ns ea
 worst junction voltages over every HBT and the output into 50 ohm. Its rows run at fast_cold, at
 -40 C and 125 C. `make ruggedness` runs it at the four corners and four crossings, each at its own
 temperature, outside CI. The figures below are from its run with the steered trim and the output
-mirror at 10.1:
+mirror at 10.1, before the detector was added and bias_ctrl drawn, and were not run again. With the
+detector, the rows of `make check` read 1.21 V VCE, 3.15 V VCB and 0.65 V of reverse VEB at worst
+(fast_cold at 125 C); the reverse VEB is a detector device's, whose emitter holds its filtered peak
+while the base swings down:
 
 | corner | output into 50 ohm | CE VCE (1.4 V) | CB VCB (3.8 V) | VE - VB, most positive |
 |---|---|---|---|---|
@@ -178,21 +181,21 @@ mirror at 10.1:
 | hbt_fast_passive_slow_cold (-40 C) | 11.7 dBm | 1.232 V | 2.957 V | -0.342 V |
 
 With fast HBTs the CE peak is set by the stage 1 CE at 90 or 135 degrees, and the CB peak at most
-corners by a stage 2 CB at 315 degrees. No HBT's emitter-base junction is reverse biased at any load.
+corners by a stage 2 CB at 315 degrees. No amplifier HBT's emitter-base junction is reverse biased at any load.
 
 The `drive_cycle` bench holds 0 dBm into 50 ohm while the amplifier powers down, wakes, and steps to
 trim codes 0 and 15 and back to the table's code. It has no row, and runs by hand with `signoff sim
-signoff/epicascode.toml drive_cycle --corner fast_cold` (add `--at temp=125` for 125 C). At fast_cold
-its peaks are 1.20 V VCE and 3.23 V VCB (stage 1 CB in power-down), and at ff, 125 C, 2.625 V 1.26 V
-(stage 1 CE at code 15) and 3.21 V (stage 1 CB in power-down). With the output mirror's gate filtered,
-the reference outlasts vbias by about 25 ns in power-down, and the stage 1 CB peak with the drive
-on moved there from the wake-up, 0.1 V higher than with the earlier bias_ctrl. The diode stack's emitter-base junctions see at most 0.01 V of
-reverse bias in power-down.
+signoff/epicascode.toml drive_cycle --corner fast_cold` (add `--at temp=125` for 125 C). With the
+detector, the drawn bias_ctrl and its 10 kohm gate filter, its peaks at fast_cold are 1.17 V VCE
+(stage 1 CE, driven) and 3.28 V VCB (stage 1 CB in power-down), and the detector's emitter-base
+junctions see at most 0.24 V of reverse bias, while waking. The run at 125 C was not repeated with
+this design; with the earlier bias_ctrl it read 1.26 V and 3.21 V. The filter makes the reference
+outlast vbias in power-down, which sets the stage 1 CB peak.
 
 ![S21 and S11 at the four corners](doc/sparam.png)
 
-`python3 doc/plot_datasheet.py` draws `doc/sparam.png`, `doc/compression.png` and `doc/wakeup.png`
-from the runs of `make check`. The committed ones are from the clean-clone run below.
+`python3 doc/plot_datasheet.py` draws `doc/sparam.png`, `doc/compression.png`, `doc/wakeup.png` and
+`doc/detector.png` from the runs of `make check`. The committed ones are from the clean-clone run below.
 
 ## Ports
 
