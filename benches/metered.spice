@@ -12,7 +12,7 @@ Xoutput c2 rf_out vcc gnd output_match
 Vc2 c2core c2 0
 Xcore b1core c1core b2core c2core iref vbias gnd1 gnd2 gndb sub follow follow epicascode_core
 * the product's operating-point guesses
-.nodeset v(follow)=1.0 v(iref)=1.8 v(vbias)=2.4
+.nodeset v(follow)=1.0
 .nodeset v(xcontrol.x)=1.3 v(xcontrol.switch_gate)=0 v(xcontrol.sense)=1.5
 .nodeset v(xdetector.bias)=1.95 v(vdet)=1.25 v(vref)=1.25
 Xcontrol iref_in iref_out vbias_out enable trim3 trim2 trim1 trim0 vcc_control vdig gnd bias_ctrl

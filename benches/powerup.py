@@ -12,10 +12,12 @@ from measure.testbench import AmplifierBench, progress  # noqa: E402
 from measure.waveform import MeasurementError  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "powerup.sp.in"
+# bias_ctrl's 20 ns gate filter still moved the supply current by 1.6% from 80 to 100 ns, so the
+# run ends at 200 ns
 RAMP = 1e-9
-STOP = 100e-9
+STOP = 200e-9
 STEP = 20e-12
-SETTLED_FROM = 80e-9
+SETTLED_FROM = 180e-9
 
 
 def measure_powerup(bench):

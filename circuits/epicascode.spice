@@ -27,10 +27,10 @@ Xcore b1 c1 b2 c2 iref vbias gnd1 gnd2 gndb sub follow feed epicascode_core
 
 * operating-point guesses
 * From all nodes at zero, bias_ctrl's output mirror first drives tens of milliamperes into iref, and
-* the self-heating HBTs then stop the operating point on a NaN at 125 C. The detector's guesses took
-* a mismatch seed at tt that failed without them. The guesses sit here, not in the blocks, because
-* extraction drops a block's own. They only seed the search.
-.nodeset v(follow)=1.0 v(iref)=1.8 v(vbias)=2.4
+* the self-heating HBTs then stop the operating point on a NaN at 125 C. The guesses sit here, not in
+* the blocks, because extraction drops a block's own. They only seed the search. Guesses for iref
+* and vbias themselves put a NaN into the first iteration at two mismatch seeds of the drawn blocks.
+.nodeset v(follow)=1.0
 .nodeset v(xcontrol.x)=1.3 v(xcontrol.switch_gate)=0 v(xcontrol.sense)=1.5
 .nodeset v(xdetector.bias)=1.95 v(vdet)=1.25 v(vref)=1.25
 

@@ -434,6 +434,11 @@ failed their operating point: the HBTs' thermal limiter received a NaN during gm
 source stepping and the transient operating point failed after it (``make check``). Both seeds find
 their operating point at once with the KLU solver, without gmin stepping (hand runs of the two
 decks), so the sign-off now solves with KLU. KLU also runs the extracted amplifier about 17% faster.
+With the 10 kohm gate filter the clean-clone run still lost seeds 1 and 2 of ``sparam``: the first
+iteration put a NaN into the thermal limiter. The guesses of 1.8 V for iref and 2.4 V for vbias
+caused it. Without them both seeds, seed 5 and the nominal slow_hot, slow_cold and fast_cold decks
+find their operating point, as do the first points of ``compression``, ``wakeup``, ``trimstep``
+and ``detector`` (hand runs of the clean-clone decks).
 
 Core divider booked with the detector's current
 -----------------------------------------------

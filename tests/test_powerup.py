@@ -56,7 +56,7 @@ columns = [time]
 for vector in vectors:
     node = vector[2:-1]
     if vector == "i(vsupply)":
-        drift = 0.002 * time / stop if os.environ.get("STAND_IN_DRIFT") else 0
+        drift = 0.004 * time / stop if os.environ.get("STAND_IN_DRIFT") else 0
         columns.append(-(0.02 + drift) * ramp)
     elif node == "xdut.xcore.fcoll":
         columns.append(2.5 * ramp + 0.1 * bump(1e-9, 0.2e-9))

@@ -388,7 +388,7 @@ by a different count. Each bench's CPU time was measured once on the extracted c
 | pae | 5 points of 6,600 steps | 214 s | tt |
 | kick | 20,000 steps (4 ns at 0.2 ps), three copies | 310 to 326 s | 4 corners |
 | recovery | 27,000 steps (27 ns at 1 ps) | 157 s | 4 corners |
-| powerup | 5,000 steps or more (100 ns, 20 ps at most), with bias_ctrl | 24 s | 4 corners |
+| powerup | 10,000 steps or more (200 ns, 20 ps at most), with bias_ctrl | 24 s for 100 ns before bias_ctrl was drawn | 4 corners |
 | dcpower | 1,000 steps and 2 x 250 | 15 s | tt and 20 seeds |
 | biasloop | 548 AC points, two copies | 10 s | 4 corners |
 | wirecap | no simulation | 4 s | tt |
