@@ -400,6 +400,9 @@ by a different count. Each bench's CPU time was measured once on the extracted c
 | flow | the stock flow on 2 cores and two timing sessions | 91 to 104 s | once |
 | ruggedness | 60 ns at 0.52 ps a step (115,800 steps), with bias_ctrl | 569 s (fast_cold at 125 C) | fast_cold at -40 C and 125 C |
 | current_density | the compression search, 3 points of 6,600 steps, and the GDS paths | 105 s (slow_hot) | slow_hot, fast_cold at 125 C, and once for the layout fault |
+| detector | 13 drive levels of 3 ns and a 10 dB step with 15 ns after it, 40 steps a cycle (about 52,000 steps), with bias_ctrl and the detector drawn | 314 s (wall, within the clean-clone run) | 4 corners |
+| detector_match | 2 drive levels of 3 ns (about 5,800 steps) | 18 s (wall, within the clean-clone run) | 20 seeds at tt |
+| detector_power | 1,200 steps (600 ns at 0.5 ns), two copies | 41 s (wall, within the clean-clone run) | 4 corners |
 
 ## Changes from the source design
 
