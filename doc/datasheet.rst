@@ -2,20 +2,21 @@ epicascode datasheet
 ====================
 
 epicascode is a 24 GHz two-stage cascode driver amplifier for the transmit chain of a short-range
-radar on IHP SG13G2. It gives 17.5 dB of gain at 24.125 GHz with a 50 ohm input and output, holds at
-least 13.3 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
-53.8 mW. A 6 dB attenuator at the input rates it for 0 dBm of overdrive into any 2:1 load. Each stage is a row of npn13G2 cascode cells with their bias on one drawn core. A
-trimmed reference holds the gain over temperature, and a power-down cuts the bias under a small
-controller.
+radar on IHP SG13G2. It gives 17.4 dB of gain at 24.125 GHz with a 50 ohm input and output, holds at
+least 13.1 dB from 22 to 26 GHz over -40 to 125 C and 2.5 V plus or minus 5%, and draws
+53.9 mW. A 6 dB attenuator at the input rates it for 0 dBm of overdrive into any 2:1 load. Each
+stage is a row of npn13G2 cascode cells with their bias on one drawn core. A trimmed reference holds
+the gain over temperature, a power-down cuts the bias under a small controller, and a detector on
+the output reports the output power.
 
 Each figure below is marked with its source:
 
-- extracted: the drawn core as extracted by the sign-off flow, with the matches, the inductors
-  (Q = 15 at 24.125 GHz), the supply decoupling and bias_ctrl as schematics around it
-- schematic: bias_ctrl's own figures, from its schematic in the same runs
+- extracted: the drawn core, bias_ctrl and detector as extracted by the sign-off flow, with the
+  matches, the inductors (Q = 15 at 24.125 GHz) and the supply decoupling as schematics around them
 - model: the Python amplifier model, fitted at each corner to the extracted transistors
 
-The figures come from ``make check`` (``signoff run signoff/epicascode.toml``), whose runs you can
+The figures come from ``make check`` (``signoff run signoff/epicascode.toml``, here its clean-clone
+run of commit 483b2dc), whose runs you can
 repeat for one bench and corner with ``signoff sim signoff/epicascode.toml BENCH --corner CORNER``.
 Minimum and maximum are over the four corners of the next section, and typical is the tt corner.
 
@@ -204,7 +205,7 @@ Raise ``enable`` at the controller to wake the amplifier. On the next clock edge
 raises ``bias_on`` and sets the trim from its table for the held ``temp_code``. bias_ctrl then
 turns on the reference, and turns on the bias supply of the core once the reference has arrived.
 ``ready`` rises 6 clock cycles (120 ns) later, when the gain has settled. The gain at ``ready`` is
-within 0.001 dB of its value 300 ns later at every corner (extracted).
+within 0.016 dB of its value 300 ns later at every corner (extracted).
 
 The controller holds a new ``temp_code`` only once it has sampled it on four edges in a row, so a
 code that flips at a bin edge leaves the trim still. After reset the held code is 0. Apply reset
@@ -226,7 +227,7 @@ from 7 to 8 and back, extracted, tt).
 
 Drop ``enable`` to power down. ``ready`` falls on the next clock edge and ``bias_on`` one cycle later.
 bias_ctrl then cuts the reference and the bias supply together. In power-down the amplifier draws
-the bench reference, 9 uA of bias_ctrl's cascode bias and leakage, 0.111 mA or less.
+the bench reference, 9 uA of bias_ctrl's cascode bias and leakage, 0.117 mA or less.
 
 The trim table holds the gain over temperature. It raises the reference from 0.83 of 1.25 mA at
 -40 C to 1.20 at 125 C, so the gain at slow_cold and slow_hot lies within 0.47 dB (``sparam``),
@@ -249,9 +250,8 @@ The nominal law, fitted to the tt curve, gives the reading for an output amplitu
 
 Invert it numerically to read the power, from -5 to 10 dBm. ``make detector-law`` refits the
 constants from the ``detector`` bench at tt and writes them into the bench. The figures below are
-from hand runs of ``signoff sim signoff/epicascode.toml detector --corner CORNER`` and
-``detector_match --corner tt`` on the extracted amplifier, bias_ctrl and detector, each ADC input
-loaded by 0.5 pF.
+from ``make check`` (benches ``detector``, ``detector_match`` and ``detector_power``) on the
+extracted amplifier, bias_ctrl and detector, each ADC input loaded by 0.5 pF.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +297,7 @@ The reading lies within 1.5 dB of the true power from 0 dBm up at every corner. 
 slow_cold the amplifier saturates below 10 dBm at its rated input, so the range there ends at 9.0
 and 9.7 dBm. The reading reads low when hot and high when cold, because the rectified term of an
 emitter follower grows with the thermal voltage. Over 20 mismatch seeds at tt the reading error at
-0 dBm out is at most 0.33 dB (``detector_match``). The detector draws 0.25 mW at tt and none in
+0 dBm out is at most 0.24 dB (``detector_match``). The detector draws 0.25 mW at tt and none in
 power-down (``detector_power``). The reading ripples by a few millivolts at the carrier, so take it
 as the mean over several samples.
 
@@ -321,21 +321,21 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - source
      - bench
    * - gain, -45 dBm available
-     - 15.4
-     - 17.5
-     - 18.5
+     - 15.3
+     - 17.4
+     - 18.4
      - dB
      - extracted
      - gain
    * - S21
-     - 15.4
-     - 17.5
-     - 18.5
+     - 15.3
+     - 17.4
+     - 18.3
      - dB
      - extracted
      - sparam
    * - lowest S21, 22 to 26 GHz
-     - 13.3
+     - 13.1
      - 14.0
      - 14.0
      - dB
@@ -349,44 +349,44 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - sparam
    * - S22
-     - -3.8
-     - -3.6
-     - -3.6
+     - -4.0
+     - -3.7
+     - -3.7
      - dB
      - extracted
      - sparam
    * - lowest mu, 1 to 60 GHz
-     - 1.063
-     - 1.070
-     - 1.078
+     - 1.065
+     - 1.073
+     - 1.081
      -
      - extracted
      - sparam
    * - lowest mu, 1 to 300 GHz
-     - 1.051
-     - 1.064
-     - 1.064
+     - 1.041
+     - 1.055
+     - 1.065
      -
      - extracted
      - wideband
    * - gain compression at 5 dBm out
      - 0.33
      - 0.33
-     - 0.50
+     - 0.51
      - dB
      - extracted
      - compression
    * - output P1dB
-     - 6.8
-     - 8.4
-     - 8.4
+     - 6.7
+     - 8.3
+     - 8.3
      - dBm
      - model
      - model
    * - OIP3, tones 100 MHz apart
-     - 17.1
-     - 19.5
-     - 19.5
+     - 17.0
+     - 19.4
+     - 19.4
      - dBm
      - model
      - model
@@ -399,66 +399,66 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - model
    * - PAE at 1 dB compression
      -
-     - 12.0
+     - 11.76
      -
      - %
      - extracted
      - pae
    * - bias settling after a 10 dB input step
      - 0.00
-     - 0.25
-     - 0.65
+     - 0.07
+     - 0.46
      - ns
      - extracted
      - recovery
    * - DC power, no RF
      -
-     - 53.8
+     - 54.1
      -
      - mW
      - extracted
      - dcpower
    * - bias_ctrl's own draw
      - 0.68
-     - 0.74
+     - 0.75
      - 0.79
      - mW
-     - schematic
+     - extracted
      - biasctrl
    * - vbias switch drop
-     - 17.4
-     - 21.4
-     - 29.8
+     - 18.5
+     - 22.6
+     - 31.3
      - mV
-     - schematic
+     - extracted
      - biasctrl
    * - vcc less iref
      - 0.46
      - 0.70
      - 0.77
      - V
-     - schematic
+     - extracted
      - biasctrl
    * - reference at code 0 against 1.25 mA
-     - -23.9
-     - -23.1
-     - -23.1
+     - -23.7
+     - -22.9
+     - -22.8
      - %
-     - schematic
+     - extracted
      - biasctrl
    * - reference at code 15 against 1.25 mA
-     - 23.7
+     - 23.4
      - 27.2
-     - 28.3
+     - 28.4
      - %
-     - schematic
+     - extracted
      - biasctrl
    * - reference at the table's code
-     - 1.033
-     - 1.255
-     - 1.487
+     - 1.035
+     - 1.257
+     - 1.485
      - mA
-     - schematic
+     - extracted
      - biasctrl
    * - enable to ready
      - 136
@@ -468,30 +468,30 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - extracted
      - wakeup
    * - stage 2 current outside its span through a trim step
-     - 0.17
-     - 0.24
-     - 0.40
+     - 0.53
+     - 0.55
+     - 0.82
      - %
      - extracted
      - trimstep
    * - enable to settled stage currents (2%)
-     - 77
-     - 78
-     - 82
+     - 102
+     - 106
+     - 112
      - ns
      - extracted
      - wakeup
    * - gain at ready against 300 ns later
-     - 0.000
-     - 0.000
-     - 0.001
+     - 0.007
+     - 0.011
+     - 0.016
      - dB
      - extracted
      - wakeup
    * - supply current in power-down
-     - 0.098
-     - 0.104
-     - 0.111
+     - 0.103
+     - 0.110
+     - 0.117
      - mA
      - extracted
      - wakeup
@@ -512,28 +512,28 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
    * - peak VCB, CB devices, at 5 dBm out
      - 1.27
      - 1.49
-     - 1.57
+     - 1.56
      - V
      - extracted
      - compression
    * - peak VCE, unheld HBTs, 1 ns supply ramp
-     - 0.84
-     - 0.92
-     - 1.03
+     - 0.86
+     - 0.93
+     - 1.04
      - V
      - extracted
      - powerup
    * - peak VCB, CB devices, 1 ns supply ramp
-     - 2.35
-     - 2.44
-     - 2.57
+     - 2.36
+     - 2.45
+     - 2.53
      - V
      - extracted
      - powerup
    * - peak VCE, unheld HBTs, power-down and wake-up
      - 0.85
      - 0.93
-     - 1.05
+     - 1.04
      - V
      - extracted
      - wakeup
@@ -544,17 +544,17 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - V
      - extracted
      - wakeup
-   * - S21 over 20 mismatch seeds at tt
-     - 17.0
+   * - S21 over 18 of 20 mismatch seeds at tt (two fail their operating point)
+     - 16.8
      -
-     - 17.9
+     - 17.8
      - dB
      - extracted
      - sparam
-   * - DC power over 20 mismatch seeds at tt
-     - 48.9
+   * - DC power over 18 of 20 mismatch seeds at tt (two fail their operating point)
+     - 49.0
      -
-     - 57.6
+     - 57.9
      - mW
      - extracted
      - dcpower

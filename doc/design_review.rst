@@ -1069,7 +1069,7 @@ and detector, each named with its bench and corner.
        1.4 dB of the 1.5 dB budget (review).
      - Each side is four Nx = 1 devices, placed interleaved about a common centroid in one
        orientation, and the tap ratio is about 0.42.
-     - Row detector_mismatch, 20 seeds at tt: at most 0.33 dB at 0 dBm out (``detector_match``).
+     - Row detector_mismatch, 20 seeds at tt: at most 0.24 dB at 0 dBm out (``detector_match``, ``make check``).
        The reader's 20 seeds of the detector alone read at most 0.16 dB (review).
    * - V1
      - high
@@ -1080,8 +1080,8 @@ and detector, each named with its bench and corner.
      - The collectors sit on the base bias node through 1 kohm, that node is bypassed by 0.94 pF and
        fed from vbias through 5 kohm, and the base resistors are 5 kohm, so collectors, bases and
        emitters rise together. The reader proposed a 2 pF collector plate, which was not taken.
-     - Row powerup_ce_vce_stress at every corner (``powerup``). A standalone ramp deck of the
-       detector reads 0.84 V at fast_cold.
+     - Row powerup_ce_vce_stress at every corner (``powerup``): 1.04 V at worst, fast_cold (``make check``).
+       A standalone ramp deck of the detector reads 0.84 V at fast_cold.
    * - V2
      - medium
      - With rf_out held at 11.5 dBm while vbias falls in 1 ns at fast_cold, the detector's reverse

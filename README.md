@@ -59,14 +59,15 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 ## Results
 
-Every figure below is from `make check` (`signoff run signoff/epicascode.toml`) in the working
-tree of the commit that added the detector, whose logs are in `build/signoff/epicascode/spec/BENCH/CORNER`.
+Every figure below is from `make check` (`signoff run signoff/epicascode.toml`) in the clean-clone
+run of commit 483b2dc, whose logs are in `build/signoff/epicascode/spec/BENCH/CORNER`.
 The same figures come from `signoff sim signoff/epicascode.toml BENCH --corner CORNER`. The core,
 bias_ctrl and the detector are extracted. The matches, the inductors and the supply decoupling are
 schematic, with the drawn estimates of the core's ground returns. Every corner runs with bias_ctrl
 at the trim code of the controller's table for its temperature. The model rows are from the Python
-model fitted at each corner. That run used the default linear solver, and two mismatch seeds failed
-their operating point there (see the failure notes); the sign-off now uses KLU.
+model fitted at each corner. Two of the 20 mismatch seeds of `sparam` and two of `dcpower` fail
+their operating point with the drawn blocks, so s21_mismatch and dc_power_mismatch have no figure
+and stand in `signoff/pending` (see the failure notes).
 
 | row | limit | tt | worst | bench | status |
 |---|---|---|---|---|---|
@@ -75,10 +76,10 @@ their operating point there (see the failure notes); the sign-off now uses KLU.
 | s21_band | at least 9 dB, 22 to 26 GHz | 14.0 dB | 13.1 dB, slow_hot | sparam | met |
 | s11_center | at most -10 dB | -23.4 dB | -21.7 dB, slow_cold | sparam | met |
 | stability | mu above 1, 1 to 60 GHz | 1.073 | 1.065, slow_hot | sparam | met |
-| s21_mismatch | at least 12 dB, 20 seeds at tt | | see the clean-clone run | sparam | |
+| s21_mismatch | at least 12 dB, 20 seeds at tt | | 16.8 dB over the 18 seeds that ran | sparam | no figure, in `signoff/pending` |
 | compression | at most 1 dB at 5 dBm out | 0.33 dB | 0.51 dB, slow_cold | compression | met |
-| dc_power | at most 60 mW at tt | 53.9 mW | | dcpower | met |
-| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 57.7 mW | dcpower | met |
+| dc_power | at most 60 mW at tt | 54.1 mW | | dcpower | met |
+| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 57.9 mW over the 18 seeds that ran | dcpower | no figure, in `signoff/pending` |
 | bias_loop_stability | at least 45 degrees | 64.2 degrees | 64.2 degrees, tt | biasloop | met |
 | oip3 (model) | at least 12 dBm | 19.4 dBm | 17.0 dBm, slow_hot | model | met |
 | model_agreement (model) | at most 0.5 dB, 20 log abs(c1) against S21 of a separate AC run | 0.03 dB | 0.07 dB, fast_cold | model | met |
@@ -86,10 +87,10 @@ their operating point there (see the failure notes); the sign-off now uses KLU.
 | logic_bench, logic_reset | no failure, no unknown output | 0, 0 | | logic | met |
 | flow_routing | no route violation | 0 | | flow | met |
 | flow setup and hold slack | not negative, slow and fast, 5% derate | | 0.103 ns, hold at fast | flow | met |
-| pae (stretch) | at least 12% at tt | 11.75% | | pae | missed |
+| pae (stretch) | at least 12% at tt | 11.76% | | pae | missed |
 | bias_recovery (stretch) | at most 4 ns | 0.07 ns | 0.46 ns, fast_cold | recovery | met |
 
-PAE stood at 12.02% before this work. The detector's tap and the drawn bias_ctrl took it to 11.75%.
+PAE stood at 12.02% before this work. The detector's tap and the drawn bias_ctrl took it to 11.76%.
 
 The project adds rows of its own, from the same runs:
 
@@ -100,36 +101,36 @@ The project adds rows of its own, from the same runs:
 | interstage_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 base | -53.4 dB, slow_hot | kick | met |
 | output_ring | at most -40 dB, 2.5 ns after a kick at the stage 2 collector | -49.8 dB, slow_hot | kick | met |
 | gain_spur | at most -40 dBc, 0.25 to 60 GHz | -92.9 dBc | gain | met |
-| compression_mismatch | at most 1 dB, 20 seeds at tt | see the clean-clone run | compression | |
+| compression_mismatch | at most 1 dB, 20 seeds at tt | 0.43 dB | compression | met |
 | ce_vce_stress | at most 1.4 V (BVCEO) at 5 dBm out | 1.05 V, fast_cold | compression | met |
 | cb_vcb_stress | at most 3.8 V (BVCBO) at 5 dBm out | 1.56 V, fast_cold | compression | met |
 | stage2_cb_headroom | at least -0.3 V at 5 dBm out | -0.20 V, slow_cold | compression | met |
 | stage2_cb_headroom_hot_low | at least -0.3 V at 5 dBm out, fast devices at 125 C and 2.375 V | -0.02 V | compression | met |
 | stage2_ce_headroom | at least -0.45 V at 5 dBm out | -0.41 V, slow_hot | compression | met |
-| powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp, enable high | 1.03 V, fast_cold | powerup | met |
+| powerup_ce_vce_stress | at most 1.4 V through a 1 ns supply ramp, enable high | 1.04 V, fast_cold | powerup | met |
 | powerup_cb_vcb_stress | at most 3.8 V through a 1 ns supply ramp, enable high | 2.53 V, fast_cold | powerup | met |
 | bias_ctrl_power | at most 1 mW of bias_ctrl's own draw at tt | 0.75 mW | biasctrl | met |
 | vbias_switch_drop | at most 30 mV at slow_cold | 19.4 mV | biasctrl | met |
 | iref_headroom | at least 0.35 V between vcc and iref at slow_cold | 0.46 V | biasctrl | met |
 | trim_range_low, trim_range_high | code 0 at least 20% under 1.25 mA, code 15 at least 20% over | -23.2% (fast_cold), +23.0% (slow_cold) | biasctrl | met |
-| wakeup_ready | ready no earlier than the stage currents settle within 2% | 56.4 ns to spare, slow_cold | wakeup | met |
-| wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.001 dB, slow_hot | wakeup | met |
+| wakeup_ready | ready no earlier than the stage currents settle within 2% | 23.6 ns to spare, slow_cold | wakeup | met |
+| wakeup_gain | at most 0.2 dB between the gain at ready and 300 ns later | 0.016 dB, slow_hot | wakeup | met |
 | powerdown_ce_vce_stress | at most 1.4 V through wake-up, power-down and wake-up | 1.04 V, fast_cold | wakeup | met |
 | powerdown_cb_vcb_stress | at most 3.8 V through wake-up, power-down and wake-up | 2.63 V, fast_cold | wakeup | met |
 | rated_input_ce_vce | at most 1.4 V at 0 dBm in, 50 ohm and 2:1 at eight phases, fast_cold at -40 C and 125 C | 1.21 V, 125 C | ruggedness | met |
 | rated_input_cb_vcb | at most 3.8 V, the same cases | 3.15 V, 125 C | ruggedness | met |
 | rated_input_veb | at most 1.0 V of reverse VEB, the same cases | 0.65 V, 125 C, a detector device | ruggedness | met |
-| trim_step | at most 1% beyond the span of the stage 2 current before and after, each adjacent step of the table while ready is high | 0.82%, slow_cold, with the 10 kohm gate filter (hand runs of `trimstep` at the four corners) | trimstep | met |
-| current_density | at most 1 of the PDK's limit for 11 years at 105 C, 5 dBm out, slow_hot | 0.79, stage 1 divider contacts | current_density | met |
-| current_density_hot | the same at ff, 125 C, 2.625 V | 0.98 in that run, which booked the detector's feed on the core's divider; see the clean-clone run | current_density | met |
+| trim_step | at most 1% beyond the span of the stage 2 current before and after, each adjacent step of the table while ready is high | 0.82%, slow_cold | trimstep | met |
+| current_density | at most 1 of the PDK's limit for 11 years at 105 C, 5 dBm out, slow_hot | 0.71, stage 1 divider contacts | current_density | met |
+| current_density_hot | the same at ff, 125 C, 2.625 V | 0.95, bias_ctrl's vbias switch straps, booked at the whole vbias current of 3.8 mA | current_density | met |
 | detector_tap_loss | at most 2% of the output power, -5 to 10 dBm out | 0.41%, slow_hot | detector | met |
 | detector_range_top | the output at 0 dBm available at least 10 dBm | 9.0 dBm, slow_hot | detector | missed, in `signoff/pending` |
 | detector_slope | at least 5 mV/dB, -5 dBm to the top of the range | 6.3 mV/dB, slow_cold | detector | met |
 | detector_reading_error | at most 1.5 dB, 0 dBm to the top of the range | 0.89 dB, slow_hot | detector | met |
 | detector_response | within 2% in at most 100 ns after a 10 dB step down | 4.7 ns, tt | detector | met |
-| detector_mismatch | at most 1.5 dB at 0 dBm out, 20 seeds at tt | 0.26 dB | detector_match | met |
+| detector_mismatch | at most 1.5 dB at 0 dBm out, 20 seeds at tt | 0.24 dB | detector_match | met |
 | detector_power | at most 0.3 mW at tt | 0.25 mW | detector_power | met |
-| detector_power_down | at most 1 uW in power-down | 15 pW | detector_power | met |
+| detector_power_down | at most 1 uW in power-down | under 0.0001 uW | detector_power | met |
 | stage2_current (core.toml) | 11.25 to 13.75 mA, the drawn core alone | 12.36 to 12.54 mA | corebias | met |
 | bias_ctrl_reference (bias_ctrl.toml) | within 2% of its design value at the table's code, bias_ctrl alone | -1.89%, slow_hot and slow_cold | biasctrl_block | met |
 | detector_reading (detector.toml) | within 1.5 dB of the nominal law at 5 dBm, the detector alone | 162.5 to 187.3 mV against 142.5 to 219.4 mV | detector_block | met |
@@ -147,10 +148,10 @@ The figures at every corner, from the same runs:
 | mu_min, 1 to 300 GHz (wideband) | 1.055 | 1.065 | 1.062 | 1.042 |
 | compression at 5 dBm out (compression) | 0.33 dB | 0.45 dB | 0.51 dB | 0.47 dB |
 | OIP3 (model) | 19.4 dBm | 17.0 dBm | 17.5 dBm | 17.9 dBm |
-| P1dB at the output (model) | 8.3 dBm | 6.7 dBm | 6.8 dBm | 7.6 dBm |
+| P1dB at the output (model) | 8.3 dBm | 6.7 dBm | 6.9 dBm | 7.6 dBm |
 | bias loop phase margin (biasloop) | 64.2 degrees | 66.2 degrees | 66.5 degrees | 64.5 degrees |
-| ready margin after enable (wakeup) | 60.3 ns | 56.8 ns | 56.4 ns | 62.2 ns |
-| stage 2 current outside its span through a trim step (trimstep, 10 kohm filter, hand runs) | 0.55% | 0.60% | 0.82% | 0.53% |
+| ready margin after enable (wakeup) | 30.1 ns | 24.1 ns | 23.6 ns | 34.2 ns |
+| stage 2 current outside its span through a trim step (trimstep) | 0.55% | 0.60% | 0.82% | 0.53% |
 
 S22 is close to that of a power match, so the gain moves with the load. From S22 alone, with S12
 neglected, a 2:1 load at the output moves the gain by -2.2 to +1.7 dB at fast_cold and by -2.2 to
@@ -235,7 +236,7 @@ A diode of 30 um of sg13_hv_nmos (15 units of 2 x 2 um) takes the 62.5 uA bench 
 of 46 um, plus branches of 2, 4, 8 and 16 um selected by `trim0` to `trim3`, sinks
 (46 + 2 code)/30 of it from a PMOS mirror of ratio 10
 (10.1 in geometry, for the output's smaller drain voltage), whose output is the core's `iref`.
-Code 7 gives 1.25 mA by design and 1.255 mA at tt, code 0 0.96 mA and code 15 1.59 mA (`biasctrl`),
+Code 7 gives 1.25 mA by design and 1.257 mA at tt, code 0 0.96 mA and code 15 1.59 mA (`biasctrl`),
 and the step is 3.3% of 1.25 mA. Every trim branch stays on, and a pair of switches steers
 its drain current into the PMOS diode or into vcc, so no mirror gate moves when a bit changes. Each
 mirror drain, the reference diode's too, sits under a cascode whose gate is held by a long diode fed
@@ -270,7 +271,8 @@ changes just before or after `enable` delays it to at most 22 edges, for a chang
 leaves the bias on, and `ready` returns 5 edges after it (`make logic`, which checks each case with
 its exact count). The count was set at four times the stage currents' settling after `bias_on`
 (29.0 ns at slow_hot) before the output mirror's gate was filtered. The `wakeup` bench now reads that
-settling at 77 to 82 ns after `enable`, which leaves `ready` 53.8 ns to spare at slow_cold (`make check`).
+settling at 102 to 112 ns after `enable` with the 10 kohm gate filter, which leaves `ready` 23.6 ns
+to spare at slow_cold (`make check`).
 
 `temp_code` is the sensor's 20.6 C bin above -40 C (0 for -40 to -19.4 C, 7 from 104.4 C). The
 table aims to hold the gain over temperature. The HBTs lose gain as they heat, so the table raises
