@@ -459,3 +459,11 @@ branch drains carry about 70 fF each against the 2 fF estimate, so the diode's n
 the filtered gate of the output mirror rose 3.8 mV (a hand run of the ``trimstep`` deck at slow_cold
 with those nodes saved). The gate filter is now 10 kohm in place of 5 kohm, about 20 ns, and the
 steps read 0.53 to 0.82% (hand runs of ``trimstep`` at the four corners).
+
+Layout faults built at once
+---------------------------
+
+The clean-clone run of commit f0a9334 lost the output_mirror_tenth fault: its ``make layout`` failed
+while signoff built the vbias_entry_narrow fault's layout beside it. The PDK's PCell library writes
+and removes one fixed file in /tmp when it is imported, so the second import found it gone.
+``layout/canvas.py`` now imports the library under a file lock.

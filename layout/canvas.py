@@ -1,7 +1,9 @@
 # Layout helpers shared by the block scripts
 
+import fcntl
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -9,8 +11,12 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
+# Import the PDK's PCell library under a lock. Its import writes and removes a fixed file in /tmp,
+# so two layout builds at once (the sign-off builds its layout faults in parallel) broke one of them.
 sys.path[0:0] = [str(KIT / "libs.tech/klayout/python"), str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+with open(Path(tempfile.gettempdir()) / "sg13g2_pycell_lib.lock", "w") as lock:
+    fcntl.flock(lock, fcntl.LOCK_EX)
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
 
 METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1", "TopMetal1": "TopVia2"}

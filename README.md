@@ -370,16 +370,20 @@ built GDS.
 
 ## CI time
 
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 6251eaf (the steered trim, with the
-trim-step bench) took 20.3 minutes of wall time and 76.9 minutes of CPU time on 8 cores, as
-`/usr/bin/time -v` reported it for the whole script (user and system time of every process it waited
-for, 379% of one core on average). A second clean-clone run, of commit d4dc524 with the same
-circuit, took 20.7 minutes and 79.3 CPU minutes and gave the same figures. The run before the
-steered trim took 20.8 minutes and 73.9 CPU minutes. The two ruggedness runs, about 10 minutes each, set the wall time. On 2 cores it should
-take about 45 minutes, within CI's 120 minutes. An earlier clean-clone run, before the ratings work,
-took 20.6 minutes and 121 CPU minutes
-by a different count. Each bench's CPU time was measured once on the extracted core, from its own
-`signoff sim` run with `/usr/bin/time`, before bias_ctrl was added unless the row says otherwise:
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 483b2dc (the detector, with bias_ctrl
+and the detector drawn and extracted) took 29.9 minutes of wall time and 176 minutes of CPU time
+on 8 cores, as `/usr/bin/time -v` reported it for the whole script (user and system time of every
+process it waited for). The two ruggedness runs, about 20 minutes each, set the wall time, and
+their rows are listed first so that signoff starts them early. On 2 cores it should take about 90
+minutes, within CI's 120 minutes. The extracted bias_ctrl costs far more than its schematic: the
+first drawn one, with 455 devices, ran the `gain` deck at tt in 51 s of CPU against 31 s with the
+schematic (hand runs of one deck), which is why the final one is drawn with 113. The detector's
+benches add about 30 CPU minutes.
+
+Before the detector, a clean-clone run of commit 6251eaf took 20.3 minutes and 76.9 CPU minutes,
+and one of d4dc524 20.7 minutes and 79.3 CPU minutes. Each bench's CPU time below was measured once
+on the extracted core, from its own `signoff sim` run with `/usr/bin/time`, before bias_ctrl was
+added unless the row says otherwise:
 
 | bench | transient steps or points, one run | CPU per run | runs in CI |
 |---|---|---|---|
