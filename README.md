@@ -42,7 +42,7 @@ from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item i
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its stage 2 current at four corners, the layout fault | SIGNOFF PASS |
 | `signoff/bias_ctrl.toml` | analog | DRC, LVS and extraction of the drawn bias_ctrl, its reference at the table's code at four corners, the layout fault | SIGNOFF PASS |
 | `signoff/detector.toml` | analog | DRC, LVS and extraction of the drawn detector, its reading at 5 dBm at four corners, the layout fault | SIGNOFF PASS |
-| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core, bias_ctrl and detector with the controller, and the circuit and logic faults | SIGNOFF OPEN: see `signoff/pending` |
+| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core, bias_ctrl and detector with the controller, and the circuit and logic faults | SIGNOFF OPEN: s21_mismatch and dc_power_mismatch (two seeds fail their operating point), detector_range_top and the listed miss output_damping_decade, all in `signoff/pending` |
 
 The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project:
 
@@ -370,9 +370,11 @@ built GDS.
 
 ## CI time
 
-`HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit 483b2dc (the detector, with bias_ctrl
-and the detector drawn and extracted) took 29.9 minutes of wall time and 176 minutes of CPU time
-on 8 cores, as `/usr/bin/time -v` reported it for the whole script (user and system time of every
+`HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit c5c1f2c (the detector, with bias_ctrl
+and the detector drawn and extracted) exited 0 in 28.3 minutes of wall time and 170 minutes of CPU
+time on 8 cores, with SIGNOFF PASS for the three drawn blocks and SIGNOFF OPEN for
+`signoff/epicascode.toml`, every open item in `signoff/pending`. A run of commit 483b2dc took 29.9
+minutes and 176 CPU minutes. Both times are as `/usr/bin/time -v` reported it for the whole script (user and system time of every
 process it waited for). The two ruggedness runs, about 20 minutes each, set the wall time, and
 their rows are listed first so that signoff starts them early. On 2 cores it should take about 90
 minutes, within CI's 120 minutes. The extracted bias_ctrl costs far more than its schematic: the
