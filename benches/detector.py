@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import detector, netlist, report  # noqa: E402
-from measure.testbench import TOP_PORTS, AmplifierBench, progress  # noqa: E402
+from measure.testbench import AmplifierBench, progress  # noqa: E402
 from measure.waveform import MeasurementError, cycle_mean, dbm, fundamental, watts, window_means  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "detector.sp.in"
@@ -62,21 +62,17 @@ class DetectorBench(AmplifierBench):
 
     def find_tap(self):
         """The current into the tap plate on rf_out, from the plate model's series resistor."""
-        subcircuits = netlist.read_subcircuits([self.netlist, self.top])
-        instances = {}
-        netlist.flatten_hbts(subcircuits, "epicascode", "xdut", TOP_PORTS, instances)
-        found = [path for path, (name, _) in instances.items() if name == "detector"]
-        if len(found) != 1:
-            raise MeasurementError(f"{len(found)} detectors, expected one")
-        definition = subcircuits["detector"]
+        if self.detector_path is None:
+            raise MeasurementError("no single detector in the amplifier")
+        definition = netlist.read_subcircuits([self.netlist, self.top])["detector"]
         port = definition.ports[0]
         plates = [(child, nodes) for child, nodes, model in definition.instances
                   if model in CAPACITORS and port in nodes[:2]]
         if len(plates) != 1:
             raise MeasurementError(f"{len(plates)} capacitors on the detector's {port}, expected one")
         child, nodes = plates[0]
-        progress(f"tap: {found[0]}.{child} on {' '.join(nodes[:2])}")
-        return f"@r.{found[0]}.{child}.r1[i]", 1.0 if nodes[0] == port else -1.0
+        progress(f"tap: {self.detector_path}.{child} on {' '.join(nodes[:2])}")
+        return f"@r.{self.detector_path}.{child}.r1[i]", 1.0 if nodes[0] == port else -1.0
 
     def run(self, title, drives, times):
         """One transient through the drive levels; level k holds from times[k] to times[k + 1]."""
