@@ -41,7 +41,8 @@ Operating conditions
      - 1.08 V
      - 1.2 V
      - 1.32 V
-     -
+     - power-down needs vdig: with vdig at 0 V and vcc up, ``enable`` cannot cut the bias, and
+       the amplifier stays partly on
    * - temperature
      - -40 C
      - 27 C
@@ -228,6 +229,8 @@ from 7 to 8 and back, extracted, tt).
 Drop ``enable`` to power down. ``ready`` falls on the next clock edge and ``bias_on`` one cycle later.
 bias_ctrl then cuts the reference and the bias supply together. In power-down the amplifier draws
 the bench reference, 9 uA of bias_ctrl's cascode bias and leakage, 0.117 mA or less.
+Power-down needs vdig. With vdig at 0 V and vcc up, bias_ctrl's enable inverters have no supply,
+so ``enable`` cannot cut the bias, and the amplifier stays partly on.
 
 The trim table holds the gain over temperature. It raises the reference from 0.83 of 1.25 mA at
 -40 C to 1.20 at 125 C, so the gain at slow_cold and slow_hot lies within 0.47 dB (``sparam``),
@@ -287,7 +290,7 @@ extracted amplifier, bias_ctrl and detector, each ADC input loaded by 0.5 pF.
      - 0.41%
      - 0.41%
      - 0.37%
-   * - settling within 2% after a 10 dB step down
+   * - settling within 2% after a 10 dB step down from the top of the range
      - 4.7 ns
      - 4.6 ns
      - 3.9 ns
@@ -298,8 +301,9 @@ slow_cold the amplifier saturates below 10 dBm at its rated input, so the range 
 and 9.7 dBm. The reading reads low when hot and high when cold, because the rectified term of an
 emitter follower grows with the thermal voltage. Over 20 mismatch seeds at tt the reading error at
 0 dBm out is at most 0.24 dB (``detector_match``). The detector draws 0.25 mW at tt and none in
-power-down (``detector_power``). The reading ripples by a few millivolts at the carrier, so take it
-as the mean over several samples.
+power-down (``detector_power``). The settling figures hold for a step from the top of the range
+only; the bench steps down from no lower level. The reading ripples by a few millivolts at the
+carrier, so take it as the mean over several samples.
 
 To level a channel, compare the power read from vdet - vref with its target, and step the trim or
 the drive until they agree within a step.

@@ -127,7 +127,7 @@ The project adds rows of its own, from the same runs:
 | detector_range_top | the output at 0 dBm available at least 10 dBm | 9.0 dBm, slow_hot | detector | missed, in `signoff/pending` |
 | detector_slope | at least 5 mV/dB, -5 dBm to the top of the range | 6.3 mV/dB, slow_cold | detector | met |
 | detector_reading_error | at most 1.5 dB, 0 dBm to the top of the range | 0.89 dB, slow_hot | detector | met |
-| detector_response | within 2% in at most 100 ns after a 10 dB step down | 4.7 ns, tt | detector | met |
+| detector_response | within 2% in at most 100 ns after a 10 dB step down from the top of the range | 4.7 ns, tt | detector | met |
 | detector_mismatch | at most 1.5 dB at 0 dBm out, 20 seeds at tt | 0.24 dB | detector_match | met |
 | detector_power | at most 0.3 mW at tt | 0.25 mW | detector_power | met |
 | detector_power_down | at most 1 uW in power-down | under 0.0001 uW | detector_power | met |
@@ -207,7 +207,7 @@ outlast vbias in power-down, which sets the stage 1 CB peak.
 | vdet, vref | output | detector output and its reference, read as vdet - vref by the monitor ADC (0.5 pF each in the benches) |
 | iref_in | input | 62.5 uA reference current, sunk from the supply side |
 | vcc | supply | 2.5 V plus or minus 5% |
-| vdig | supply | 1.2 V logic supply plus or minus 10% |
+| vdig | supply | 1.2 V logic supply plus or minus 10%; power-down needs it: with vdig at 0 V and vcc up, `enable` cannot cut the bias, and the amplifier stays partly on |
 | enable | input | bias on (1.2 V logic), from the controller's `bias_on` |
 | trim3 to trim0 | input | reference trim code (1.2 V logic), from the controller's `trim` |
 | gnd | ground | common ground |
