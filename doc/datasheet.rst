@@ -301,9 +301,8 @@ slow_cold the amplifier saturates below 10 dBm at its rated input, so the range 
 and 9.7 dBm. The reading reads low when hot and high when cold, because the rectified term of an
 emitter follower grows with the thermal voltage. Over 20 mismatch seeds at tt the reading error at
 0 dBm out is at most 0.24 dB (``detector_match``). The detector draws 0.25 mW at tt and none in
-power-down (``detector_power``). The settling figures hold for a step from the top of the range
-only; the bench steps down from no lower level. The reading ripples by a few millivolts at the
-carrier, so take it as the mean over several samples.
+power-down (``detector_power``). The reading ripples by a few millivolts at the carrier, so take it
+as the mean over several samples.
 
 To level a channel, compare the power read from vdet - vref with its target, and step the trim or
 the drive until they agree within a step.
