@@ -5,15 +5,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from canvas import METAL, Canvas
+from canvas import METAL, NWELL, P_IMPLANT, Canvas
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "bias_ctrl.gds"
 PATHS = GDS.with_suffix(".paths.json")
 
 POLY = (5, 0)
-P_IMPLANT = (14, 0)
-NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 
 # routing grid: Metal2 tracks run along the rows, Metal3 lines up the channels
@@ -313,7 +311,13 @@ def cascode_band(x0, y0, lines, ground):
     hang = y0 + 0.3 + max(finger for _, _, finger in islands)
     above, top = zone(hang, ["cascode", "trim0", "bit_b0", "trim1", "bit_b1", "trim2", "bit_b2", "trim3", "bit_b3",
                              "enable_on", "sense"], margin=0.4)
-    parts = row("nmosHV", 0.45, islands, x0, y0, below, above, bars={"gnd": ground}, top=hang, local=("pull",))
+    # A substrate tie stands between the base cascodes and the switches. The islands are up to 32 um
+    # tall, so the strips below and above the band alone leave their middles over 20 um from a tie.
+    parts = row("nmosHV", 0.45, islands[:2], x0, y0, below, above, bars={"gnd": ground}, top=hang)
+    tie_x = parts[-1]["right"] + TIE_GAP
+    substrate_column(tie_x, ground, y0 + 0.3, hang)
+    parts += row("nmosHV", 0.45, islands[2:], tie_x + TIE_WIDTH + TIE_GAP, y0, below, above, bars={"gnd": ground},
+                 top=hang, local=("pull",))
     right = parts[-1]["right"]
     tracks_out(below, x0 - 0.2, right + 0.2, lines)
     tracks_out(above, x0 - 0.2, right + 0.2, lines)
@@ -543,6 +547,17 @@ def substrate_strip(x1, x2, y):
     return y + 0.39
 
 
+LATCHUP_REACH = 20.0  # um, the kit's rule LU.b: n+ diffusion in the substrate to its nearest tie
+TIE_WIDTH = 0.78
+TIE_GAP = 1.0  # from the n+ diffusion beside the tie, well clear of its p+ implant
+
+
+def substrate_column(x, ground, y1, y2):
+    """Tie the substrate with an upright strip from y1 to y2, joined on Metal1 to the ground bar at ground."""
+    place(kit("ptap1", w=um(TIE_WIDTH), l=um(y2 - y1)), x, y1)
+    box("Metal1", x + 0.14, ground - 0.25, x + TIE_WIDTH - 0.14, y1 + 0.5)
+
+
 def well_column(x, y1, y2, points):
     """Tie the vcc well with an upright strip, and drop it onto the vcc Metal2 at each of points."""
     place(kit("ntap1", w="1u", l=um(y2 - y1)), x, y1)
@@ -669,6 +684,13 @@ def main():
     label("Metal1", "gnd", GROUND_X, 0.5)
     draw_lines(lines, trunks, ports)
     high_current_paths(output, switch_part, trunks, vcc_port)
+
+    # every n+ diffusion within the kit's latch-up reach of a substrate tie
+    reach = canvas.tie_reach(LATCHUP_REACH)
+    if reach is None:
+        raise SystemExit(f"n+ diffusion lies over {LATCHUP_REACH:g} um from a substrate tie (the kit's LU.b)")
+    print(f"n+ diffusion outside the wells within {reach:g} um of a substrate tie (the kit's LU.b allows "
+          f"{LATCHUP_REACH:g} um)")
 
     # write the layout and the path list, and report the size
     GDS.parent.mkdir(parents=True, exist_ok=True)

@@ -21,6 +21,10 @@ with open(Path(tempfile.gettempdir()) / "sg13g2_pycell_lib.lock", "w") as lock:
 METAL = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126, "TopMetal2": 134}
 CUTS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1", "TopMetal1": "TopVia2"}
 CONTACT = (6, 0)
+ACTIV = (1, 0)
+P_IMPLANT = (14, 0)
+NWELL = (31, 0)
+TIE_STEP = 0.5  # um, the step of the tie reach
 
 
 class Canvas:
@@ -66,3 +70,22 @@ class Canvas:
     @staticmethod
     def around(x, y, half_width, half_height):
         return x - half_width, y - half_height, x + half_width, y + half_height
+
+    def tie_reach(self, limit):
+        """The least reach, in steps of TIE_STEP um, within which every part of each n+ diffusion outside
+        the n-wells has a substrate tie; None beyond limit.
+
+        A substrate tie is contacted p+ diffusion outside the n-wells. The kit's DRC deck passes a
+        diffusion when any part of it lies near a tie, so this takes each part on its own.
+        """
+        def region(layer):
+            return db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
+
+        activ, implant, wells = region(ACTIV), region(P_IMPLANT), region(NWELL)
+        ties = ((activ & implant) - wells).interacting(region(CONTACT))
+        diffusion = (activ - implant) - wells
+        for step in range(1, round(limit / TIE_STEP) + 1):
+            reach = step * TIE_STEP
+            if (diffusion - ties.sized(round(reach / self.layout.dbu))).is_empty():
+                return reach
+        return None

@@ -347,7 +347,12 @@ and the `current_density` bench measures them in the GDS against the currents at
 `layout/bias_ctrl.py` draws bias_ctrl, 112.5 x 110.2 um. The NMOS mirror units of 2 x 2 um (the
 reference's 15, the base mirror's 23 and the trim branches' 1, 2, 4 and 8) lie in three rows placed
 about a common centroid, with a dummy at each row end, so the reference and base centroids lie within
-0.5 um of each other. The cascodes, the steering switches and the logic sit above them. The output
+0.5 um of each other. The cascodes, the steering switches and the logic sit above them. Substrate
+ties run as strips below the mirror, between the mirror and the cascodes, and under the logic, and one
+upright tie stands among the cascodes, whose fingers are up to 32 um tall. Every part of each n+
+diffusion outside the n-wells so lies within 13.5 um of a tie (printed by `make layout`, which stops above the 20 um of
+the kit's latch-up rule LU.b). The kit's DRC deck that signoff runs passes a diffusion when any part
+of it is near a tie, so it does not show this. The output
 mirror's ten fingers of 40 um flank its diode of 39.6 um in one row, with a dummy at each end, and the
 vbias switch's eight fingers of 100 um run along the right edge beside the vcc, iref and vbias trunks.
 Each finger extracts as its own device, so the widths were chosen for few fingers: 113 devices in all.
