@@ -547,17 +547,18 @@ At 24.125 GHz, 50 ohm source and load, unless a row says otherwise.
      - V
      - extracted
      - wakeup
-   * - S21 over 18 of 20 mismatch seeds at tt (two fail their operating point)
+   * - S21 over 17 of 20 mismatch seeds at tt (three fail their operating point; clean-clone run of
+       e534816)
      - 16.8
      -
-     - 17.8
+     - 17.9
      - dB
      - extracted
      - sparam
-   * - DC power over 18 of 20 mismatch seeds at tt (two fail their operating point)
-     - 49.0
+   * - DC power over 20 mismatch seeds at tt (clean-clone run of e534816)
+     - 48.8
      -
-     - 57.9
+     - 58.2
      - mW
      - extracted
      - dcpower

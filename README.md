@@ -42,7 +42,7 @@ from `signoff run` is a sign-off. `SIGNOFF OPEN` means that every failing item i
 | `signoff/core.toml` | analog | DRC, LVS and extraction of the drawn core, its stage 2 current at four corners, the layout fault | SIGNOFF PASS |
 | `signoff/bias_ctrl.toml` | analog | DRC, LVS and extraction of the drawn bias_ctrl, its reference at the table's code at four corners, the layout fault | SIGNOFF PASS |
 | `signoff/detector.toml` | analog | DRC, LVS and extraction of the drawn detector, its reading at 5 dBm at four corners, the layout fault | SIGNOFF PASS |
-| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core, bias_ctrl and detector with the controller, and the circuit and logic faults | SIGNOFF OPEN: s21_mismatch and dc_power_mismatch (two seeds fail their operating point), detector_range_top and the listed miss output_damping_decade, all in `signoff/pending` |
+| `signoff/epicascode.toml` | models | every row of the specification and the project's own rows, on the extracted core, bias_ctrl and detector with the controller, and the circuit and logic faults | SIGNOFF OPEN: s21_mismatch (three seeds fail their operating point), detector_range_top and the listed miss output_damping_decade, all in `signoff/pending` |
 
 The planted faults are patches in `tests/faults/` that signoff applies to a copy of the project:
 
@@ -59,15 +59,16 @@ The planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 ## Results
 
-Every figure below is from `make check` (`signoff run signoff/epicascode.toml`) in the clean-clone
-run of commit 483b2dc, whose logs are in `build/signoff/epicascode/spec/BENCH/CORNER`.
+Every figure below but those of s21_mismatch and dc_power_mismatch is from `make check` (`signoff run
+signoff/epicascode.toml`) in the clean-clone run of commit 483b2dc, whose logs are in `build/signoff/epicascode/spec/BENCH/CORNER`.
 The same figures come from `signoff sim signoff/epicascode.toml BENCH --corner CORNER`. The core,
 bias_ctrl and the detector are extracted. The matches, the inductors and the supply decoupling are
 schematic, with the drawn estimates of the core's ground returns. Every corner runs with bias_ctrl
 at the trim code of the controller's table for its temperature. The model rows are from the Python
-model fitted at each corner. Two of the 20 mismatch seeds of `sparam` and two of `dcpower` fail
-their operating point with the drawn blocks, so s21_mismatch and dc_power_mismatch have no figure
-and stand in `signoff/pending` (see the failure notes).
+model fitted at each corner. The rows s21_mismatch and dc_power_mismatch are from the clean-clone
+run of commit e534816, which has bias_ctrl's present layout. Three of the 20 mismatch seeds of
+`sparam` fail their operating point there, so s21_mismatch has no figure and stands in
+`signoff/pending` (see the failure notes).
 
 | row | limit | tt | worst | bench | status |
 |---|---|---|---|---|---|
@@ -76,10 +77,10 @@ and stand in `signoff/pending` (see the failure notes).
 | s21_band | at least 9 dB, 22 to 26 GHz | 14.0 dB | 13.1 dB, slow_hot | sparam | met |
 | s11_center | at most -10 dB | -23.4 dB | -21.7 dB, slow_cold | sparam | met |
 | stability | mu above 1, 1 to 60 GHz | 1.073 | 1.065, slow_hot | sparam | met |
-| s21_mismatch | at least 12 dB, 20 seeds at tt | | 16.8 dB over the 18 seeds that ran | sparam | no figure, in `signoff/pending` |
+| s21_mismatch | at least 12 dB, 20 seeds at tt | | 16.8 dB over the 17 seeds that ran | sparam | no figure, in `signoff/pending` |
 | compression | at most 1 dB at 5 dBm out | 0.33 dB | 0.51 dB, slow_cold | compression | met |
 | dc_power | at most 60 mW at tt | 54.1 mW | | dcpower | met |
-| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 57.9 mW over the 18 seeds that ran | dcpower | no figure, in `signoff/pending` |
+| dc_power_mismatch | at most 60 mW, 20 seeds at tt | | 58.2 mW | dcpower | met |
 | bias_loop_stability | at least 45 degrees | 64.2 degrees | 64.2 degrees, tt | biasloop | met |
 | oip3 (model) | at least 12 dBm | 19.4 dBm | 17.0 dBm, slow_hot | model | met |
 | model_agreement (model) | at most 0.5 dB, 20 log abs(c1) against S21 of a separate AC run | 0.03 dB | 0.07 dB, fast_cold | model | met |
