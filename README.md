@@ -379,15 +379,16 @@ built GDS.
 `HOME=$(mktemp -d) bash .ci/run` on a fresh clone of commit e534816 (bias_ctrl with its upright
 substrate tie) exited 0 in 43.9 minutes of wall time and 261 minutes of CPU time on 8 cores, with
 SIGNOFF PASS for the three drawn blocks and SIGNOFF OPEN for `signoff/epicascode.toml`, every open
-item in `signoff/pending`. That is over the 30 minutes that CI is to keep to, and this has not been
-mended yet. Clean-clone runs of commits c5c1f2c, 483b2dc and 74a5d08 took 28.3, 29.9 and 31.4
-minutes, and 170, 176 and 187 CPU minutes. The times are as `/usr/bin/time` reported them for the
+item in `signoff/pending`. The next run, of commit d740bce (documents only), took 46.6 minutes and
+289 CPU minutes. That is over the 30 minutes that CI is to keep to, and this has not been mended
+yet. Clean-clone runs of commits c5c1f2c, 483b2dc and 74a5d08 took 28.3, 29.9 and 31.4 minutes,
+and 170, 176 and 187 CPU minutes. The times are as `/usr/bin/time` reported them for the
 whole script (user and system time of every process it waited for). The two ruggedness runs set the
 wall time, and their rows are listed first so that signoff starts them early. In the run of e534816
 they took 31 minutes (fast_cold at -40 C) and 23 minutes (at 125 C). The run at -40 C took as long
 on its own, with bias_ctrl's layout before the tie too: 1852 s at 74a5d08 and 1865 s at e534816
 (`signoff sim signoff/epicascode.toml ruggedness --corner fast_cold --at temp=-40 --samples 0 -j 1`,
-hand runs side by side). At 261 CPU minutes, 2 cores would take over 130 minutes, beyond CI's 120.
+hand runs side by side). At 261 to 289 CPU minutes, 2 cores would take over 130 minutes, beyond CI's 120.
 The extracted bias_ctrl costs far more than its schematic: the first drawn one, with 455 devices, ran the `gain` deck at tt in 51 s of CPU against 31 s with the
 schematic (hand runs of one deck), which is why the final one is drawn with 113. The detector's
 benches add about 30 CPU minutes.
